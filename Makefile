@@ -1,0 +1,37 @@
+# Daeref: 400 mV buffered bandgap reference on IHP SG13G2.
+#   make          the macro at typical: its benches at tt, figures printed
+#   make check    the tests, then `signoff run` on each configuration in signoff/
+#   make gmid     remake the gm/ID tables from ngspice sweeps (data/gmid, generated files)
+#   make corners  the sign-off benches at every corner outside `signoff run` (long; results in build/)
+
+PY      := .venv/bin/python
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCHES := idle psrr loop coreloop step startup startcross offset
+
+.PHONY: all typical check test signoff venv gmid clean
+
+all: typical
+
+venv: $(PY)
+$(PY): requirements.txt
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $(PY)
+
+typical: venv
+	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/daeref.toml $$b --corner tt || exit 1; done
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+check: test signoff
+
+gmid: venv
+	$(PY) tools/gmid_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,204 @@
+"""Figures from simulated vectors: loop margins, supply rejection, settling, start-up and drift.
+
+Every function raises MeasureError when the vectors cannot give the figure (a sweep cut short, an edge never
+settled, a band never entered): no figure is ever a default, a zero or a partial worst.
+
+Conventions
+- A loop gain L(f) is the return ratio with the sign that makes negative feedback positive at low frequency
+  (L = A*beta). A loop gain that is not positive at the sweep's low end is refused. The phase is unwrapped
+  from the low end.
+- Phase margin: 180 + phase(L) at the first frequency where |L| falls through 1.
+- Gain margin: -20 log10 |L| at the first frequency where the unwrapped phase falls through -180 degrees; the
+  sweep must reach at least 1 GHz. Where the phase never gets there, the margin at the sweep's end is returned
+  with `bounded = True`: a lower bound while |L| keeps falling.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The vectors do not hold the figure asked for."""
+
+
+def _check_sweep(f: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y)
+    if f.ndim != 1 or f.shape != y.shape or len(f) < 3:
+        raise MeasureError("a sweep needs matching vectors of three points or more")
+    if not np.all(np.diff(f) > 0):
+        raise MeasureError("the sweep is not in rising order")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))):
+        raise MeasureError("the sweep holds NaN or infinite values")
+    return f, y
+
+
+def unwrapped_phase_deg(loop: np.ndarray) -> np.ndarray:
+    """Continuous phase in degrees, anchored so that the first point lies in (-180, 180]."""
+    ph = np.unwrap(np.angle(loop))
+    return np.degrees(ph)
+
+
+def loop_sign(loop_at_low_f: complex) -> int:
+    """+1 when the loop gain at a low frequency is a negative feedback (real part positive), else -1.
+
+    In terms of the circuit: a return ratio T = -L; the project prints the sign of T, which is -1 for a
+    negative loop. This function works on L."""
+    return 1 if np.real(loop_at_low_f) > 0 else -1
+
+
+def _cross_down(x: np.ndarray, y: np.ndarray, level: float) -> float | None:
+    """First x where y falls through level (log-interpolated in x); None if it never does."""
+    above = y >= level
+    idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(idx) == 0:
+        return None
+    i = idx[0]
+    y0, y1 = y[i], y[i + 1]
+    frac = (y0 - level) / (y0 - y1)
+    lx = np.log10(x[i]) + frac * (np.log10(x[i + 1]) - np.log10(x[i]))
+    return float(10 ** lx)
+
+
+def _interp_log(f: np.ndarray, y: np.ndarray, f0: float) -> float:
+    return float(np.interp(np.log10(f0), np.log10(f), y))
+
+
+@dataclass
+class Margins:
+    pm_deg: float
+    f_unity_hz: float
+    gm_db: float
+    f180_hz: float | None
+    bounded: bool
+    dc_gain_db: float
+
+
+def margins(f, loop, f_min_end: float = 1e9) -> Margins:
+    """Phase and gain margin of a loop gain L(f) (negative feedback: L positive at low frequency)."""
+    f, loop = _check_sweep(f, loop)
+    if np.real(loop[0]) <= 0:
+        raise MeasureError("the loop gain is not positive at the sweep's low end: not a negative loop")
+    mag_db = 20 * np.log10(np.abs(loop))
+    if mag_db[0] <= 0:
+        raise MeasureError("the loop gain is below 1 at the sweep's low end")
+    ph = unwrapped_phase_deg(loop)
+    fu = _cross_down(f, mag_db, 0.0)
+    if fu is None:
+        raise MeasureError(f"|L| never falls through 1 up to {f[-1]:.3g} Hz: the sweep is cut short")
+    pm = 180.0 + _interp_log(f, ph, fu)
+    if f[-1] < f_min_end:
+        raise MeasureError(f"the sweep ends at {f[-1]:.3g} Hz, below {f_min_end:.3g} Hz: gain margin undecided")
+    f180 = _cross_down(f, ph, -180.0)
+    if f180 is None:
+        return Margins(pm, fu, float(-mag_db[-1]), None, True, float(mag_db[0]))
+    gm = -_interp_log(f, mag_db, f180)
+    return Margins(pm, fu, gm, f180, False, float(mag_db[0]))
+
+
+def psrr_db(f, h, f0: float) -> float:
+    """Supply rejection in dB at f0 from the transfer h = v(out)/v(supply ripple): -20 log10 |h(f0)|."""
+    f, h = _check_sweep(f, h)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    return -_interp_log(f, 20 * np.log10(np.abs(h)), f0)
+
+
+def _check_wave(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 3:
+        raise MeasureError("a waveform needs matching vectors of three points or more")
+    if not np.all(np.diff(t) >= 0):
+        raise MeasureError("time does not rise")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("the waveform holds NaN or infinite values")
+    return t, y
+
+
+def _last_exit(t: np.ndarray, inside: np.ndarray, dev: np.ndarray, half: float) -> float:
+    """Time at which the waveform last enters the band (interpolated)."""
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    i = outside[-1]
+    if i == len(t) - 1:
+        raise MeasureError("the waveform is outside the band at the window's end: it never settles")
+    d0, d1 = abs(dev[i]), abs(dev[i + 1])
+    frac = (d0 - half) / (d0 - d1) if d0 != d1 else 0.0
+    return float(t[i] + frac * (t[i + 1] - t[i]))
+
+
+def settling_time(t, y, t_edge: float, y_before: float, y_after: float, band: float = 0.01,
+                  t_end: float | None = None, min_window: float = 0.0) -> float:
+    """Time from t_edge until y last enters final +- band*|step|, where the step is the input's
+    (y_after - y_before) and final is y's value at the window's end (t_end, or the last sample).
+
+    The window after the edge must be at least min_window long (a run at least twice the limit), and the
+    output's change must lie within 90..110% of the input step."""
+    t, y = _check_wave(t, y)
+    t_end = t[-1] if t_end is None else t_end
+    if t[-1] < t_end <= t[-1] * (1 + 1e-9):  # the simulator's last time point, rounded
+        t_end = float(t[-1])
+    if t_end - t_edge < min_window:
+        raise MeasureError(f"window {t_end - t_edge:.3g} s after the edge is shorter than {min_window:.3g} s")
+    if not (t[0] < t_edge < t_end <= t[-1]):
+        raise MeasureError("the edge is not inside the waveform")
+    step = y_after - y_before
+    if step == 0:
+        raise MeasureError("a zero input step")
+    sel = (t >= t_edge) & (t <= t_end)
+    ts, ys = t[sel], y[sel]
+    final = float(np.interp(t_end, t, y))
+    start = float(np.interp(t_edge, t, y))
+    change = (final - start) / step
+    if not (0.9 <= change <= 1.1):
+        raise MeasureError(f"the output moved {change * 100:.1f}% of the input step, outside 90..110%")
+    half = band * abs(step)
+    dev = ys - final
+    return _last_exit(ts, np.abs(dev) <= half, dev, half) - t_edge
+
+
+def startup_time(t, y, t_start: float = 0.0, band: float = 0.01, final: float | None = None,
+                 min_window: float = 0.0) -> float:
+    """Time from t_start until y last enters final +- band*final (final: the last sample's value)."""
+    t, y = _check_wave(t, y)
+    if t[-1] - t_start < min_window:
+        raise MeasureError(f"the run ends {t[-1] - t_start:.3g} s after the start, shorter than {min_window:.3g} s")
+    final = float(y[-1]) if final is None else final
+    if final == 0:
+        raise MeasureError("final value 0: no band")
+    half = band * abs(final)
+    sel = t >= t_start
+    ts, ys = t[sel], y[sel]
+    dev = ys - final
+    return _last_exit(ts, np.abs(dev) <= half, dev, half) - t_start
+
+
+def worst_abs(values) -> float:
+    """The value of largest magnitude, with its sign."""
+    v = np.asarray(list(values), dtype=float)
+    if len(v) == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no values, or NaN among them")
+    return float(v[np.argmax(np.abs(v))])
+
+
+def error_pct(values, target: float) -> np.ndarray:
+    """Relative error of each value against the target, in %."""
+    v = np.asarray(list(values), dtype=float)
+    return (v / target - 1.0) * 100.0
+
+
+def box_drift_ppm(temps, values, v_nom: float | None = None) -> float:
+    """Box-method drift: (max - min) / (v_nom * (T_max - T_min)) in ppm/K; v_nom defaults to the mean."""
+    T = np.asarray(list(temps), dtype=float)
+    v = np.asarray(list(values), dtype=float)
+    if len(T) != len(v) or len(v) < 2 or not (np.all(np.isfinite(T)) and np.all(np.isfinite(v))):
+        raise MeasureError("drift needs matching temperatures and values, two or more, all finite")
+    span = T.max() - T.min()
+    if span <= 0:
+        raise MeasureError("drift needs two temperatures or more")
+    v_nom = float(np.mean(v)) if v_nom is None else v_nom
+    return float((v.max() - v.min()) / (v_nom * span) * 1e6)

@@ -1,0 +1,151 @@
+"""Figures of the sign-off benches, from the raw files each deck writes into its run folder.
+
+    python -m daeref.post BENCH [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
+
+Each bench prints its figures as 'name = value' and first the state it measured. When that state is not the
+macro's working one (a bandgap stuck at a false point, a run linearised around a wrong operating point), it
+prints the state, says why, prints none of the bench's figures and exits 1, so the run fails.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+# The working state, as figures the benches can see at every corner and temperature. Bounds are wide enough for
+# process, supply and 0..100 C, and far from any false state (a dead core has node A near 0 and vtop near 0;
+# a latched one has vtop near the supply).
+WORKING = {
+    "vref_mv": (360.0, 440.0),  # output at code 16: 400 mV +-10% untrimmed
+    "vtap_mv": (360.0, 440.0),  # the ladder's tap at code 16
+    "va_mv": (420.0, 820.0),    # node A: a V_BE of Q1 at its working current over 0..100 C
+    "vtop_mv": (370.0, 460.0),  # ladder top: 103.75/100 of the code-16 tap
+    "ib_ua": (2.0, 3.0),        # the buffer's bias: 2.5 uA nominal
+    "idd_ua": (20.0, 150.0),    # whole-macro supply current of a working macro
+}
+
+
+class StateError(RuntimeError):
+    pass
+
+
+def say(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+
+
+def check_state(state: dict) -> None:
+    """Print each state figure; raise StateError naming those outside the working state."""
+    bad = []
+    for name, value in state.items():
+        say(name, value)
+        lo, hi = WORKING[name]
+        if not (np.isfinite(value) and lo <= value <= hi):
+            bad.append(f"{name} = {value:.4g} outside {lo:g}..{hi:g}")
+    if bad:
+        raise StateError("not the working state: " + "; ".join(bad))
+
+
+def _tail_mean(t: np.ndarray, y: np.ndarray, span: float) -> float:
+    sel = t >= t[-1] - span
+    return float(np.mean(y[sel]))
+
+
+def idle(d: Path) -> None:
+    p = raw.plot(d / "idle.raw", "tran")
+    t = p.scale
+    if t[-1] < 59e-6:
+        raise measure.MeasureError(f"idle run ends at {t[-1]:.3g} s, before 60 us")
+    vref = _tail_mean(t, p["v(vref)"], 5e-6) * 1e3
+    idd = -_tail_mean(t, p["i(vsup)"], 10e-6) * 1e6
+    check_state({"va_mv": _tail_mean(t, p["v(xdut.va)"], 5e-6) * 1e3,
+                 "vtop_mv": _tail_mean(t, p["v(xdut.vtop)"], 5e-6) * 1e3,
+                 "idd_ua": idd})
+    say("vref_mv", vref)
+    say("idd_ua", idd)
+
+
+def _op_state(d: Path, name: str, prefix: str = "xdut.") -> dict:
+    p = raw.plot(d / name, "")
+    return {"va_mv": float(p[f"v({prefix}va)"][0]) * 1e3,
+            "vtop_mv": float(p[f"v({prefix}vtop)"][0]) * 1e3,
+            "vref_mv": float(p["v(vref)"][0]) * 1e3}
+
+
+def psrr(d: Path) -> None:
+    check_state(_op_state(d, "psrr_op.raw"))
+    p = raw.plot(d / "psrr_ac.raw", "ac")
+    f = p.scale
+    h = p["v(vref)"] / p["v(vdd)"]  # from the macro's supply pin to its output
+    say("psrr_1k_db", measure.psrr_db(f, h, 1e3))
+    say("psrr_1meg_db", measure.psrr_db(f, h, 1e6))
+    say("psrr_dc_db", measure.psrr_db(f, h, f[0]))
+
+
+def offset(d: Path) -> None:
+    p = raw.plot(d / "offset.raw", "tran")
+    t = p.scale
+    vref = _tail_mean(t, p["v(vref)"], 2e-6)
+    vtap = _tail_mean(t, p["v(xdut.vtap)"], 2e-6)
+    check_state({"va_mv": _tail_mean(t, p["v(xdut.va)"], 2e-6) * 1e3, "vtap_mv": vtap * 1e3})
+    say("vos_mv", (vref - vtap) * 1e3)
+
+
+def loop(d: Path) -> None:
+    st = _op_state(d, "loop_op.raw", prefix="")
+    st["ib_ua"] = float(raw.plot(d / "loop_op.raw", "")["i(vib)"][0]) * 1e6  # ib flows from the buffer into the sink
+    check_state(st)
+    p = raw.plot(d / "loop_ac.raw", "ac")
+    # injection on inn through 1 TF, the tie open at AC through 1 TH: out = -A inn, so L = -out/inn
+    lg = -p["v(vref)"] / p["v(inn)"]
+    say("loop_sign", measure.loop_sign(lg[0]) * -1)  # sign of the return ratio T = -L: -1 is a negative loop
+    r = measure.margins(p.scale, lg)
+    say("dc_gain_db", r.dc_gain_db)
+    say("f_unity_mhz", r.f_unity_hz / 1e6)
+    say("pm_deg", r.pm_deg)
+    if r.bounded:
+        print("note: the loop's phase never reaches -180 degrees up to the sweep's end; gm_db is |L| there")
+    say("gm_db", r.gm_db)
+
+
+def startup(d: Path) -> None:
+    p = raw.plot(d / "startup.raw", "tran")
+    t, v = p.scale, p["v(vref)"]
+    check_state({"va_mv": float(p["v(xdut.va)"][-1]) * 1e3, "vtop_mv": float(p["v(xdut.vtop)"][-1]) * 1e3,
+                 "vref_mv": float(v[-1]) * 1e3})
+    # the run lasts 60 us, three times the 20 us limit; the final value is the mean of its last 5 us
+    final = _tail_mean(t, v, 5e-6)
+    say("t_start_us", measure.startup_time(t, v, t_start=0.0, band=0.01, final=final, min_window=40e-6) * 1e6)
+
+
+def step(d: Path) -> None:
+    p = raw.plot(d / "step.raw", "tran")
+    t, out = p.scale, p["v(vref)"]
+    ib = float(np.mean(p["i(vib)"][t > t[-1] - 1e-6])) * 1e6  # ib flows from the buffer into the sink
+    check_state({"ib_ua": ib})
+    # edges (bench): 300 -> 500 mV at 5 us, 500 -> 300 mV at 10 us, each window 5 us (the limit is 1 us)
+    say("settle_rise_ns", measure.settling_time(t, out, 5e-6, 0.3, 0.5, t_end=10e-6, min_window=2e-6) * 1e9)
+    say("settle_fall_ns", measure.settling_time(t, out, 10e-6, 0.5, 0.3, t_end=15e-6, min_window=2e-6) * 1e9)
+
+
+BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step}
+
+
+def main(argv: list[str]) -> int:
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m daeref.post {{{'|'.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    d = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[0]](d)
+    except (StateError, measure.MeasureError, raw.RawError, FileNotFoundError, KeyError) as e:
+        print(f"error: {argv[0]}: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
