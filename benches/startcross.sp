@@ -1,5 +1,11 @@
 Core start-up crossings: V_A - V_B against core current with the vo-vbp tie opened
-* vbp is driven from vdd (VBP, from vdd minus 0 V down to vdd minus 0.95 V); vo is left on its own cap.
+* vbp is driven from vdd (VBP = vdd - vbp) by a slow ramp, read as a quasi-static sweep: from 0.45 V (the core
+* partly on, where the first operating point converges) down to 0 (core off) over 0.9 ms, then up from 0 to 0.95 V
+* over 3.8 ms (0.25 mV/us; the core's nodes settle in about 1 us). Only the rising ramp is measured. A DC sweep
+* from VBP = 0 stalled, or settled in false states (an npn13G2 sourcing current, with the kit model's thermal
+* node at NaN), in mismatch samples at ss_cold, 0 C; with the ramp every sample runs, in under 30 s.
+* vo is left on its own cap (XCC inside the core); it feeds nothing measured here.
+* i_first_na: the core current at the ramp's start; no figures unless it is under 50 nA.
 * Core current = the vtop copy (VMT). The start-up's sink on vbp is measured through VMSU.
 * zero_crossings: sign changes of V_A - V_B over the points with core current above 10 nA;
 *   zero_crossings_released: those above i_release (the start-up holds vbp below it).
@@ -11,7 +17,7 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 Xcore vdd 0 vo vbp va vtop daeref_core
 VMSU vbp vbpsu 0
 Xsu vdd 0 vbpsu va daeref_startup
-VBP vdd vbp 0
+VBP vdd vbp PWL(0 0.45 0.1m 0.45 1m 0 1.1m 0 4.9m 0.95)
 * supply from {vdd} through 10 ohm and 1 nH
 VS vsrc 0 {vdd}
 RS vsrc vs1 10
@@ -27,11 +33,17 @@ xbuf  vtap vref vref vdd 0 ib daeref_buffer
 Cload vref 0 10p
 .option method=gear reltol=1e-4
 .control
-dc VBP 0 0.95 0.0025
-let ic = i(vmt)
-let isink = i(vmsu)
-let dv = v(va) - v(xcore.vb)
-let n = length(ic)
+tran 5u 4.9m 0 5u
+* onto a 5 us grid; the rising ramp starts at 1.1 ms, point 220
+linearize i(vmt) i(vmsu) v(va) v(xcore.vb) v(vtop)
+let na = length(time)
+let k0 = 220
+let t_start_ms = time[k0]*1e3
+let n = na - k0
+let ic = i(vmt)[k0,na-1]
+let isink = i(vmsu)[k0,na-1]
+let dv = v(va)[k0,na-1] - v(xcore.vb)[k0,na-1]
+let vt = v(vtop)[k0,na-1]
 let three_sigma = 3*0.376e-3
 * zero crossings above 10 nA, and the last (working) one
 let nz = 0
@@ -43,7 +55,7 @@ while k lt n
     if ((dv[k] gt 0) & (dv[k-1] le 0)) | ((dv[k] le 0) & (dv[k-1] gt 0))
       let nz = nz + 1
       let icross = ic[k-1] + (ic[k]-ic[k-1])*dv[k-1]/(dv[k-1]-dv[k])
-      let vcross = v(vtop)[k-1] + (v(vtop)[k]-v(vtop)[k-1])*dv[k-1]/(dv[k-1]-dv[k])
+      let vcross = vt[k-1] + (vt[k]-vt[k-1])*dv[k-1]/(dv[k-1]-dv[k])
     end
   end
   let k = k + 1
@@ -98,7 +110,10 @@ let dv_peak_mv = dvpk*1e3
 echo "i_core_ua = $&i_core_ua"
 echo "vtop_mv = $&vtop_mv"
 echo "dv_peak_mv = $&dv_peak_mv"
-let ok = (i_core_ua gt 1.4) & (i_core_ua lt 2.6) & (vtop_mv gt 370) & (vtop_mv lt 460)
+let i_first_na = ic[0]*1e9
+echo "i_first_na = $&i_first_na"
+echo "t_start_ms = $&t_start_ms"
+let ok = (i_core_ua gt 1.4) & (i_core_ua lt 2.6) & (vtop_mv gt 370) & (vtop_mv lt 460) & (i_first_na lt 50) & (abs(t_start_ms - 1.1) lt 1e-6)
 if ok
   echo "zero_crossings = $&zero_crossings"
   echo "zero_crossings_released = $&zero_crossings_released"

@@ -104,3 +104,24 @@ current, is the next step.
 **The release current follows vdd - va.**
 The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
 cut that spread, but it needs a power-on set, because vbp sits at vdd while the core is off.
+
+## Start-up crossing bench (startcross)
+
+**Mismatch samples at ss_cold, 0 C stalled for many minutes, or gave false figures.**
+Symptom: the DC sweep of vbp from vbp = vdd (core off) needed source stepping and transient operating points, at
+the first point and at many later ones, up to 13 minutes a sample. Starting the sweep lower, or from the
+high-current end, ran some samples but not others; some that ran settled in false states: in sample 2 (sweep down
+from the high-current end) the Q2 node sat 30 mV above node B, the npn13G2 array sourcing current, and V_A - V_B
+read -188 mV at 0.25 uA; in sample 1 (sweep up from vdd) it read +70 mV at the peak against 30 mV in every other
+sample.
+Cause: near zero current the kit's npn13G2 self-heating node is ill-conditioned (ngspice reports "the temperature
+limiting function received NaN"), and with the OTA's tail off the open vo node had no DC path. Each DC point
+starts Newton from the last, so one false state carried through the sweep. rshunt=1e13 and 1e12 did not help.
+Fix: the bench drives vbp with a slow ramp and reads the transient as a quasi-static sweep: from an operating point
+at VBP = 0.45 V (core partly on, converges in every sample tried) down to 0 over 0.9 ms, then up to 0.95 V over
+3.8 ms (0.25 mV/us against node settling of about 1 us). Only the rising ramp is measured, on a 5 us grid. With it,
+`signoff sim signoff/daeref.toml startcross --corner ss_cold` (schematic, 5 samples at 0 and 100 C) ran its 12
+runs in 1 min 51 s on three cores, every row met, worst release margin 0.19 uA (sample 1, 0 C); the tt and ff_hot
+runs also met every row. At tt the ramp agrees with the earlier DC sweep: working crossing 1.891 uA against
+1.890 uA, release 1.17 uA against 1.20 uA.
+The bench prints the core current at the ramp's start (i_first_na, under 50 nA or no figures).
