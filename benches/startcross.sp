@@ -1,9 +1,13 @@
 Core start-up crossings: V_A - V_B against core current with the vo-vbp tie opened
 * vbp is driven from vdd (VBP = vdd - vbp) by a slow ramp, read as a quasi-static sweep: from 0.45 V (the core
-* partly on, where the first operating point converges) down to 0 (core off) over 0.9 ms, then up from 0 to 0.95 V
-* over 3.8 ms (0.25 mV/us; the core's nodes settle in about 1 us). Only the rising ramp is measured. A DC sweep
-* from VBP = 0 stalled, or settled in false states (an npn13G2 sourcing current, with the kit model's thermal
-* node at NaN), in mismatch samples at ss_cold, 0 C; with the ramp every sample runs, in under 30 s.
+* partly on, where the first operating point converges) down to 0 (core off) over 0.9 ms, held to 1.4 ms, then up
+* from 0 to 0.95 V over 15.2 ms (0.0625 mV/us). Only the rising ramp is measured. Rate check (tt and ss_cold,
+* 0 C, nominal): at 4x this rate i_ambiguous_ua read 0.02 to 0.03 uA low; at half this rate it moves by under
+* 0.003 uA, and the release current by under 0.001 uA. A DC sweep from VBP = 0 stalled, or settled in false
+* states (an npn13G2 sourcing current, with the kit model's thermal node at NaN), in mismatch samples at ss_cold,
+* 0 C; with the ramp every sample runs. The step is held to 10 us: at 20 us one sample (ss_cold, 0 C, seed 4)
+* stopped with "timestep too small" at the release (with the npn13G2's self-heating off as well); at 10 us and at
+* 5 us it ran, and its figures agreed within 0.001 uA.
 * vo is left on its own cap (XCC inside the core); it feeds nothing measured here.
 * i_first_na: the core current at the ramp's start; no figures unless it is under 50 nA.
 * Core current = the vtop copy (VMT). The start-up's sink on vbp is measured through VMSU.
@@ -17,7 +21,7 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 Xcore vdd 0 vo vbp va vtop daeref_core
 VMSU vbp vbpsu 0
 Xsu vdd 0 vbpsu va daeref_startup
-VBP vdd vbp PWL(0 0.45 0.1m 0.45 1m 0 1.1m 0 4.9m 0.95)
+VBP vdd vbp PWL(0 0.45 0.1m 0.45 1m 0 1.4m 0 16.6m 0.95)
 * supply from {vdd} through 10 ohm and 1 nH
 VS vsrc 0 {vdd}
 RS vsrc vs1 10
@@ -33,11 +37,11 @@ xbuf  vtap vref vref vdd 0 ib daeref_buffer
 Cload vref 0 10p
 .option method=gear reltol=1e-4
 .control
-tran 5u 4.9m 0 5u
-* onto a 5 us grid; the rising ramp starts at 1.1 ms, point 220
+tran 20u 16.6m 0 10u
+* onto a 20 us grid (1.25 mV of VBP a point); the rising ramp starts at 1.4 ms, point 70
 linearize i(vmt) i(vmsu) v(va) v(xcore.vb) v(vtop)
 let na = length(time)
-let k0 = 220
+let k0 = 70
 let t_start_ms = time[k0]*1e3
 let n = na - k0
 let ic = i(vmt)[k0,na-1]
@@ -71,12 +75,13 @@ while k lt n
   end
   let k = k + 1
 end
-* i_ambiguous: highest current up to the peak with dv below +3 sigma
+* i_ambiguous: highest current up to the peak with dv below +3 sigma, interpolated between the last point
+* below and the next one (the peak itself is above), so that it does not depend on the grid
 let iamb = 0
 let k = 0
-while k le kpk
+while k lt kpk
   if dv[k] lt three_sigma
-    let iamb = ic[k]
+    let iamb = ic[k] + (ic[k+1]-ic[k])*(three_sigma-dv[k])/(dv[k+1]-dv[k])
   end
   let k = k + 1
 end
@@ -113,7 +118,7 @@ echo "dv_peak_mv = $&dv_peak_mv"
 let i_first_na = ic[0]*1e9
 echo "i_first_na = $&i_first_na"
 echo "t_start_ms = $&t_start_ms"
-let ok = (i_core_ua gt 1.4) & (i_core_ua lt 2.6) & (vtop_mv gt 370) & (vtop_mv lt 460) & (i_first_na lt 50) & (abs(t_start_ms - 1.1) lt 1e-6)
+let ok = (i_core_ua gt 1.4) & (i_core_ua lt 2.6) & (vtop_mv gt 370) & (vtop_mv lt 460) & (i_first_na lt 50) & (abs(t_start_ms - 1.4) lt 1e-6)
 if ok
   echo "zero_crossings = $&zero_crossings"
   echo "zero_crossings_released = $&zero_crossings_released"

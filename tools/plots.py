@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws the README's plots from a sign-off run's vectors (schematic, the run in build/signoff/daeref/spec).
 
-Usage: python tools/plots.py [RUN_SPEC_DIR]      writes docs/plots/*.png (generated files)
+Usage: python tools/plots.py RUN_SPEC_DIR "RUN"      writes docs/plots/*.png (generated files)
+RUN names the sign-off run the vectors come from (date and commit); it is printed in each plot's title.
 """
 import sys
 from pathlib import Path
@@ -15,10 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from daeref import measure, raw  # noqa: E402
 
-spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/daeref/spec"
+if len(sys.argv) != 3:
+    sys.exit(__doc__)
+spec = Path(sys.argv[1])
 out = ROOT / "docs/plots"
 out.mkdir(parents=True, exist_ok=True)
-SRC = "schematic; signoff run"
+SRC = "schematic; signoff run " + sys.argv[2]
 
 # buffer loop gain at the three corners
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)

@@ -82,13 +82,12 @@ therefore drives the buffer through 240 kohm rather than 180 kohm.
 ## Simulation
 
 **Operating points of the whole macro failed in mismatch samples ("singular matrix", gmin stepping failed).**
-Symptom: the trim bench stalled for minutes on some codes of some samples, and a start-up crossing sample hung
-at the core-off point.
+Symptom: the trim bench stalled for minutes on some codes of some samples.
 Cause: the 550 resistor instances of the strings, and the core-off state with pA in the diodes, leave nearly
 floating nodes at the start of the Newton iterations.
-Fix: `rshunt=1e13` in the sign-off configuration's [spice] options (the coreloop and startcross decks carry
-1e12). That is 0.1 pA/V from every node to ground: under 0.1 pA at the working point, against 57 nA in a diode.
-One code that had not converged in 100 s now solves in 3.6 s.
+Fix: `rshunt=1e13` in the sign-off configuration's [spice] options (the coreloop deck carries 1e12). That is
+0.1 pA/V from every node to ground: under 0.1 pA at the working point, against 57 nA in a diode. One code that had
+not converged in 100 s now solves in 3.6 s. It did not cure the start-up crossing bench (see its section).
 
 ## Open
 
@@ -118,10 +117,22 @@ Cause: near zero current the kit's npn13G2 self-heating node is ill-conditioned 
 limiting function received NaN"), and with the OTA's tail off the open vo node had no DC path. Each DC point
 starts Newton from the last, so one false state carried through the sweep. rshunt=1e13 and 1e12 did not help.
 Fix: the bench drives vbp with a slow ramp and reads the transient as a quasi-static sweep: from an operating point
-at VBP = 0.45 V (core partly on, converges in every sample tried) down to 0 over 0.9 ms, then up to 0.95 V over
-3.8 ms (0.25 mV/us against node settling of about 1 us). Only the rising ramp is measured, on a 5 us grid. With it,
-`signoff sim signoff/daeref.toml startcross --corner ss_cold` (schematic, 5 samples at 0 and 100 C) ran its 12
-runs in 1 min 51 s on three cores, every row met, worst release margin 0.19 uA (sample 1, 0 C); the tt and ff_hot
-runs also met every row. At tt the ramp agrees with the earlier DC sweep: working crossing 1.891 uA against
-1.890 uA, release 1.17 uA against 1.20 uA.
-The bench prints the core current at the ramp's start (i_first_na, under 50 nA or no figures).
+at VBP = 0.45 V (core partly on, converges in every sample tried) down to 0, then up to 0.95 V over 15.2 ms
+(0.0625 mV/us), with steps of at most 10 us. Only the rising ramp is measured, on a 20 us grid, and i_ambiguous_ua
+is interpolated between grid points. The bench prints the core current at the ramp's start (i_first_na, under
+50 nA or no figures) and the ramp's start time (t_start_ms, or no figures).
+
+**The first ramp was too fast, and read the margin high.**
+Symptom: with the ramp over 3.8 ms, i_ambiguous_ua rose by 0.014 to 0.019 uA when the ramp was slowed to half,
+and by 0.02 to 0.03 uA at a quarter (tt and ss_cold, 0 C, nominal): the release margin read up to 0.05 uA high.
+Cause: the core's nodes lag the ramp (V_A - V_B at a given current trails by some microseconds).
+Fix: the ramp over 15.2 ms. Halving its rate again moved i_ambiguous_ua by under 0.003 uA and the release current
+by under 0.001 uA. At tt, 0 C the ramp now gives i_ambiguous_ua 0.790 uA against 0.794 uA from the DC sweep.
+
+**One ramp run stopped with "timestep too small" at the release.**
+Symptom: ss_cold, 0 C, sample 4 stopped at 9.16 ms (VBP 0.485 V, where the start-up releases) with steps of up to
+20 us; itl4=100 did not help, nor did the npn13G2's self-heating switched off in a copy of the netlist.
+Fix: steps of at most 10 us. The sample then ran, and its figures agreed with a run at 5 us within 0.001 uA.
+With it, `signoff sim signoff/daeref.toml startcross --corner C` (schematic, 5 samples at 0 and 100 C) met both
+rows at tt, ss_cold and ff_hot: one crossing above the release in all 30 runs, worst release margin 0.152 uA
+(ss_cold, 0 C, sample 1). The sample rows now run at the three corners in the sign-off.
