@@ -29,10 +29,10 @@ unity gain. The tapped (not switched-in-series) ladder keeps the switches' resis
 ## Results
 
 Every figure below is from the schematic (transistors with the kit's models and estimated wire loads; no block
-is drawn yet), from the table (spec/table.md) of `signoff run signoff/daeref.toml` of 2026-12-24 23:31 UTC on commit 8ca0a1c (run by .ci/run on a clean clone),
+is drawn yet), from the table (spec/table.md) of `signoff run signoff/daeref.toml` of 2026-12-25 00:04 UTC on commit 1be7d0a (run by .ci/run on a clean clone),
 at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with 10
 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows. That run ended
-SIGNOFF OPEN: the model's PSRR agreement row has no model bench yet (signoff/pending). The last six rows are the
+SIGNOFF OPEN: the model's PSRR agreement row has no model bench yet (signoff/pending). The last four rows are the
 project's own, from the design reviews.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -53,16 +53,15 @@ project's own, from the design reviews.
 | Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 |  | uVrms |  |  |  | not measured (stretch) |
 | Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 | 27 |  | ff_hot sample 5 | 5 | 27 | met on the schematic |
 | V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met on the schematic |
-| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.3077 | uA | tt temp=0 sample 1 | 0.3077 | 0.95322 | met on the schematic |
+| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15159 | uA | ss_cold temp=0 sample 1 | 0.15159 | 1.3863 | met on the schematic |
 | Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 10.998 | us | ss_cold sample 2 | 10.952 | 10.998 | met on the schematic |
-| One zero crossing of V_A - V_B above the release current at every corner, 0 and 100 C (nominal devices) | at least 1, at most 1 | 1 |  | tt temp=0 | 1 | 1 | met on the schematic |
-| Release current above the ambiguous current at every corner, 0 and 100 C (nominal devices) | at least 0 | 0.28701 | uA | ss_cold temp=0 | 0.28701 | 1.3047 | met on the schematic |
 
 ![Trimmed output over temperature, tt, 10 samples](docs/plots/trimmed_vref.png)
 ![Buffer loop gain at the three corners](docs/plots/buffer_loop.png)
 ![Start-up from a 10 us supply ramp](docs/plots/startup.png)
 
-The plots are drawn by `tools/plots.py` from the same run's vectors (generated files). The start-up plot shows
+The plots are drawn by `tools/plots.py` from the vectors of the run named in each title (generated files; the
+netlists have not changed since that run). The start-up plot shows
 vref overshooting to about 0.6 V for about 1 us near the end of the supply ramp before it settles; the start-up
 row is met, and the overshoot is an open item (design notes, section Open).
 
