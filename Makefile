@@ -2,14 +2,15 @@
 #   make          the macro at typical: its benches at tt, figures printed
 #   make check    the tests, then `signoff run` on each configuration in signoff/
 #   make gmid     remake the gm/ID tables from ngspice sweeps (data/gmid, generated files)
-#   make corners  the sign-off benches at every corner outside `signoff run` (long; results in build/)
+#   make layout     the drawn buffer's GDS (build/gds/daeref_buffer.gds)
+#   make crossings  each block's shortest bench at the crossings of the ranges (outside CI; results in doc/)
 
 PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := idle psrr loop coreloop step startup startcross offset
 
-.PHONY: all typical check test signoff venv gmid clean
+.PHONY: all typical check test signoff venv gmid layout crossings clean
 
 all: typical
 
@@ -32,6 +33,12 @@ check: test signoff
 
 gmid: venv
 	$(PY) tools/gmid_sweep.py
+
+layout: venv
+	$(PY) layout/daeref_buffer.py build/gds/daeref_buffer.gds
+
+crossings: venv
+	$(PY) tools/crossings.py
 
 clean:
 	rm -rf build

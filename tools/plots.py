@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the README's plots from a sign-off run's vectors (schematic, the run in build/signoff/daeref/spec).
 
-Usage: python tools/plots.py RUN_SPEC_DIR "RUN"      writes docs/plots/*.png (generated files)
+Usage: python tools/plots.py RUN_SPEC_DIR "RUN"      writes doc/plots/*.png (generated files)
 RUN names the sign-off run the vectors come from (date and commit); it is printed in each plot's title.
 """
 import sys
@@ -19,7 +19,7 @@ from daeref import measure, raw  # noqa: E402
 if len(sys.argv) != 3:
     sys.exit(__doc__)
 spec = Path(sys.argv[1])
-out = ROOT / "docs/plots"
+out = ROOT / "doc/plots"
 out.mkdir(parents=True, exist_ok=True)
 SRC = "schematic; signoff run " + sys.argv[2]
 

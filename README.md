@@ -56,9 +56,9 @@ project's own, from the design reviews.
 | The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15159 | uA | ss_cold temp=0 sample 1 | 0.15159 | 1.3863 | met on the schematic |
 | Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 10.998 | us | ss_cold sample 2 | 10.952 | 10.998 | met on the schematic |
 
-![Trimmed output over temperature, tt, 10 samples](docs/plots/trimmed_vref.png)
-![Buffer loop gain at the three corners](docs/plots/buffer_loop.png)
-![Start-up from a 10 us supply ramp](docs/plots/startup.png)
+![Trimmed output over temperature, tt, 10 samples](doc/plots/trimmed_vref.png)
+![Buffer loop gain at the three corners](doc/plots/buffer_loop.png)
+![Start-up from a 10 us supply ramp](doc/plots/startup.png)
 
 The plots are drawn by `tools/plots.py` from the vectors of the run named in each title (generated files; the
 netlists have not changed since that run). The start-up plot shows
@@ -87,4 +87,4 @@ netlists are written by `tools/gen_core.py` and `tools/gen_trim.py` (generated f
 | daeref/ | measurement code: raw reader, loop margins, PSRR, settling and start-up times, box drift, gm/ID lookup, the benches' post scripts and the trim search |
 | signoff/ | daeref.toml (benches, cells, faults, the project's own rows), the copy of the locked limits, pending |
 | tests/ | pytest cases (self-made inputs in tests/cases/), planted faults in tests/faults/ |
-| docs/ | design-notes.md (each design failure: symptom, cause, fix), review.md (the review table) |
+| doc/ | design-notes.md (each design failure: symptom, cause, fix), review.md (the review table) |
