@@ -3,6 +3,7 @@
 #   make check    the tests, then `signoff run` on each configuration in signoff/
 #   make gmid     remake the gm/ID tables from ngspice sweeps (data/gmid, generated files)
 #   make layout     the drawn buffer's GDS (build/gds/daeref_buffer.gds)
+#   make layout_plot  the same, and its picture doc/plots/buffer_layout.png (a generated file)
 #   make crossings  each block's shortest bench at the crossings of the ranges (outside CI; results in doc/)
 
 PY      := .venv/bin/python
@@ -10,7 +11,7 @@ SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := idle psrr loop coreloop step startup startcross offset
 
-.PHONY: all typical check test signoff venv gmid layout crossings clean
+.PHONY: all typical check test signoff venv gmid layout layout_plot crossings clean
 
 all: typical
 
@@ -26,7 +27,7 @@ typical: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff
@@ -36,6 +37,9 @@ gmid: venv
 
 layout: venv
 	$(PY) layout/daeref_buffer.py build/gds/daeref_buffer.gds
+
+layout_plot: venv
+	$(PY) layout/daeref_buffer.py build/gds/daeref_buffer.gds --png doc/plots/buffer_layout.png
 
 crossings: venv
 	$(PY) tools/crossings.py

@@ -1,0 +1,90 @@
+# ============================================================
+# post_drawn.py  figures of the drawn buffer's own benches
+# ============================================================
+"""Figures of the drawn buffer's benches, from the raw files each deck writes into its run folder.
+
+    python -m daeref.post_drawn buffer_loop [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
+
+The operating state is printed first. Outside the working state the run prints no figure and exits 1.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+# ------------------------------------------------------------
+# Working state of the buffer alone
+# ------------------------------------------------------------
+# Output within 10% of its 400 mV input, the bench's 2.5 uA sink, and a supply current near 23.5 Ib
+WORKING = {
+    "vout_mv": (360.0, 440.0),
+    "ib_ua":   (2.0,   3.0),
+    "idd_ua":  (20.0,  120.0),
+}
+
+
+class StateError(RuntimeError):
+    pass
+
+
+def say(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+
+
+def check_state(state: dict) -> None:
+    bad = []
+    for name, value in state.items():
+        say(name, value)
+        low, high = WORKING[name]
+        if not (np.isfinite(value) and low <= value <= high):
+            bad.append(f"{name} = {value:.4g} outside {low:g}..{high:g}")
+    if bad:
+        raise StateError("not the working state: " + "; ".join(bad))
+
+
+# ------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------
+def buffer_loop(d: Path) -> None:
+    op = raw.plot(d / "buffer_loop_op.raw", "")
+    check_state({
+        "vout_mv": float(op["v(out)"][0]) * 1e3,
+        "ib_ua":   float(op["i(vib)"][0]) * 1e6,  # ib flows from the buffer into the sink
+        "idd_ua":  -float(op["i(vsup)"][0]) * 1e6,
+    })
+
+    # injection on inn through 1 TF with the tie open at AC: out = -A inn, so L = -out/inn
+    p = raw.plot(d / "buffer_loop_ac.raw", "ac")
+    loop = -p["v(out)"] / p["v(inn)"]
+    result = measure.margins(p.scale, loop)
+    say("dc_gain_db", result.dc_gain_db)
+    say("f_unity_mhz", result.f_unity_hz / 1e6)
+    say("pm_deg", result.pm_deg)
+    if result.bounded:
+        print("note: the loop's phase never reaches -180 degrees up to the sweep's end; gm_db is |L| there")
+    say("gm_db", result.gm_db)
+
+
+BENCHES = {"buffer_loop": buffer_loop}
+
+
+def main(argv: list[str]) -> int:
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m daeref.post_drawn {{{'|'.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    d = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[0]](d)
+    except (StateError, measure.MeasureError, raw.RawError, FileNotFoundError, KeyError) as e:
+        print(f"error: {argv[0]}: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
