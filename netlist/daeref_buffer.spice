@@ -62,13 +62,14 @@ XM11 o2   d9   vss  vss  sg13_lv_nmos w=5.4u   l=4u   ng=1
 * ---- output stage -------------------------------------------
 * 12 Ib, 10.7 Ib at tt through MSW. During the supply ramp o1 lags vdd and M14 would charge the load
 * before the bias is up, so MSW opens M14's source until the mirror load carries current (its gate is d5,
-* not ib, so it closes only once stage one steers o1). MPU keeps o1 within a diode drop of ib meanwhile.
-* In operation o1 sits about 50 mV below ib, so MPU is off (0.3 pA at tt). A gate on the tail held o1
-* closer but leaked at ff, 100 C and cost 14 dB of supply rejection.
+* not ib, so it closes only once stage one steers o1). MPU keeps o1 within a diode drop of d5.
+* Tie MPU to d5, not ib: when the folding sinks come up, M6 pulls o1 to ground long before the loads'
+* gates let d5 fall, and with o1 at ground M14 drove vref 20 to 36% over final as MSW closed. In
+* operation o1 rests 5 to 29 mV above d5, so MPU is reverse biased.
 XM13 out  o2   vss  vss  sg13_lv_nmos w=25.8u  l=3u   ng=3  $ three 8.6u/3u units, gm/ID 12
 XM14 out  o1   s14  vdd  sg13_lv_pmos w=9.72u  l=0.5u ng=12 $ twelve M9 fingers, gm/ID 10
 XMSW s14  d5   vdd  vdd  sg13_lv_pmos w=48u    l=0.13u ng=12 $ triode at M7's V_SG, 8 mV drop at tt
-XMPU o1   o1   ib   vdd  sg13_lv_pmos w=1u     l=2u   ng=1  $ diode from ib, long for low leakage
+XMPU o1   o1   d5   vdd  sg13_lv_pmos w=1u     l=2u   ng=1  $ diode from d5, long for low leakage
 
 * ---- compensation -------------------------------------------
 XCM  out  f2   cap_cmim  w=64.8u  l=64.8u      $ Cm 6.3 pF
