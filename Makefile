@@ -9,7 +9,7 @@
 PY      := .venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := idle psrr loop coreloop step startup startcross offset
+TT_BENCHES := idle psrr loop coreloop step startup startcross offset noise buffer_noise
 
 .PHONY: all typical check test signoff venv gmid layout layout_plot crossings clean
 

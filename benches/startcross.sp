@@ -5,9 +5,9 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 * 0 C, nominal): at 4x this rate i_ambiguous_ua read 0.02 to 0.03 uA low; at half this rate it moves by under
 * 0.003 uA, and the release current by under 0.001 uA. A DC sweep from VBP = 0 stalled, or settled in false
 * states (an npn13G2 sourcing current, with the kit model's thermal node at NaN), in mismatch samples at ss_cold,
-* 0 C; with the ramp every sample runs. The step is held to 10 us: at 20 us one sample (ss_cold, 0 C, seed 4)
-* stopped with "timestep too small" at the release (with the npn13G2's self-heating off as well); at 10 us and at
-* 5 us it ran, and its figures agreed within 0.001 uA.
+* 0 C; with the ramp every sample runs. The step is held to 2 us because the release is abrupt: at 10 us, and
+* at 5 us once the buffer was resized, the nominal run at ss_cold, 0 C stopped there with "timestep too small".
+* At 5 us and 2 us, where both ran, the figures agreed within 0.0001 uA.
 * vo is left on its own cap (XCC inside the core); it feeds nothing measured here.
 * i_first_na: the core current at the ramp's start; no figures unless it is under 50 nA.
 * Core current = the vtop copy (VMT). The start-up's sink on vbp is measured through VMSU.
@@ -17,6 +17,7 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 *   V_A - V_B is still below the OTA's +3 sigma offset (sigma 0.376 mV: pair 0.28 mV, load 0.52 mV x gm 0.48).
 * i_release_ua: the lowest core current at which the start-up's sink on vbp falls below the core current
 *   (the OTA's tail is a 1:1 copy of it, the most its output can push against the sink).
+* i_sink_na: the start-up's current out of vbp at the working crossing, released (its leakage).
 * State: i_core_ua and vtop_mv at the working crossing; no figures unless that is the working point.
 Xcore vdd 0 vo vbp va vtop daeref_core
 VMSU vbp vbpsu 0
@@ -37,7 +38,7 @@ xbuf  vtap vref vref vdd 0 ib daeref_buffer
 Cload vref 0 10p
 .option method=gear reltol=1e-4
 .control
-tran 20u 16.6m 0 10u
+tran 20u 16.6m 0 2u
 * onto a 20 us grid (1.25 mV of VBP a point); the rising ramp starts at 1.4 ms, point 70
 linearize i(vmt) i(vmsu) v(va) v(xcore.vb) v(vtop)
 let na = length(time)
@@ -53,6 +54,7 @@ let three_sigma = 3*0.376e-3
 let nz = 0
 let icross = 0
 let vcross = 0
+let scross = 0
 let k = 1
 while k lt n
   if (ic[k] gt 1e-8) & (ic[k-1] gt 1e-8)
@@ -60,6 +62,7 @@ while k lt n
       let nz = nz + 1
       let icross = ic[k-1] + (ic[k]-ic[k-1])*dv[k-1]/(dv[k-1]-dv[k])
       let vcross = vt[k-1] + (vt[k]-vt[k-1])*dv[k-1]/(dv[k-1]-dv[k])
+      let scross = isink[k-1] + (isink[k]-isink[k-1])*dv[k-1]/(dv[k-1]-dv[k])
     end
   end
   let k = k + 1
@@ -127,6 +130,8 @@ if ok
     echo "i_release_ua = $&i_release_ua"
     let release_margin_ua = i_release_ua - i_ambiguous_ua
     echo "release_margin_ua = $&release_margin_ua"
+    let i_sink_na = scross*1e9
+    echo "i_sink_na = $&i_sink_na"
   else
     echo "error: the start-up never releases"
   end

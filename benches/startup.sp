@@ -9,8 +9,8 @@ Lsup vl vdd 1n
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref
 Cload vref 0 10p
 .control
-save v(vref) v(xdut.va) v(xdut.vtop)
+save v(vref) v(xdut.va) v(xdut.vtop) v(xdut.vtap)
 tran 10n 60u
-write startup.raw v(vref) v(xdut.va) v(xdut.vtop)
+write startup.raw v(vref) v(xdut.va) v(xdut.vtop) v(xdut.vtap)
 .endc
 .end

@@ -202,3 +202,58 @@ def box_drift_ppm(temps, values, v_nom: float | None = None) -> float:
         raise MeasureError("drift needs two temperatures or more")
     v_nom = float(np.mean(v)) if v_nom is None else v_nom
     return float((v.max() - v.min()) / (v_nom * span) * 1e6)
+
+
+# ---- start-up peak ----
+
+def peak_over_final_pct(t, y, t_start: float, final: float, t_end: float | None = None) -> float:
+    """Highest y from t_start to t_end (default: the last sample) as a percent over final.
+
+    With t_end at the start of the window that final is averaged over, a rise that never passes final
+    gives a figure <= 0."""
+    t, y = _check_wave(t, y)
+    if final <= 0:
+        raise MeasureError("final value not positive: no percent over it")
+    t_end = t[-1] if t_end is None else t_end
+    sel = (t >= t_start) & (t <= t_end)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError("fewer than three points between the start and the end")
+    return float((np.max(y[sel]) / final - 1.0) * 100.0)
+
+
+# ---- noise ----
+
+def _check_density(f, s):
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s)
+    if np.iscomplexobj(s):
+        s = np.abs(s)
+    s = np.asarray(s, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 3:
+        raise MeasureError("a density needs matching vectors of three points or more")
+    if not np.all(np.diff(f) > 0) or f[0] <= 0:
+        raise MeasureError("the frequencies are not positive and rising")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(s < 0):
+        raise MeasureError("the density holds NaN, infinite or negative values")
+    return f, s
+
+
+def noise_density(f, s, f0: float) -> float:
+    """Density at f0 (V/sqrt(Hz)), interpolated on log axes."""
+    f, s = _check_density(f, s)
+    if not (f[0] * (1 - 1e-9) <= f0 <= f[-1] * (1 + 1e-9)):
+        raise MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    if np.any(s == 0):
+        return float(np.interp(np.log10(f0), np.log10(f), s))
+    return float(10 ** np.interp(np.log10(f0), np.log10(f), np.log10(s)))
+
+
+def noise_total(f, s, f_lo: float, f_hi: float) -> float:
+    """RMS noise (V) from f_lo to f_hi: the integral of s^2 df, taken as s^2 f over ln f (trapezoid)."""
+    f, s = _check_density(f, s)
+    if not (f[0] * (1 - 1e-9) <= f_lo < f_hi <= f[-1] * (1 + 1e-9)):
+        raise MeasureError(f"band {f_lo:g}..{f_hi:g} Hz is not inside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    x = np.log(f[sel])
+    g = s[sel] ** 2 * f[sel]
+    return float(np.sqrt(np.sum(0.5 * (g[1:] + g[:-1]) * np.diff(x))))

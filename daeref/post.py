@@ -113,12 +113,16 @@ def loop(d: Path) -> None:
 
 def startup(d: Path) -> None:
     p = raw.plot(d / "startup.raw", "tran")
-    t, v = p.scale, p["v(vref)"]
+    t, v, tap = p.scale, p["v(vref)"], p["v(xdut.vtap)"]
     check_state({"va_mv": float(p["v(xdut.va)"][-1]) * 1e3, "vtop_mv": float(p["v(xdut.vtop)"][-1]) * 1e3,
                  "vref_mv": float(v[-1]) * 1e3})
     # the run lasts 60 us, three times the 20 us limit; the final value is the mean of its last 5 us
     final = _tail_mean(t, v, 5e-6)
     say("t_start_us", measure.startup_time(t, v, t_start=0.0, band=0.01, final=final, min_window=40e-6) * 1e6)
+    say("startup_peak_pct", measure.peak_over_final_pct(t, v, t_start=0.0, final=final, t_end=t[-1] - 5e-6))
+    # the ladder's tap: the core's own share of the peak, without the buffer's
+    say("vtap_peak_pct", measure.peak_over_final_pct(t, tap, t_start=0.0, final=_tail_mean(t, tap, 5e-6),
+                                                     t_end=t[-1] - 5e-6))
 
 
 def step(d: Path) -> None:
@@ -131,7 +135,17 @@ def step(d: Path) -> None:
     say("settle_fall_ns", measure.settling_time(t, out, 10e-6, 0.5, 0.3, t_end=15e-6, min_window=2e-6) * 1e9)
 
 
-BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step}
+def noise(d: Path) -> None:
+    check_state(_op_state(d, "noise_op.raw"))
+    p = raw.plot(d / "noise.raw", "noise")
+    f, s = p.scale, p["onoise_spectrum"]
+    for name, f0 in (("noise_10_nv", 10.0), ("noise_1k_nv", 1e3), ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6)):
+        say(name, measure.noise_density(f, s, f0) * 1e9)
+    say("noise_uvrms", measure.noise_total(f, s, 10.0, 1e6) * 1e6)
+
+
+BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step,
+           "noise": noise}
 
 
 def main(argv: list[str]) -> int:

@@ -350,6 +350,10 @@ XS3_2 l4_1 bb3 l3_2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS3_3 l4_1 b3 l3_3 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS4_0 vtap bb4 l4_0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XS4_1 vtap b4 l4_1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* ---- output filter: cap_cmim from vtap to vss, a low-pass on the tap at no extra current.
+* Sized at the worst source resistance (about 300 kohm at ss, 0 C: trimmed codes up to 24, wcs units, 61 kohm of
+* tree), so tau stays at or under 1 us there and the start-up keeps its margin. w=l=44.5u: 3.0 pF, 3.3 pF at wcs.
+XCF vtap vss cap_cmim w=44.5u l=44.5u
 * ---- wire loads: vtap to the buffer's gate, vtop from the core, tap lines ladder-to-tree, bit lines across the tree
 * wire-load estimate
 Cw_vtap vtap vss 20f

@@ -190,3 +190,63 @@ def test_box_drift():
     assert m.box_drift_ppm(T, vp, v_nom=0.4) == pytest.approx(2e-6 * 2500 / 100 * 1e6, rel=1e-6)
     with pytest.raises(m.MeasureError):
         m.box_drift_ppm([27, 27], [0.4, 0.41])
+
+
+# ---- start-up peak ----
+
+def test_peak_known_overshoot():
+    t = np.linspace(0, 60e-6, 6001)
+    y = 0.4 * np.clip(t / 10e-6, 0, 1) + 0.1 * np.exp(-((t - 20e-6) / 0.5e-6) ** 2)
+    assert m.peak_over_final_pct(t, y, 0.0, 0.4) == pytest.approx(25.0, abs=0.01)
+    # a final value of twice the true one halves the ratio: the figure must move
+    assert m.peak_over_final_pct(t, y, 0.0, 0.8) < -30
+
+
+def test_peak_monotonic_rise_is_not_positive():
+    t = np.linspace(0, 60e-6, 601)
+    y = 0.4 * (1 - np.exp(-t / 3e-6))
+    assert m.peak_over_final_pct(t, y, 0.0, float(y[-1])) <= 0
+    # a peak after t_end is left out
+    y2 = y + 0.1 * np.exp(-((t - 58e-6) / 0.5e-6) ** 2)
+    assert m.peak_over_final_pct(t, y2, 0.0, 0.4, t_end=55e-6) <= 0
+    assert m.peak_over_final_pct(t, y2, 0.0, 0.4) > 20
+
+
+def test_peak_refuses_bad_input():
+    t = np.linspace(0, 60e-6, 601)
+    with pytest.raises(m.MeasureError):
+        m.peak_over_final_pct(t, np.full_like(t, np.nan), 0.0, 0.4)
+    with pytest.raises(m.MeasureError):
+        m.peak_over_final_pct(t, np.ones_like(t), 0.0, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.peak_over_final_pct(t, np.ones_like(t), 70e-6, 1.0)
+
+
+# ---- noise ----
+
+def test_noise_white_total_and_density():
+    f = np.logspace(1, 6, 101)
+    s = np.full_like(f, 100e-9)
+    assert m.noise_density(f, s, 1e3) == pytest.approx(100e-9, rel=1e-9)
+    assert m.noise_total(f, s, 10, 1e6) == pytest.approx(100e-9 * np.sqrt(1e6 - 10), rel=1e-3)
+
+
+def test_noise_flicker_total():
+    f = np.logspace(1, 6, 101)
+    s = 1e-6 / np.sqrt(f)  # 1 uV/sqrt(Hz) at 1 Hz, 1/f in power
+    assert m.noise_density(f, s, 100.0) == pytest.approx(1e-7, rel=1e-6)
+    assert m.noise_total(f, s, 10, 1e6) == pytest.approx(1e-6 * np.sqrt(np.log(1e5)), rel=1e-6)
+    # four times the power is twice the rms
+    assert m.noise_total(f, 2 * s, 10, 1e6) == pytest.approx(2e-6 * np.sqrt(np.log(1e5)), rel=1e-6)
+
+
+def test_noise_refuses_bad_input():
+    f = np.logspace(1, 6, 11)
+    with pytest.raises(m.MeasureError):
+        m.noise_total(f, np.full_like(f, np.nan), 10, 1e6)
+    with pytest.raises(m.MeasureError):
+        m.noise_total(f, np.ones_like(f), 1, 1e6)  # band outside the sweep
+    with pytest.raises(m.MeasureError):
+        m.noise_density(f, np.ones_like(f), 1e7)
+    with pytest.raises(m.MeasureError):
+        m.noise_total(f[::-1], np.ones_like(f), 10, 1e6)

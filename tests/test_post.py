@@ -61,3 +61,58 @@ def test_step_both_edges(tmp_path, capsys):
     assert float(figs["settle_rise_ns"]) == pytest.approx(tau_r * np.log(100) * 1e9, rel=0.01)
     assert float(figs["settle_fall_ns"]) == pytest.approx(tau_f * np.log(100) * 1e9, rel=0.01)
     assert float(figs["ib_ua"]) == pytest.approx(2.5)
+
+
+def startup_case(tmp_path, vref, names=("time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)", "v(xdut.vtap)")):
+    t = np.linspace(0, 60e-6, 6001)
+    cols = {"time": t, "v(vref)": vref(t), "v(xdut.va)": np.full_like(t, 0.63),
+            "v(xdut.vtop)": np.full_like(t, 0.415), "v(xdut.vtap)": 0.4 * (1 - np.exp(-t / 3e-6))}
+    write_ascii_raw(tmp_path / "startup.raw", list(names), [cols[n] for n in names])
+
+
+def _figures(out):
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.strip().splitlines() if " = " in line)}
+
+
+def test_startup_peak_known(tmp_path, capsys):
+    startup_case(tmp_path, lambda t: 0.4 * np.clip(t / 10e-6, 0, 1) + 0.08 * np.exp(-((t - 9e-6) / 0.4e-6) ** 2))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["startup_peak_pct"] == pytest.approx(100 * (0.4 * 0.9 + 0.08) / 0.4 - 100, abs=1.0)
+    assert "t_start_us" in figs
+    assert figs["vtap_peak_pct"] <= 0
+
+
+def test_startup_monotonic_peak_not_positive(tmp_path, capsys):
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / 3e-6)))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    assert _figures(capsys.readouterr().out)["startup_peak_pct"] <= 0
+
+
+def test_startup_missing_vector_fails(tmp_path, capsys):
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / 3e-6)),
+                 names=("time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"))
+    assert post.main(["startup", str(tmp_path)]) == 1
+    assert "startup_peak_pct" not in capsys.readouterr().out
+
+
+def noise_case(tmp_path, density, va=0.587):
+    write_ascii_raw(tmp_path / "noise_op.raw", ["v(vref)", "v(xdut.va)", "v(xdut.vtop)"],
+                    [np.array([0.4006]), np.array([va]), np.array([0.4155])], plotname="Operating Point")
+    f = np.logspace(1, 6, 101)
+    write_ascii_raw(tmp_path / "noise.raw", ["frequency", "onoise_spectrum"], [f, density(f)],
+                    plotname="Noise Spectral Density Curves")
+
+
+def test_noise_known_density(tmp_path, capsys):
+    noise_case(tmp_path, lambda f: np.full_like(f, 200e-9))
+    assert post.main(["noise", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["noise_1k_nv"] == pytest.approx(200, rel=1e-4)
+    assert figs["noise_uvrms"] == pytest.approx(0.2 * np.sqrt(1e6 - 10), rel=1e-3)
+
+
+def test_noise_false_state_prints_no_figure(tmp_path, capsys):
+    noise_case(tmp_path, lambda f: np.full_like(f, 200e-9), va=0.02)
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "noise_uvrms" not in capsys.readouterr().out

@@ -76,6 +76,10 @@ for lev in range(5):
         a(f"XS{lev}_{2*j} {n} bb{lev} {prev[2*j]} vss {sw}")
         a(f"XS{lev}_{2*j+1} {n} b{lev} {prev[2*j+1]} vss {sw}")
     prev = nxt
+a("""* ---- output filter: cap_cmim from vtap to vss, a low-pass on the tap at no extra current.
+* Sized at the worst source resistance (about 300 kohm at ss, 0 C: trimmed codes up to 24, wcs units, 61 kohm of
+* tree), so tau stays at or under 1 us there and the start-up keeps its margin. w=l=44.5u: 3.0 pF, 3.3 pF at wcs.""")
+a("XCF vtap vss cap_cmim w=44.5u l=44.5u")
 a("* ---- wire loads: vtap to the buffer's gate, vtop from the core, tap lines ladder-to-tree, bit lines across the tree")
 def cw(net, c):
     a("* wire-load estimate")
