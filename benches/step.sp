@@ -19,6 +19,8 @@ Vstep vs 0 pwl(0 0.3 5u 0.3 5.01u 0.5 10u 0.5 10.01u 0.3 15u 0.3)
 Rtap  vs inp 240k
 .control
 save v(vref) i(vib) v(inp)
+* KLU: with the extracted buffer at ff, 100 C the default sparse solver spent 10x longer per step factoring
+option klu
 tran 2n 15u
 write step.raw v(vref) i(vib)
 .endc

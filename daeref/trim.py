@@ -28,6 +28,10 @@ TARGET_V = 0.400
 SUPPLIES = (1.14, 1.2, 1.32)
 T_TRIM = 27
 CODES = range(32)
+# Codes are solved in Gray order, so each DC solve starts from a neighbour one pin away. In a mismatch sample
+# at ff_hot the walk still fell into a false state (Q2 array near 0.34 V, vtop 1.02 V) after code 23, so a
+# code outside the working state is solved once more from scratch, and still fails if it stays there.
+SOLVE_ORDER = [c ^ (c >> 1) for c in CODES]
 UP = list(range(T_TRIM, 101))      # 27..100: 74 points
 DOWN = list(range(T_TRIM, -1, -1))  # 27..0: 28 points
 GRID = list(range(0, 101, 5))      # the 5 C grid the figure is taken on
@@ -57,8 +61,19 @@ def deck(root: Path, header: str, netlist: str) -> str:
         "set wr_vecnames",
     ]
     # 1. the codes at 27 C, 1.2 V: each a one-point temperature sweep at 27 C
-    for code in CODES:
+    for code in SOLVE_ORDER:
         lines += _pins(code, 1.2)
+        lines += [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retry_deck(root: Path, header: str, netlist: str, codes: list[int]) -> str:
+    """Each code solved afresh: reset drops the last solution (the sample's mismatch stays)."""
+    base = deck(root, header, netlist).split(".control")[0]
+    lines = [base.rstrip("\n"), ".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += ["reset"] + _pins(code, 1.2)
         lines += [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -116,6 +131,13 @@ def main() -> int:
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (d / ".spiceinit").write_text(_spiceinit())
     _run(d, "trim_codes.sp", deck(root, header, netlist))
+
+    # false states of a walked solve, solved again from scratch
+    retry = [c for c in CODES if _bad_state(_table(d / f"code{c}.txt"))]
+    if retry:
+        _run(d, "trim_retry.sp", retry_deck(root, header, netlist, retry))
+    print(f"codes_resolved = {len(retry)}")
+
     vref = []
     for code in CODES:
         t = _table(d / f"code{code}.txt")

@@ -1,10 +1,12 @@
 # Daeref design notes
 
-Each design failure met, as symptom, cause and fix. Figures are from the schematic (ngspice 45, the kit's models),
-from block decks run while each block was designed unless a sign-off bench is named (`signoff sim
-signoff/daeref.toml BENCH --corner C`).
+Each design failure met while designing Daeref is kept here as symptom, cause and fix. Figures are from the
+schematic (ngspice 45, the kit's models) unless a note says extracted, when the buffer was simulated from its
+layout inside the schematic macro. A note names its run: a block deck run while the block was designed, or a
+sign-off bench (`signoff sim signoff/daeref.toml BENCH --corner C`, with the date where it matters). Notes
+dated 2026-12-25 from 01:30 UTC on come from the work that closed the corners and drew the buffer.
 
-## Core (daeref_core)
+## 1. Core (daeref_core)
 
 **A flat current is not a flat reference.**
 Symptom: with R1/R0 = 9.5, set for a temperature-flat branch current from V_BE's -1.71 mV/K, v(vtop) into the
@@ -24,7 +26,7 @@ Fix: the OTA runs at I, its loads are half the mirror unit at half its current (
 w=24u l=8u (gm/ID 25), and 6.3 pF of cap_cmim runs from vo to vdd. Crossover is now 570 kHz with 66 degrees of
 phase margin at tt (coreloop).
 
-## Start-up (daeref_startup)
+## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
 Symptom: an NMOS inverter sensing va released at 0.67 uA of core current. That is the current at which
@@ -44,7 +46,43 @@ Fix: a PMOS pull-down (source on vbp) driven by an inverter. When off, its gate 
 Cause: the pull-up PMOS, whose gate is on va, sees V_SG = vdd - va, which is 0.86 V there.
 Fix: four w=0.15u l=10u devices in series. It now draws 0.22 uA there.
 
-## Buffer (daeref_buffer) and bias generator (daeref_bias)
+**The core ran 58% over its final current when the start-up let go.**
+Symptom: in the startup bench at tt, 0 C (more nodes saved), vtop reached 657 mV at 8.25 us against 415 mV
+final, and vtap 743 mV. vref peaked at 613 mV.
+Cause: the pull-down was a PMOS follower that held vbp about |V_TP| (465 to 490 mV) above vss. The mirror's
+V_SG is vdd - vbp, so it grew with the supply ramp (0.12 V/us) and the core current doubled about every
+0.25 us. At 8.0 us V_SG was already at its final 0.49 V. The release tripped at about 8.2 us, at 0.525 V and
+1.6 times the final current, and the OTA took about 0.4 us to pull vbp back. No release is fast enough
+against an exponential, so the current has to be bounded while the start-up acts.
+Fix: the start-up forces a current instead of a voltage. A switched resistor (three rppd w=1u l=154u, about
+120 kohm) draws vbp/R out of vbp, and a switched diode of four mirror units supplies it from vdd, so each core
+unit copies a fixed share whatever the ramp does: 1.95 uA at tt, 1.43 uA at ss (1.14 V, 0 C) and 2.8 uA at ff
+(1.32 V, 100 C), the block alone with va at 0. The OTA finishes the start from below at tt and ss and pulls
+the core down to its final 2.05 uA at ff. The release sense is unchanged. In the startup bench at tt, ss_cold
+and ff_hot, 0 and 100 C, vtap now never exceeds its final value by more than 0.14% and vtop by 0.16%. The
+start-up time rose from 7.9..11.0 us to 9.0..13.7 us, mostly from the ladder's output filter.
+
+**A thin-oxide NMOS switch leaked up to 15 nA onto vbp.**
+Symptom: with the forced-current resistor switched at its bottom by a sg13_lv_nmos (w=1u l=1u, gate at 0 once
+released), the start-up drew 14.7 nA out of vbp at ff, 1.32 V, 100 C (block deck, va at 0.464 V); two
+w=1u l=2u in series drew 3.9 nA. The limit is 0.5 nA.
+Cause: the device leaks about 12 nA at V_GS = 0 at ff, 100 C, and a stack gains little when hot. A first
+diode with its gate on vbp also added gate tunnelling through 144 um2 of thin oxide.
+Fix: every switch is turned off with its gate driven past its source. The resistor's switch is a PMOS between
+vbp and the string (gate y, 0.44 V or more above its source once released), and the diode's switch is an NMOS
+from the diode's drain to vbp (gate z, 0.5 V or more below vbp). The block deck gives 28 pA. The startcross
+bench reads -32 to +2 pA at the working crossing at tt, ss_cold and ff_hot, 0 and 100 C, in 5 samples each,
+and the project row startup_leakage now holds it within +-0.5 nA.
+
+**The forced-current resistor cost 3 dB of supply rejection at 1 MHz.**
+Symptom: with the resistor's switch at the bottom of the string, psrr_1meg_db fell to 18.4, 18.2 and 19.5 dB
+at tt, ss_cold and ff_hot (psrr bench, ladder without its filter), against 21.7, 20.9 and 22.5 dB with the old
+start-up.
+Cause: the released string still hung on vbp, and its 45 fF to the substrate pulled vbp towards vss at 1 MHz
+against the 7.5 pF that tie it to vdd.
+Fix: the switch sits at the top of the string, so that once released the string hangs off an open switch.
+
+## 3. Buffer (daeref_buffer) and bias generator (daeref_bias)
 
 **Phase margin 45 degrees with the reference design's Cm = 1.2 pF.**
 Cause: this input pair runs at gm/ID 24, which gives more gm1 than the reference, and o1 carried M14's gate at
@@ -68,7 +106,114 @@ Cause: V_DS(MN1) + V_DS(MN1C) = V_GS(MN1) is too small at gm/ID 11 when hot. The
 Fix: MN1 and MN2 at l = 24 um, for a larger V_GS, and a 7:9 ratio that centres ib in 2.2 to 2.8 uA. In the
 macro, ib is 2.29, 2.49 and 2.71 uA at ss_cold, tt and ff_hot.
 
-## Trim ladder (daeref_trim)
+**The buffer alone gave 75 uVrms of output noise, more than its 45 uVrms share.**
+Symptom: .noise of the buffer alone in unity gain with 10 pF, input through 212 kohm (buffer_noise bench, tt)
+gave 75.0 uVrms from 10 Hz to 1 MHz for the buffer's own devices. The mirror loads gave 44.9 uVrms, the pair
+40.0 and the sinks 35.2; MBC and Rb on vcas gave 20 uVrms, peaking near 1 MHz.
+Cause: at a fixed unity-gain frequency the white noise goes as kT/Cm times the excess factor of stage one.
+Fix (one recorded attempt, kept): stage one at three times Ib at the same current densities (tail 3 Ib, pair
+1.5 Ib each, sinks 6 Ib, cascodes and loads 4.5 Ib each), Cm from 2.1 to 6.3 pF, the output stage from 16 to
+12 Ib, MBC from Ib/2 to 2 Ib with Rb from 120 to 30 kohm, and 4 pF (Cbc) on vcas. The gates of the attempt
+and its figures, on the schematic with the other blocks as they stood on 2026-12-25 at 02:30 UTC, are listed
+below.
+
+| Figure | Before | After | Gate of the attempt |
+|---|---|---|---|
+| Buffer alone, 10 Hz to 1 MHz, tt | 75.0 uVrms | 43.9 uVrms | at most 45 |
+| Loop phase margin, tt / ss_cold / ff_hot | 81.2 deg at tt | 80.6 / 81.8 / 79.8 deg | at least 60 |
+| Loop gain margin, tt / ss_cold / ff_hot | 16.3 dB at tt | 19.0 / 19.0 / 19.0 dB | at least 10 |
+| Settling rise / fall, ss_cold | 451.9 / 427.5 ns | 432.7 / 407.7 ns | at most 600 |
+| Macro supply current, tt | 70.2 uA | 81.1 uA | at most 90 |
+| Offset sigma, 30 samples, tt | 0.85 mV | 0.62 mV | at most 1 |
+| PSRR at 1 kHz, tt / ff_hot | 71.74 / 62.31 dB | 71.71 / 62.34 dB | no loss |
+
+At ss, 0 C, 1.14 V with 500 mV in, the tail keeps 0.239 V across it against 0.153 V for saturation.
+
+**A larger input pair lifted the noise near 1 MHz and slowed the rising step.**
+Symptom: with the pair scaled to 90u/2u the buffer gave 47.6 uVrms (59 nV/rtHz at 1 MHz); at 90u/1u the rising
+step settled in 572 ns at tt against 415 ns.
+Cause: the pair's gate capacitance sits on the 212 to 240 kohm source of the tap.
+Fix: the pair stays at 60u/1u, the old gate area (402 / 391 ns at tt), for 2 uVrms more noise.
+
+**The vcas bypass held stage one off for 2 us after the bias came up.**
+Symptom: with 4 pF on vcas and MBC at Ib/2, vref ran to 1.17 V in the startup bench at tt, 0 C after ib rose.
+Cause: 1.25 uA charging Cbc and 15 pF of sink gate.
+Fix: MBC at 2 Ib with Rb at 30 kohm, and the sinks at l = 11 um (a quarter of the gate area). This cost
+1.5 uVrms of noise and 0.16 mV of offset sigma.
+
+**The buffer's output climbed with the supply before its bias was up.**
+Symptom: in the startup bench at tt, 0 C, vref stood 397 mV above vtap during the ramp (236 mV at 100 C),
+before the core ran.
+Cause: with no bias, o1 sits 0.3 to 0.4 V below vdd while o2 is at ground, so M14 sources into the load and
+nothing sinks it.
+Fix: MSW (48u/0.13u) in M14's source, gated by d5, so M14 cannot source until the mirror load carries current,
+and MPU, a long diode onto o1. A first MSW gated from ib let the output run to 1.17 V when it closed, because
+o1 still sat near 0.3 V; gating from d5 closes it only once stage one steers o1. MPU with its gate on the tail
+held o1 better when hot but leaked at ff, 100 C and cut the 1 kHz rejection from 62.4 to 48.3 dB. With MSW and
+MPU, vref stays within 2 mV of vtap on the ramp at tt, 0 C.
+
+**vref overshot by 20 to 36% when stage one came up.**
+Symptom: with MSW and MPU (a diode from ib), vref peaked 19.5% over final at tt, 0 C, 29.2% at tt, 100 C and
+36.3% at ff_hot, 100 C in the startup bench, after the core had started.
+Cause: vbn trails ib by about 1 us, because MBC must charge Cbc and the sinks' gates. Meanwhile the tail feeds
+f1 and f2, the cascodes are off and d5 sits near vdd, so MSW is open. When the sinks overtake the tail, f2's
+500 mV fall couples through Cm and M6 pulls o1 to about 12 mV within 0.2 us. d5, loaded by 430 um2 of load
+gate, takes 0.5 us to fall; as it falls MSW closes with o1 near ground, and M14 drives vref from 77 to 476 mV
+in 0.1 us. o2 climbs at Ib/Ca, so vref takes 0.7 us to come back.
+Fix: MPU's source moves from ib to d5, so o1 stays within a diode drop of d5 as the sinks come up and follows
+it down as MSW closes. In operation o1 rests 5 to 29 mV above d5 and MPU is reverse biased. The peak is now at
+most 0.22% (ff_hot, 100 C) at the three corners, 0 and 100 C, and no figure of the working state moved. These
+did not help, at tt, 0 C: a soft start of ib in the bias generator (1 or 2 Mohm rhigh into MN2's gate: 21.3%
+and 14.7%), because vtap is up before the buffer is biased and stage one still winds up; and MSW's gate
+delayed by an RC (35%), which leaves o1 at ground for longer.
+
+## 4. Buffer layout (layout/daeref_buffer.py)
+
+These notes come from `make layout`, `signoff extract signoff/daeref_buffer.toml daeref_buffer` and
+`signoff run signoff/daeref_buffer.toml --only drc`, on 2026-12-25.
+
+**o2 was shorted to vss in the first layout.**
+Symptom: the match reported o2 and ra unmatched, one cap_cmim and one rppd missing.
+Cause: Ra sat 1 um inside the NMOS region's substrate-tie ring, so its end pads landed on the ring's Metal1.
+Fix: the capacitor column starts 14 um right of the device regions, which leaves Ra 5 um clear of the ring.
+
+**DRC NBL.b in 16 places.**
+Cause: the kit's ntap1 PCell draws nBuLay 0.24 um around its active, and the ring's pieces were 0.5 um apart.
+Fix: 2 um between ring pieces, bridged on Metal1.
+
+**DRC M2.d, M3.d and M4.d (minimum metal area) at Ra's stacked vias.**
+Cause: the kit's via_stack PCell draws only 0.29 x 0.2 um landing pads on the metals between its ends.
+Fix: the script adds a 0.5 x 0.5 um pad on each metal between.
+
+**DRC M1.b on the dummies of a 0.13 um gate (MSW).**
+Cause: a dummy's gate pad sat 0.1 um from the Metal1 tabs that tied its source and drain to the gate line.
+Fix: one Metal1 block joins the dummy's gate, source and drain.
+
+**Two builds at the same time failed inside the kit's PCell library.**
+Symptom: FileNotFoundError on a preprocessed module in /tmp, in the second of two parallel builds.
+Cause: the library writes its preprocessed modules into the temporary folder under fixed names, and the fault
+builds of the sign-off run side by side.
+Fix: each build runs KLayout with TMPDIR set to a folder of its own.
+
+**The drawn buffer alone lost half its gain margin.**
+Symptom: gain margin 30.6 dB with wire-load estimates, 16.1 dB extracted (buffer_loop, tt); phase margin 60.8
+to 58.7 deg.
+Cause: the source row's drain rails ran side by side over 125 um, so d9 coupled 25 fF to o2 and 11 fF to out,
+around the second-stage mirror and the output.
+Fix: signal rails and trunks alternate with quiet ones (supplies, ib, tail, vcas, vbn): 24.5 dB, 59.9 deg.
+
+**o1 carried 82 fF of wiring.**
+Symptom: phase margin of the resized buffer alone 55.4 deg on the schematic without wire loads, 53.0 deg
+extracted (tt).
+Cause: the o1 gate rail of M9 and M14 ran the whole 150 um source row, because M9 and M14 sat at its far end.
+Fix: M9 and M14 first in the row and each rail only as long as its last finger: o1 63 fF, 53.5 deg, and 59.1
+deg once the final schematic was drawn.
+
+**LVS failed while the schematic held the wire-load estimates.**
+Cause: the drawn block has its own wiring, so the estimates are extra capacitors.
+Fix: the estimates left the buffer's schematic when it was drawn.
+
+## 5. Trim ladder (daeref_trim)
 
 **Gate tunnelling in the on switches shifted vtap by +1.5 mV (+0.42%) at ff, 100 C.**
 Symptom: with all 62 tree switches at w=2u l=0.2u, vtap sat above a copy of the ladder without the tree. The shift
@@ -79,7 +224,33 @@ Fix: l = 0.13 um, and widths tapered 0.3, 0.5, 0.7, 1 and 1.5 um from the taps t
 (0.025%) at ff_hot. The cost is the tree's on-resistance: 24 kohm at tt and 61 kohm at ss, 0 C. The step bench
 therefore drives the buffer through 240 kohm rather than 180 kohm.
 
-## Simulation
+**Supply rejection at 1 MHz was 21 dB, set by the tap.**
+Symptom: psrr_1meg_db 21.7, 20.9 and 22.5 dB at tt, ss_cold and ff_hot (CI run of 2026-12-25 00:04 UTC),
+against the 25 dB stretch row, and 23.4 dB already at the tap.
+Cause: the core and ladder pass the supply to the tap with no filtering above the core loop's crossover.
+Fix: a cap_cmim (w = l = 44.5 um, 3.0 pF, 3.3 pF at wcs) from vtap to vss, written by tools/gen_trim.py and
+sized so that tau stays under 1 us at the worst source resistance (about 300 kohm at ss_cold). The psrr bench
+on the schematic (the start-up's first forced-current version without and the final one with the filter)
+gave the following.
+
+| Corner | psrr_1k_db without | with | psrr_1meg_db without | with |
+|---|---|---|---|---|
+| tt | 70.67 | 71.74 | 18.43 | 31.81 |
+| ss_cold | 72.90 | 74.88 | 18.25 | 30.77 |
+| ff_hot | 62.15 | 62.31 | 19.48 | 32.31 |
+
+## 6. Noise
+
+The noise bench runs .noise on the whole macro at vref, tt, code 16, 10 pF, with the first buffer. The filter
+removes most of the white noise above 100 kHz. The rppd resistors do make noise in .noise: two units in series
+from a 0.5 V source give 1.014 times sqrt(4kTR) at 1 MHz and 52 times that at 10 Hz, so flicker as well.
+
+| Netlist | 10 Hz | 1 kHz | 100 kHz | 1 MHz | 10 Hz to 1 MHz |
+|---|---|---|---|---|---|
+| without the filter | 13810 nV/rtHz | 1433 | 411 | 317 | 402.8 uVrms |
+| with the 3 pF filter | 13810 nV/rtHz | 1433 | 370 | 104 | 253.3 uVrms |
+
+## 7. Simulation
 
 **Operating points of the whole macro failed in mismatch samples ("singular matrix", gmin stepping failed).**
 Symptom: the trim bench stalled for minutes on some codes of some samples.
@@ -89,22 +260,28 @@ Fix: `rshunt=1e13` in the sign-off configuration's [spice] options (the coreloop
 0.1 pA/V from every node to ground: under 0.1 pA at the working point, against 57 nA in a diode. One code that had
 not converged in 100 s now solves in 3.6 s. It did not cure the start-up crossing bench (see its section).
 
-## Open
+**The trim bench met a false state in one mismatch sample at ff_hot.**
+Symptom: in the CI run of 2026-12-25 03:31 UTC (commit e4c51e3) the trim bench of ff_hot sample 4 stopped at
+code 24: vtop 1021.6 mV, va 617.6 mV, the Q2 array's node at 0.344 V while 4.5 uA flowed through R0, and the
+supply current at 164 uA. vref_trimmed and trim_code_inside had no figure there.
+Cause: each code's DC solve starts from the last one, and after code 23 Newton settled in a solution that
+breaks Kirchhoff's law at the Q2 node by the kit's bipolar model (the same family of false states as the
+startcross notes below). Solving the codes in Gray order (one pin a step) did not avoid it; the walk fell in
+after code 23 again.
+Fix: a code whose solution is outside the working state is solved once more after a reset, from scratch, with
+the sample's mismatch kept; it still fails if it stays outside. The bench prints codes_resolved. The four
+first samples at ff_hot then ran, with five codes solved again in sample 4 and vref_trimmed at most 0.304%
+(`signoff sim signoff/daeref.toml trim --corner ff_hot --samples 4`, 04:38 UTC).
 
-**vref overshoots during start-up.**
-Symptom: at tt, 0 C, in the startup bench, vref rises to 613 mV at 8.8 us, near the end of the supply ramp, and
-settles by 10 us. At 8.3 us the ladder top reaches 657 mV against its final 415 mV. Before the core starts, with
-ib still zero, vref also drifts up to about 0.2 V (signoff run of 2026-12-24 21:16 UTC, startup/tt_temp_0).
-Cause, not yet confirmed: the start-up's pull-down on vbp holds the core current about 58% above nominal until it
-releases; the buffer output is undefined while ib is zero.
-The startup_time row is met (11.0 us worst against 20 us). A softer pull-down, or a release that tracks the core
-current, is the next step.
+**The step bench ran 20 minutes at ff_hot on the extracted buffer.**
+Symptom: in the same CI run the step bench took 1160 s at ff_hot against under a minute at tt, and 32 s at
+ff_hot on the schematic buffer.
+Cause: the same iterations and time points, but the default sparse solver's factor time per step was about 60
+times higher at ff, 100 C with the extracted netlist (37 s against 0.6 s for 0.2 us).
+Fix: the step deck selects KLU for its transient (`option klu`). The whole bench at the three corners then took
+46 s, and every figure matched the CI run's to the last digit. KLU is not used in any .noise run.
 
-**The release current follows vdd - va.**
-The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
-cut that spread, but it needs a power-on set, because vbp sits at vdd while the core is off.
-
-## Start-up crossing bench (startcross)
+## 8. Start-up crossing bench (startcross)
 
 **Mismatch samples at ss_cold, 0 C stalled for many minutes, or gave false figures.**
 Symptom: the DC sweep of vbp from vbp = vdd (core off) needed source stepping and transient operating points, at
@@ -136,3 +313,22 @@ Fix: steps of at most 10 us. The sample then ran, and its figures agreed with a 
 With it, `signoff sim signoff/daeref.toml startcross --corner C` (schematic, 5 samples at 0 and 100 C) met both
 rows at tt, ss_cold and ff_hot: one crossing above the release in all 30 runs, worst release margin 0.152 uA
 (ss_cold, 0 C, sample 1). The sample rows now run at the three corners in the sign-off.
+
+**startcross stopped with "timestep too small" at ss_cold, 0 C with the new start-up.**
+Symptom: the nominal run stopped at the release (9.18 ms) with a 10 us largest step, and again at 5 us once
+the buffer had been resized.
+Cause: the forced-current start-up lets go abruptly (the diode and the resistor at once) while the ramp's
+source forces vbp.
+Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree within 0.0001 uA. The bench
+takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
+
+## 9. Open
+
+**The release current follows vdd - va.**
+The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
+cut that spread, but it needs a power-on set, because vbp sits at vdd while the core is off.
+
+**The start-up peak has little margin at one crossing.**
+The crossings run of 2026-12-25 03:20 UTC (schematic buffer) read startup_peak_pct 4.98% at ss MOS with bcs
+passives, 1.14 V, 0 C, against the 5% row, where the three sign-off corners read at most 0.22%. That part comes
+from the buffer's own start, not from vtap.
