@@ -65,11 +65,12 @@ XM11 o2   d9   vss  vss  sg13_lv_nmos w=5.4u   l=4u   ng=1
 * not ib, so it closes only once stage one steers o1). MPU keeps o1 within a diode drop of d5.
 * Tie MPU to d5, not ib: when the folding sinks come up, M6 pulls o1 to ground long before the loads'
 * gates let d5 fall, and with o1 at ground M14 drove vref 20 to 36% over final as MSW closed. In
-* operation o1 rests 5 to 29 mV above d5, so MPU is reverse biased.
+* operation o1 rests 5 to 29 mV above d5, so MPU is reverse biased. Keep MPU at 4u/1u: at 1u/2u M6
+* still pulled o1 600 mV under d5 when hot, and the drawn buffer rose 7% over final at tt, 100 C.
 XM13 out  o2   vss  vss  sg13_lv_nmos w=25.8u  l=3u   ng=3  $ three 8.6u/3u units, gm/ID 12
 XM14 out  o1   s14  vdd  sg13_lv_pmos w=9.72u  l=0.5u ng=12 $ twelve M9 fingers, gm/ID 10
 XMSW s14  d5   vdd  vdd  sg13_lv_pmos w=48u    l=0.13u ng=12 $ triode at M7's V_SG, 8 mV drop at tt
-XMPU o1   o1   d5   vdd  sg13_lv_pmos w=1u     l=2u   ng=1  $ diode from d5, long for low leakage
+XMPU o1   o1   d5   vdd  sg13_lv_pmos w=4u     l=1u   ng=1  $ diode from d5, sources M6's pull when hot
 
 * ---- compensation -------------------------------------------
 XCM  out  f2   cap_cmim  w=64.8u  l=64.8u      $ Cm 6.3 pF

@@ -167,6 +167,19 @@ did not help, at tt, 0 C: a soft start of ib in the bias generator (1 or 2 Mohm 
 and 14.7%), because vtap is up before the buffer is biased and stage one still winds up; and MSW's gate
 delayed by an RC (35%), which leaves o1 at ground for longer.
 
+**On the drawn buffer the start-up peak came back, 7.15% at tt, 100 C.**
+Symptom: with the buffer simulated from its extracted layout, startup_peak_pct read 7.15% at tt, 100 C and
+6.04% at ss_cold, 100 C (CI run of 2026-12-25 03:31 UTC, commit e4c51e3), where the schematic gave at most
+0.22%.
+Cause: at 8.25 us the sinks overtake the tail and M6 pulls o1 from 820 to 140 mV in 0.1 us while d5 only falls
+from 850 to 720 mV. MPU at 1u/2u, its source about 250 mV below its well when hot, passed well under 1 uA
+against several uA from M6, so o1 sat 600 mV under d5 and M14 drove vref to 429 mV as MSW closed. The layout's
+wiring on o1, d5 and f2 used up the small margin the schematic had.
+Fix: MPU at 4u/1u, in the schematic and the layout. startup_peak_pct is then 0.00% at five of the six corner
+and temperature points and 0.22% at ff_hot, 100 C, and 0.00% in five samples at ss_cold (extracted buffer,
+`signoff sim signoff/daeref.toml startup`, 04:40 to 04:56 UTC). Loop margins, settling, PSRR at 1 kHz and the
+supply current did not move; the offset sigma at tt went from 0.820 to 0.766 mV with the same seeds.
+
 ## 4. Buffer layout (layout/daeref_buffer.py)
 
 These notes come from `make layout`, `signoff extract signoff/daeref_buffer.toml daeref_buffer` and
