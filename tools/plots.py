@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the README's plots from a sign-off run's vectors (schematic, the run in build/signoff/daeref/spec).
+"""Draws the README's plots from a sign-off run's vectors (the run in build/signoff/daeref/spec).
 
 Usage: python tools/plots.py RUN_SPEC_DIR "RUN"      writes doc/plots/*.png (generated files)
 RUN names the sign-off run the vectors come from (date and commit); it is printed in each plot's title.
@@ -21,7 +21,7 @@ if len(sys.argv) != 3:
 spec = Path(sys.argv[1])
 out = ROOT / "doc/plots"
 out.mkdir(parents=True, exist_ok=True)
-SRC = "schematic; signoff run " + sys.argv[2]
+SRC = "schematic blocks, extracted buffer; signoff run " + sys.argv[2]
 
 # buffer loop gain at the three corners
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)

@@ -24,7 +24,8 @@ The core makes a current I = V_BE/R1 + V_T ln(8)/R0 in three cascoded PMOS branc
 trim ladder, whose tap (code 16 = 100 unit resistors) gives 400 mV. The buffer is the reference design's
 three-stage amplifier (Tan and Ki, "A Cascode Miller-Compensated Three-Stage Amplifier With Local Impedance
 Attenuation for Optimized Complex-Pole Control", IEEE JSSC 50(2), 2015) with its input pair in weak inversion, in
-unity gain. The tapped (not switched-in-series) ladder keeps the switches' resistance out of the output.
+unity gain, drawn and simulated from its extracted layout. The tapped (not switched-in-series) ladder keeps the
+switches' resistance out of the output, and 3 pF on its tap filters the supply ripple above a few hundred kHz.
 
 ## Results
 
@@ -67,24 +68,30 @@ row is met, and the overshoot is an open item (design notes, section Open).
 
 ## Commands
 
-    make          # the macro at typical: every bench at tt (signoff sim), its figures printed
-    make check    # the tests (pytest), then `signoff run` on each configuration in signoff/
+    make            # the macro at typical: every bench at tt (signoff sim), its figures printed
+    make check      # the tests (pytest), the buffer's GDS, then `signoff run` on each configuration in signoff/
+    make layout     # the drawn buffer's GDS, build/gds/daeref_buffer.gds
+    make crossings  # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
 
-The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and the IHP SG13G2 kit
-under $PDK_ROOT. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every
-failure is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into
-.venv), runs `make check` and prints `signoff/pending`.
+The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, Magic, Netgen,
+KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's
+PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
+listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
+`make check` and prints `signoff/pending`.
 
-Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files); the core's and the ladder's
-netlists are written by `tools/gen_core.py` and `tools/gen_trim.py` (generated files: edit the generator).
+Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files); `make layout_plot` redraws
+doc/plots/buffer_layout.png. The core's and the ladder's netlists are written by `tools/gen_core.py` and
+`tools/gen_trim.py` (generated files: edit the generator).
 
 ## Layout of the repository
 
 | Path | What |
 |---|---|
 | netlist/ | one leaf block a file (daeref_startup, daeref_core, daeref_bias, daeref_trim, daeref_buffer) and the top level daeref.spice, which only wires them |
-| benches/ | plain ngspice decks, one a bench; their figures come from daeref/post.py (trim: daeref/trim.py) |
-| daeref/ | measurement code: raw reader, loop margins, PSRR, settling and start-up times, box drift, gm/ID lookup, the benches' post scripts and the trim search |
-| signoff/ | daeref.toml (benches, cells, faults, the project's own rows), the copy of the locked limits, pending |
+| layout/ | daeref_buffer.py, the drawn buffer: the kit's PCells made through KLayout, placed and wired with gdstk |
+| benches/ | plain ngspice decks, one a bench; their figures come from daeref/post.py and daeref/post_drawn.py (trim: daeref/trim.py) |
+| daeref/ | measurement code: raw reader, loop margins, PSRR, settling, start-up time and peak, noise, box drift, gm/ID lookup, the layout rule figures (layout_rules.py), the benches' post scripts and the trim search |
+| signoff/ | daeref.toml (the macro), daeref_buffer.toml (the drawn buffer), the copies of the locked limits, pending |
+| crossings/ | the mixed corners of the crossings run (not a sign-off configuration) |
 | tests/ | pytest cases (self-made inputs in tests/cases/), planted faults in tests/faults/ |
-| doc/ | design-notes.md (each design failure: symptom, cause, fix), review.md (the review table) |
+| doc/ | design-notes.md (each design failure: symptom, cause, fix), design_review.rst (the review table), crossings.md (generated), plots/ |

@@ -341,7 +341,8 @@ takes about 2.5 times as long. A softer release (slower switch gates) was not tr
 The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
 cut that spread, but it needs a power-on set, because vbp sits at vdd while the core is off.
 
-**The start-up peak has little margin at one crossing.**
-The crossings run of 2026-12-25 03:20 UTC (schematic buffer) read startup_peak_pct 4.98% at ss MOS with bcs
-passives, 1.14 V, 0 C, against the 5% row, where the three sign-off corners read at most 0.22%. That part comes
-from the buffer's own start, not from vtap.
+**The start-up peak at the crossings.**
+The first crossings run (2026-12-25 03:20 UTC, schematic buffer with MPU at 1u/2u) read startup_peak_pct 4.98%
+at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row. The run of 05:01 UTC on commit 7e40693 (extracted
+buffer, MPU at 4u/1u, doc/crossings.md) reads 1.29% there and under 1e-6% at the other three crossings, with
+no failure in any bench. That remaining 1.3% comes from the buffer's own start, not from vtap.
