@@ -37,12 +37,12 @@ def say(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
-def check_state(state: dict) -> None:
+def check_state(state: dict, working: dict = WORKING) -> None:
     """Print each state figure; raise StateError naming those outside the working state."""
     bad = []
     for name, value in state.items():
         say(name, value)
-        lo, hi = WORKING[name]
+        lo, hi = working[name]
         if not (np.isfinite(value) and lo <= value <= hi):
             bad.append(f"{name} = {value:.4g} outside {lo:g}..{hi:g}")
     if bad:

@@ -13,9 +13,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import measure, raw
+from .post import StateError, say
+from .post import check_state as _check_state
 
 # ------------------------------------------------------------
 # Working state of the buffer alone
@@ -28,35 +28,16 @@ WORKING = {
 }
 
 
-class StateError(RuntimeError):
-    pass
-
-
-def say(name: str, value: float) -> None:
-    print(f"{name} = {value:.6g}")
-
-
-def check_state(state: dict) -> None:
-    bad = []
-    for name, value in state.items():
-        say(name, value)
-        low, high = WORKING[name]
-        if not (np.isfinite(value) and low <= value <= high):
-            bad.append(f"{name} = {value:.4g} outside {low:g}..{high:g}")
-    if bad:
-        raise StateError("not the working state: " + "; ".join(bad))
-
-
 # ------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------
 def buffer_loop(d: Path) -> None:
     op = raw.plot(d / "buffer_loop_op.raw", "")
-    check_state({
+    _check_state({
         "vout_mv": float(op["v(out)"][0]) * 1e3,
         "ib_ua":   float(op["i(vib)"][0]) * 1e6,  # ib flows from the buffer into the sink
         "idd_ua":  -float(op["i(vsup)"][0]) * 1e6,
-    })
+    }, WORKING)
 
     # injection on inn through 1 TF with the tie open at AC: out = -A inn, so L = -out/inn
     p = raw.plot(d / "buffer_loop_ac.raw", "ac")

@@ -343,6 +343,6 @@ cut that spread, but it needs a power-on set, because vbp sits at vdd while the 
 
 **The start-up peak at the crossings.**
 The first crossings run (2026-12-25 03:20 UTC, schematic buffer with MPU at 1u/2u) read startup_peak_pct 4.98%
-at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row. The run of 05:01 UTC on commit 7e40693 (extracted
-buffer, MPU at 4u/1u, doc/crossings.md) reads 1.29% there and under 1e-6% at the other three crossings, with
+at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row. The run of 04:59 UTC on commit 7e40693 (extracted
+buffer, MPU at 4u/1u, doc/crossings.md; only the review table was uncommitted) reads 1.29% there and under 1e-6% at the other three crossings, with
 no failure in any bench. That remaining 1.3% comes from the buffer's own start, not from vtap.
