@@ -28,7 +28,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 signoff: venv layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 check: test signoff
 

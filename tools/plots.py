@@ -54,7 +54,9 @@ fig.savefig(out / "startup.png", dpi=90)
 
 # trimmed output against temperature, each tt sample at 1.2 V
 fig, ax = plt.subplots(figsize=(6, 3))
-for s in sorted((spec / "trim").glob("tt_sample_*")):
+samples = sorted((spec / "trim").glob("tt_sample_*"))
+swept = [s for s in samples if (s / "up_1.2.txt").is_file()]
+for s in swept:
     T, v = [], []
     for part in ("down_1.2.txt", "up_1.2.txt"):
         d = np.loadtxt(s / part, skiprows=1, ndmin=2)
@@ -66,7 +68,8 @@ ax.axhline(1, color="r", lw=0.5)
 ax.axhline(-1, color="r", lw=0.5)
 ax.set_xlabel("temperature (C)")
 ax.set_ylabel("vref error (%)")
-ax.set_title(f"Trimmed output, 10 mismatch samples, tt, 1.2 V \n({SRC})", fontsize=9)
+ax.set_title(f"Trimmed output, {len(swept)} of {len(samples)} mismatch samples swept, tt, 1.2 V \n({SRC})",
+             fontsize=9)
 fig.tight_layout()
 fig.savefig(out / "trimmed_vref.png", dpi=90)
 print("wrote", *sorted(p.name for p in out.glob("*.png")))

@@ -29,42 +29,63 @@ switches' resistance out of the output, and 3 pF on its tap filters the supply r
 
 ## Results
 
-Every figure below is from the schematic (transistors with the kit's models and estimated wire loads; no block
-is drawn yet), from the table (spec/table.md) of `signoff run signoff/daeref.toml` of 2026-12-25 00:04 UTC on commit 1be7d0a (run by .ci/run on a clean clone),
-at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with 10
-mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows. That run ended
-SIGNOFF OPEN: the model's PSRR agreement row has no model bench yet (signoff/pending). The last four rows are the
-project's own, from the design reviews.
+The macro's figures are from the table of `signoff run signoff/daeref.toml` of 2026-12-25 04:59 UTC on commit
+7e40693, run by .ci/run on a clean clone with an empty HOME (33 min 36 s for the whole script on 8 cores). In
+that run the start-up, core, bias generator and ladder are schematics (the kit's models, estimated wire loads),
+and the buffer is simulated from its extracted layout (capacitance only), except in the startcross rows, which
+hold the core and start-up alone. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff,
+1.32 V, 100 C), with 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up
+rows. The run ended SIGNOFF FAIL: in one of the 30 trim runs (tt, sample 9) the DC solve of code 30 settled in a
+half-released start-up state and gave no figure. That row is now on signoff/pending with its reason, beside the
+model's rows, which are not built yet. The rows after the model's are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met on the schematic |
-| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 | 0.465 | % | ss_cold sample 7 | 0.0577 | 0.465 | met on the schematic |
-| Buffer input offset, sigma before trim | at most 2 | 0.8504 | mV | tt, sigma of 30 samples | 0.8504 | 0.8504 | met on the schematic |
-| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.414 | dB | ff_hot | 62.414 | 74.977 | met on the schematic |
-| Buffer loop phase margin with 10 pF | at least 50 | 71.1 | deg | ff_hot | 71.1 | 71.888 | met on the schematic |
-| Buffer loop gain margin with 10 pF | at least 6 | 18.98 | dB | ff_hot | 18.98 | 20.694 | met on the schematic |
-| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 451.89 | ns | ss_cold | 399.52 | 451.89 | met on the schematic |
-| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 427.46 | ns | ss_cold | 393.78 | 427.46 | met on the schematic |
-| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 10.977 | us | ss_cold temp=0 | 7.9102 | 10.977 | met on the schematic |
-| Supply current of the macro | at most 100 | 70.221 | uA | tt | 70.221 | 70.221 | met on the schematic |
-| Bandgap core loop phase margin | at least 50 | 64.563 | deg | ss_cold | 64.563 | 70.593 | met on the schematic |
-| Model's PSRR at 1 kHz against the transistors' | at most 3 |  | dB |  |  |  | not measured |
-| Supply rejection at 1 MHz | at least 25 | 20.921 | dB | ss_cold | 20.921 | 22.534 | missed on the schematic (stretch) |
-| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 |  | uVrms |  |  |  | not measured (stretch) |
-| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 | 27 |  | ff_hot sample 5 | 5 | 27 | met on the schematic |
-| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met on the schematic |
-| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15159 | uA | ss_cold temp=0 sample 1 | 0.15159 | 1.3863 | met on the schematic |
-| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 10.998 | us | ss_cold sample 2 | 10.952 | 10.998 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | schematic blocks, extracted buffer |
+| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 |  | % |  |  |  | not measured | schematic blocks, extracted buffer |
+| Buffer input offset, sigma before trim | at most 2 | 0.76608 | mV | tt, sigma of 30 samples | 0.76608 | 0.76608 | met | schematic blocks, extracted buffer |
+| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.341 | dB | ff_hot | 62.341 | 74.757 | met | schematic blocks, extracted buffer |
+| Buffer loop phase margin with 10 pF | at least 50 | 78.524 | deg | ff_hot | 78.524 | 80.499 | met | schematic blocks, extracted buffer |
+| Buffer loop gain margin with 10 pF | at least 6 | 16.003 | dB | ss_cold | 16.003 | 16.148 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 513.32 | ns | ff_hot | 444.15 | 513.32 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 421.37 | ns | ss_cold | 385.94 | 421.37 | met | schematic blocks, extracted buffer |
+| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 13.671 | us | ss_cold temp=0 | 8.9883 | 13.671 | met | schematic blocks, extracted buffer |
+| Supply current of the macro | at most 100 | 81.135 | uA | tt | 81.135 | 81.135 | met | schematic blocks, extracted buffer |
+| Bandgap core loop phase margin | at least 50 | 64.676 | deg | ss_cold | 64.676 | 70.69 | met | schematic blocks, extracted buffer |
+| Model's PSRR at 1 kHz against the transistors' | at most 3 |  | dB |  |  |  | not measured | model (not built) |
+| Supply rejection at 1 MHz | at least 25 | 30.738 | dB | ss_cold | 30.738 | 31.544 | met (stretch) | schematic blocks, extracted buffer |
+| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 |  | uVrms |  |  |  | not measured (stretch) | model (not built) |
+| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 |  |  |  |  |  | not measured | schematic blocks, extracted buffer |
+| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic (startcross: core and start-up alone) |
+| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15149 | uA | ss_cold temp=0 sample 1 | 0.15149 | 1.3864 | met | schematic (startcross: core and start-up alone) |
+| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.748 | us | ss_cold sample 3 | 13.655 | 13.748 | met | schematic blocks, extracted buffer |
+| Highest output after the supply ramp starts, over its final value | at most 5 | 0.21762 | % | ff_hot temp=100 | 1.4208e-08 | 0.21762 | met | schematic blocks, extracted buffer |
+| Start-up's current out of vbp once released, at the core's working point, 0 and 100 C, mismatch | at least -0.5, at most 0.5 | -0.032433 | nA | ss_cold temp=100 sample 2 | -0.032433 | 0.0017215 | met | schematic (startcross: core and start-up alone) |
+| Output noise of the buffer's own devices, 10 Hz to 1 MHz, unity gain, 10 pF, input through 212 kohm | at most 45 | 43.815 | uVrms | tt | 43.815 | 43.815 | met | schematic blocks, extracted buffer |
 
-![Trimmed output over temperature, tt, 10 samples](doc/plots/trimmed_vref.png)
+The drawn buffer's own configuration, `signoff run signoff/daeref_buffer.toml`, ended SIGNOFF PASS on the same
+buffer (working tree, 2026-12-25 04:45 UTC): zero DRC errors in the kit's deck, an LVS match, both planted faults
+caught on their checks, and the rows below. daeref_buffer.area_um2 is 40,084 um2 against 14,912 um2 of PCell
+footprints (a packing factor of 2.69).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Drawn buffer alone in unity gain with 10 pF: loop phase margin | at least 50 | 58.972 | deg | tt | 58.972 | 60.392 | met | extracted buffer alone |
+| Largest distance from N+ outside an n-well to the nearest substrate tie (LU.b) | at most 20 | 10.11 | um | tt | 10.11 | 10.11 | met | drawn layout (GDS) |
+| Metal1 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal1 space found beside a wide line | at least 0.22 | 1.9 | um | tt | 1.9 | 1.9 | met | drawn layout (GDS) |
+| Metal2 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal2 space found beside a wide line | at least 0.24 | 0.62 | um | tt | 0.62 | 0.62 | met | drawn layout (GDS) |
+
+
+![Trimmed output over temperature, tt, the 9 of 10 samples that were swept](doc/plots/trimmed_vref.png)
 ![Buffer loop gain at the three corners](doc/plots/buffer_loop.png)
 ![Start-up from a 10 us supply ramp](doc/plots/startup.png)
+![The drawn buffer](doc/plots/buffer_layout.png)
 
-The plots are drawn by `tools/plots.py` from the vectors of the run named in each title (generated files; the
-netlists have not changed since that run). The start-up plot shows
-vref overshooting to about 0.6 V for about 1 us near the end of the supply ramp before it settles; the start-up
-row is met, and the overshoot is an open item (design notes, section Open).
+The first three plots are drawn by `tools/plots.py` from the vectors of the run named in each title, and the
+layout picture by `make layout_plot` (generated files). The crossings run (doc/crossings.md, 2026-12-25 04:59 UTC)
+met every row at the four crossings of the ranges.
 
 ## Commands
 
