@@ -36,7 +36,8 @@ and the buffer is simulated from its extracted layout (capacitance only), except
 hold the core and start-up alone. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff,
 1.32 V, 100 C), with 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up
 rows. The run ended SIGNOFF FAIL: in one of the 30 trim runs (tt, sample 9) the DC solve of code 30 settled in a
-half-released start-up state and gave no figure. That row is now on signoff/pending with its reason, beside the
+half-released start-up state and gave no figure, so the table shows the row as not measured; the other 29 runs
+met it (worst 0.636%, ss_cold sample 9, with codes 1 to 26). That row is now on signoff/pending with its reason, beside the
 model's rows, which are not built yet. The rows after the model's are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
