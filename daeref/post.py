@@ -148,13 +148,13 @@ BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup"
            "noise": noise}
 
 
-def main(argv: list[str]) -> int:
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: python -m daeref.post {{{'|'.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+def main(argv: list[str], benches: dict = BENCHES, program: str = "daeref.post") -> int:
+    if not argv or argv[0] not in benches:
+        print(f"usage: python -m {program} {{{'|'.join(benches)}}} [RUN_DIR]", file=sys.stderr)
         return 2
     d = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        BENCHES[argv[0]](d)
+        benches[argv[0]](d)
     except (StateError, measure.MeasureError, raw.RawError, FileNotFoundError, KeyError) as e:
         print(f"error: {argv[0]}: {e}")
         return 1

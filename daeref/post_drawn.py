@@ -14,7 +14,8 @@ import sys
 from pathlib import Path
 
 from . import measure, raw
-from .post import StateError, say
+from . import post
+from .post import say
 from .post import check_state as _check_state
 
 # ------------------------------------------------------------
@@ -55,16 +56,7 @@ BENCHES = {"buffer_loop": buffer_loop}
 
 
 def main(argv: list[str]) -> int:
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: python -m daeref.post_drawn {{{'|'.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
-        return 2
-    d = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        BENCHES[argv[0]](d)
-    except (StateError, measure.MeasureError, raw.RawError, FileNotFoundError, KeyError) as e:
-        print(f"error: {argv[0]}: {e}")
-        return 1
-    return 0
+    return post.main(argv, BENCHES, "daeref.post_drawn")
 
 
 if __name__ == "__main__":
