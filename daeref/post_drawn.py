@@ -9,7 +9,6 @@ The operating state is printed first. Outside the working state the run prints n
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
