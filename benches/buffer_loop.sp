@@ -2,29 +2,29 @@ Daeref buffer_loop: the drawn buffer alone in unity gain with 10 pF, loop opened
 * ============================================================
 * buffer_loop.sp  buffer alone, loop gain with 10 pF
 * ============================================================
-* The tie closes at DC through 1 TH, so the operating point is the buffer's own; AC enters inn through 1 TF.
-* L = -v(out)/v(inn).
+* The tie closes at DC through 1 TH, so the operating point is the buffer's own. AC enters inn through 1 TF,
+* and L = -v(out)/v(inn).
 
 * supply
-Vsup vsrc 0     dc {vdd}
-Rsup vsrc vdd   10
+Vsup  vsrc 0     dc {vdd}
+Rsup  vsrc vdd   10
 
-* input: 400 mV through the ladder tap's source resistance
-Vin  vin  0     dc 0.4
-Rtap vin  inp   212k
+* input through the tap's source resistance
+Vin   vin  0     dc 0.4
+Rtap  vin  inp   212k
 
-* bias: 2.5 uA drawn out of ib by a sink with 20 Mohm of output resistance (a long kit NMOS mirror's order
-* of magnitude), so the buffer's bias does not move with the corner
-Vib  ib   ibs   0
-Iib  ibs  0     2.5u
-Rib  ibs  0     20Meg
+* bias sink, 2.5 uA
+* 20 Mohm stands for a long NMOS mirror's output resistance, so the bias does not move with the corner.
+Vib   ib   ibs   0
+Iib   ibs  0     2.5u
+Rib   ibs  0     20Meg
 
 * buffer and load
-xbuf  inp inn out vdd 0 ib  daeref_buffer
-Lopen out inn   1T
-Cinj  inn inj   1T
-Vinj  inj 0     dc 0 ac 1
-Cload out 0     10p
+xbuf  inp  inn   out  vdd 0 ib  daeref_buffer
+Lopen out  inn   1T
+Cinj  inn  inj   1T
+Vinj  inj  0     dc 0 ac 1
+Cload out  0     10p
 
 .control
 op

@@ -2,28 +2,31 @@ Daeref buffer noise: the buffer alone in unity gain with 10 pF, input through th
 * ============================================================
 * buffer_noise.sp  buffer output noise, 10 Hz to 1 MHz
 * ============================================================
-* The buffer is simulated from its extracted layout, whose devices are renumbered, so its share is the
-* output noise less that of the two bench parts (Rtap and the bias sink's resistor), not a sum by device.
+* The extracted buffer's devices are renumbered, so its share is the output noise less that of the two bench
+* parts (Rtap and the bias sink's resistor), not a sum by device.
 
 * supply
-Vsup vsrc 0     dc {vdd}
-Rsup vsrc vl    10
-Lsup vl   vdd   1n
+Vsup  vsrc 0    dc {vdd}
+Rsup  vsrc vl   10
+Lsup  vl   vdd  1n
 
-* bias: 2.5 uA out of ib through 20 Mohm, a quiet stand-in for the bias generator's cascoded sink
-Vib  ib   ibs   0
-Iib  ibs  0     2.5u
-Rib  ibs  0     20Meg
+* bias sink, 2.5 uA
+* 20 Mohm is a quiet stand-in for the bias generator's cascoded sink.
+Vib   ib   ibs  0
+Iib   ibs  0    2.5u
+Rib   ibs  0    20Meg
 
-* buffer under test
-xbuf  inp vref vref vdd 0 ib    daeref_buffer
+* buffer and load
+xbuf  inp  vref vref vdd 0 ib   daeref_buffer
 Cload vref 0    10p
 
-* input: 400 mV through the tap's resistance at code 16; .noise needs the ac value for its operating point
-Vin   vs  0     dc 0.4 ac 1
-Rtap  vs  inp   212k
+* input through the tap's resistance at code 16
+* .noise needs the AC value for its operating point.
+Vin   vs   0    dc 0.4 ac 1
+Rtap  vs   inp  212k
 
 .control
+* operating point
 op
 let ib_ua   = i(vib)*1e6
 let vref_mv = v(vref)*1e3
@@ -35,6 +38,7 @@ if ok = 0
   quit 1
 end
 
+* output density
 noise v(vref) vin dec 40 10 1meg 1
 setplot noise1
 
@@ -44,7 +48,7 @@ let rtap = onoise_rtap^2
 let rib  = onoise_rib^2
 let buf  = vout - rtap - rib
 
-* densities at 10 Hz, 1 kHz, 100 kHz, 1 MHz (grid points of dec 40)
+* spot densities on the dec 40 grid
 let vn_10_nv       = sqrt(vout[0])*1e9
 let vn_1k_nv       = sqrt(vout[80])*1e9
 let vn_100k_nv     = sqrt(vout[160])*1e9

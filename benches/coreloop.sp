@@ -1,30 +1,36 @@
 Core loop: return ratio at the vo-vbp tie by double injection (Middlebrook)
-* The core and its start-up as in the macro; the tie vo-vbp carries VINJ (0 V) and IINJ (0 A) is injected
-* into vo. Run 1 (voltage): Tv = -v(vo)/v(vbp). Run 2 (current): Ti = i_driver/i_load. T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* T > 0 at 10 Hz is negative feedback: the return ratio (-T) is negative, loop_sign = -1.
-* State check: the vtop copy current and v(vtop) must be the working point's, else no pm_deg is printed.
-Xcore vdd 0 vo vbp va vtop daeref_core
-Xsu vdd 0 vbp va daeref_startup
-VINJ vbp vo dc 0 ac 1
-IINJ 0 vo dc 0 ac 0
-* supply from {vdd} through 10 ohm and 1 nH
-VS vsrc 0 {vdd}
-RS vsrc vs1 10
-LS vs1 vdd 1n
-* vtop copy current measured through VMT (0 V) into the ladder
-VMT vtop vtopl 0
-* the rest of the macro as the top level wires it: the ladder at code 16 (pins through 1 kohm),
-* the bias generator on vbp, the buffer on the tap with 10 pF on its output
+* ============================================================
+* coreloop.sp  core loop gain, double injection at vo-vbp
+* ============================================================
+* Run 1 (voltage) gives Tv = -v(vo)/v(vbp) and run 2 (current) gives Ti = i_driver/i_load, so
+* T = (Tv Ti - 1)/(Tv + Ti + 2). T > 0 at 10 Hz is negative feedback (loop_sign = -1).
+
+* core and start-up, tie opened
+Xcore vdd 0 vo vbp va vtop      daeref_core
+Xsu   vdd 0 vbp va              daeref_startup
+VINJ  vbp  vo    dc 0 ac 1
+IINJ  0    vo    dc 0 ac 0
+
+* supply
+VS    vsrc 0     {vdd}
+RS    vsrc vs1   10
+LS    vs1  vdd   1n
+
+* rest of the macro as loads, vtop copy through a 0 V meter
+VMT   vtop vtopl 0
 .include benches/inc/trim16.inc
 xtrim vdd 0 vtopl vtap trim0 trim1 trim2 trim3 trim4 daeref_trim
-xbias vdd 0 vbp ib daeref_bias
-xbuf  vtap vref vref vdd 0 ib daeref_buffer
-Cload vref 0 10p
+xbias vdd 0 vbp ib              daeref_bias
+xbuf  vtap vref vref vdd 0 ib   daeref_buffer
+Cload vref 0     10p
+
 .nodeset v(vbp)=0.75 v(vo)=0.75 v(va)=0.55 v(xcore.vb)=0.55
-* rshunt 1e12 (1 pA/V from every node): lets the core-off point (pA currents, near-floating strings) converge;
-* at the working point it adds under 1 pA against 57 nA per diode
+* rshunt=1e12 (1 pA/V on every node) lets the core-off point converge, with near-floating strings and pA in
+* the diodes. At the working point it adds under 1 pA against 57 nA a diode.
 .option method=gear reltol=1e-4 rshunt=1e12
+
 .control
+* operating point
 op
 let icore = i(vmt)
 let i_core_ua = icore*1e6
@@ -36,13 +42,19 @@ set state_ok = 0
 if ok
   set state_ok = 1
 end
+
+* run 1, voltage injection
 ac dec 20 1 1g
 let tv = -v(vo)/v(vbp)
+
+* run 2, current injection
 alter VINJ acmag=0
 alter IINJ acmag=1
 ac dec 20 1 1g
 let iload = -i(vinj)
 let ti = (1 - iload)/iload
+
+* return ratio and margin
 let tret = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tret)
 let tph = cph(tret)*180/pi
@@ -53,6 +65,8 @@ meas ac fc_hz when tdb=0
 meas ac phc find tph when tdb=0
 let pm = 180 + phc
 let fc_khz = fc_hz/1e3
+
+* report
 if tre10 gt 0
   let loop_sign = -1
 else

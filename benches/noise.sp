@@ -2,20 +2,22 @@ Daeref noise: output noise density at vref and its 10 Hz to 1 MHz total
 * ============================================================
 * noise.sp  output noise of the whole macro at vref
 * ============================================================
-* Supply through 10 ohm and 1 nH, trim at code 16, 10 pF on vref. The supply source carries an AC value only
-* because .noise needs an input source with one; the densities are taken at the output alone.
+* The supply source carries an AC value only because .noise needs an input source with one. The densities
+* are taken at the output alone.
 .include netlist/daeref.spice
 
-* supply and load
-Vsup   vsrc 0  dc {vdd} ac 1
-Rsup   vsrc vl 10
-Lsup   vl   vdd 1n
+* supply
+Vsup  vsrc 0    dc {vdd} ac 1
+Rsup  vsrc vl   10
+Lsup  vl   vdd  1n
+
+* macro and load
 .include benches/inc/trim16.inc
-xdut   vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref
-Cload  vref 0 10p
+xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref
+Cload vref 0    10p
 
 .control
-* operating point, checked by daeref.post
+* operating point
 op
 write noise_op.raw v(vref) v(xdut.va) v(xdut.vtop)
 

@@ -1,17 +1,7 @@
-"""gm/ID tables of the kit's sg13_lv MOS, built from ngspice sweeps, and a lookup to size by.
-
-A table holds, for one device type and one length, at each drain-source voltage of the grid and each
-gate-source voltage of the sweep (magnitudes; PMOS is swept with its source at the top):
-
-    id_w   drain current per unit width, A/m
-    gm_id  transconductance efficiency, 1/V
-    gm_gds intrinsic gain
-    ft     gm / (2 pi cgg), Hz
-
-The sweep runs one ngspice per device type, tt, 27 C, width 10 um, one finger. Sizing reads a table by
-gm/ID: `width_for(dev, l, gm_id, i_d)` gives the width that carries i_d at that efficiency, and
-`vgs_for` the gate-source voltage it needs.
-"""
+# ============================================================
+# gmid.py  gm/ID tables from ngspice sweeps
+# ============================================================
+"""gm/ID tables of the kit's sg13_lv MOS and a lookup to size by."""
 from __future__ import annotations
 
 import csv
@@ -24,14 +14,22 @@ from pathlib import Path
 
 import numpy as np
 
-DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+# ------------------------------------------------------------
+# Sweep grid: tt, 27 C, one 10 um finger
+# ------------------------------------------------------------
+DEVICES    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = (0.13, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
-VDS_V = (0.1, 0.2, 0.3, 0.45, 0.6)
-W_UM = 10.0
-VGS_STEP = 0.01
+VDS_V      = (0.1, 0.2, 0.3, 0.45, 0.6)
+W_UM       = 10.0
+VGS_STEP   = 0.01
+
+# voltages as magnitudes; id_w in A/m, gm_id in 1/V, ft = gm/(2 pi cgg) in Hz
 COLUMNS = ("l_um", "vds", "vgs", "id_w", "gm_id", "gm_gds", "ft")
 
 
+# ------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------
 def _deck(dev: str, l_um: float, out: str, models: str) -> str:
     """One device, drain and gate swept; PMOS mirrored so that every voltage is a magnitude."""
     sub = DEVICES[dev]
@@ -97,6 +95,9 @@ def sweep(dev: str, pdk_root: str | None = None, ngspice: str = "ngspice") -> li
     return rows
 
 
+# ------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------
 def write_table(rows: list[dict], path: Path, dev: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
@@ -171,6 +172,9 @@ class Table:
         return self.at_gm_id(l_um, gm_id, vds)["vgs"]
 
 
+# ------------------------------------------------------------
+# Lookup by device
+# ------------------------------------------------------------
 def load(dev: str, root: str | Path | None = None) -> Table:
     root = Path(root) if root else Path(__file__).resolve().parent.parent / "data" / "gmid"
     return Table.load(root / f"{DEVICES[dev]}.csv", dev)

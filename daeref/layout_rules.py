@@ -1,14 +1,9 @@
 # ============================================================
 # layout_rules.py  latch-up and wide-line spacing on a GDS
 # ============================================================
-"""Layout rules that the kit's KLayout deck does not hold, measured on a built GDS.
+"""Layout rules outside the kit's KLayout deck, measured on a built GDS.
 
-    python -m daeref.layout_rules LAYOUT.gds [CELL] [--netlist NETLIST]
-
-Prints lu_b_um and, for Metal1 and Metal2, the count of spaces under the wide-line rule and the smallest
-space found beside a wide line. Exits 1 when the layout can't be read or holds nothing to measure. With
---netlist, the netlist (a sign-off run's $SIGNOFF_NETLIST) must define CELL, so the figures are tied to the
-circuit that the run signs off.
+Usage: python -m daeref.layout_rules LAYOUT.gds [CELL] [--netlist NETLIST]
 """
 from __future__ import annotations
 
@@ -262,7 +257,7 @@ def measure(path: str | Path, cell: str | None = None) -> dict:
 
 
 def check_netlist(path: str | Path, cell: str) -> None:
-    """The netlist must define the cell measured."""
+    """The netlist must define the cell measured, so the figures belong to the circuit the run signs off."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as e:

@@ -1,17 +1,7 @@
-"""Figures from simulated vectors: loop margins, supply rejection, settling, start-up and drift.
-
-Every function raises MeasureError when the vectors cannot give the figure (a sweep cut short, an edge never
-settled, a band never entered): no figure is ever a default, a zero or a partial worst.
-
-Conventions
-- A loop gain L(f) is the return ratio with the sign that makes negative feedback positive at low frequency
-  (L = A*beta). A loop gain that is not positive at the sweep's low end is refused. The phase is unwrapped
-  from the low end.
-- Phase margin: 180 + phase(L) at the first frequency where |L| falls through 1.
-- Gain margin: -20 log10 |L| at the first frequency where the unwrapped phase falls through -180 degrees; the
-  sweep must reach at least 1 GHz. Where the phase never gets there, the margin at the sweep's end is returned
-  with `bounded = True`: a lower bound while |L| keeps falling.
-"""
+# ============================================================
+# measure.py  figures from simulated vectors
+# ============================================================
+"""Loop margins, supply rejection, settling, start-up, drift and noise from simulated vectors."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -19,10 +9,14 @@ from dataclasses import dataclass
 import numpy as np
 
 
+# No figure is ever a default, a zero or a partial worst: a function that cannot give its figure raises.
 class MeasureError(ValueError):
     """The vectors do not hold the figure asked for."""
 
 
+# ------------------------------------------------------------
+# Loop margins and supply rejection
+# ------------------------------------------------------------
 def _check_sweep(f: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     f = np.asarray(f, dtype=float)
     y = np.asarray(y)
@@ -77,7 +71,11 @@ class Margins:
 
 
 def margins(f, loop, f_min_end: float = 1e9) -> Margins:
-    """Phase and gain margin of a loop gain L(f) (negative feedback: L positive at low frequency)."""
+    """Phase and gain margin of a loop gain L(f) = A beta, positive at low frequency for negative feedback.
+
+    Phase margin is 180 + phase(L) where |L| first falls through 1, with the phase unwrapped from the low end.
+    Gain margin is -20 log10 |L| where that phase first falls through -180 degrees, on a sweep reaching
+    f_min_end. Where it never gets there, the margin at the sweep's end is returned with bounded = True."""
     f, loop = _check_sweep(f, loop)
     if np.real(loop[0]) <= 0:
         raise MeasureError("the loop gain is not positive at the sweep's low end: not a negative loop")
@@ -106,6 +104,9 @@ def psrr_db(f, h, f0: float) -> float:
     return -_interp_log(f, 20 * np.log10(np.abs(h)), f0)
 
 
+# ------------------------------------------------------------
+# Settling and start-up
+# ------------------------------------------------------------
 def _check_wave(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -177,6 +178,9 @@ def startup_time(t, y, t_start: float = 0.0, band: float = 0.01, final: float | 
     return _last_exit(ts, np.abs(dev) <= half, dev, half) - t_start
 
 
+# ------------------------------------------------------------
+# Errors, drift and overshoot
+# ------------------------------------------------------------
 def worst_abs(values) -> float:
     """The value of largest magnitude, with its sign."""
     v = np.asarray(list(values), dtype=float)
@@ -204,8 +208,6 @@ def box_drift_ppm(temps, values, v_nom: float | None = None) -> float:
     return float((v.max() - v.min()) / (v_nom * span) * 1e6)
 
 
-# ---- start-up peak ----
-
 def peak_over_final_pct(t, y, t_start: float, final: float, t_end: float | None = None) -> float:
     """Highest y from t_start to t_end (default: the last sample) as a percent over final.
 
@@ -221,8 +223,9 @@ def peak_over_final_pct(t, y, t_start: float, final: float, t_end: float | None 
     return float((np.max(y[sel]) / final - 1.0) * 100.0)
 
 
-# ---- noise ----
-
+# ------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------
 def _check_density(f, s):
     f = np.asarray(f, dtype=float)
     s = np.asarray(s)

@@ -1,10 +1,9 @@
-"""Figures of the sign-off benches, from the raw files each deck writes into its run folder.
+# ============================================================
+# post.py  figures of the macro's benches
+# ============================================================
+"""Figures of the sign-off benches, from the raw files each deck writes.
 
-    python -m daeref.post BENCH [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
-
-Each bench prints its figures as 'name = value' and first the state it measured. When that state is not the
-macro's working one (a bandgap stuck at a false point, a run linearised around a wrong operating point), it
-prints the state, says why, prints none of the bench's figures and exits 1, so the run fails.
+Usage: python -m daeref.post BENCH [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
 """
 from __future__ import annotations
 
@@ -16,16 +15,19 @@ import numpy as np
 
 from . import measure, raw
 
-# The working state, as figures the benches can see at every corner and temperature. Bounds are wide enough for
-# process, supply and 0..100 C, and far from any false state (a dead core has node A near 0 and vtop near 0;
-# a latched one has vtop near the supply).
+# ------------------------------------------------------------
+# Working state
+# ------------------------------------------------------------
+# Bounds hold over process, supply and 0..100 C and sit far from any false state (a dead core has node A and
+# vtop near 0, a latched one vtop near the supply). Outside them a bench prints its state and no figure, and
+# exits 1, so a bandgap stuck at a false point, or a run linearised around one, never passes.
 WORKING = {
-    "vref_mv": (360.0, 440.0),  # output at code 16: 400 mV +-10% untrimmed
-    "vtap_mv": (360.0, 440.0),  # the ladder's tap at code 16
-    "va_mv": (420.0, 820.0),    # node A: a V_BE of Q1 at its working current over 0..100 C
-    "vtop_mv": (370.0, 460.0),  # ladder top: 103.75/100 of the code-16 tap
-    "ib_ua": (2.0, 3.0),        # the buffer's bias: 2.5 uA nominal
-    "idd_ua": (20.0, 150.0),    # whole-macro supply current of a working macro
+    "vref_mv": (360.0, 440.0),   # output at code 16, 400 mV +-10% untrimmed
+    "vtap_mv": (360.0, 440.0),   # ladder tap at code 16
+    "va_mv":   (420.0, 820.0),   # node A, a V_BE of Q1 over 0..100 C
+    "vtop_mv": (370.0, 460.0),   # ladder top, 103.75/100 of the code-16 tap
+    "ib_ua":   (2.0,   3.0),     # buffer bias, 2.5 uA nominal
+    "idd_ua":  (20.0,  150.0),   # whole-macro supply current
 }
 
 
@@ -49,6 +51,9 @@ def check_state(state: dict, working: dict = WORKING) -> None:
         raise StateError("not the working state: " + "; ".join(bad))
 
 
+# ------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------
 def _tail_mean(t: np.ndarray, y: np.ndarray, span: float) -> float:
     sel = t >= t[-1] - span
     return float(np.mean(y[sel]))
@@ -144,6 +149,9 @@ def noise(d: Path) -> None:
     say("noise_uvrms", measure.noise_total(f, s, 10.0, 1e6) * 1e6)
 
 
+# ------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------
 BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step,
            "noise": noise}
 

@@ -1,11 +1,9 @@
 # ============================================================
 # post_drawn.py  figures of the drawn buffer's own benches
 # ============================================================
-"""Figures of the drawn buffer's benches, from the raw files each deck writes into its run folder.
+"""Figures of the drawn buffer's benches, from the raw files each deck writes.
 
-    python -m daeref.post_drawn buffer_loop [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
-
-The operating state is printed first. Outside the working state the run prints no figure and exits 1.
+Usage: python -m daeref.post_drawn buffer_loop [RUN_DIR]      (RUN_DIR defaults to $SIGNOFF_DIR)
 """
 from __future__ import annotations
 

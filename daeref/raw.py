@@ -1,11 +1,7 @@
-"""Reader of ngspice raw files (binary or ASCII), one or more plots a file.
-
-    plots = read("run.raw")          # list of Plot, in the order ngspice wrote them
-    p = plots[-1]
-    p["frequency"], p["v(out)"]       # numpy arrays; complex for an AC plot
-
-A missing, empty, truncated or garbled file raises RawError: a figure never rests on part of a plot.
-"""
+# ============================================================
+# raw.py  ngspice raw file reader
+# ============================================================
+"""Reader of ngspice raw files, binary or ASCII, one or more plots a file."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -14,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 
+# ------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------
 class RawError(ValueError):
     """The file is not a complete ngspice raw file."""
 
@@ -41,6 +40,9 @@ class Plot:
         return self.data[self.names[0].lower()]
 
 
+# ------------------------------------------------------------
+# Parser
+# ------------------------------------------------------------
 _HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables", "no. points", "command", "option")
 
 
@@ -140,6 +142,9 @@ def _parse(buf: bytes) -> list[Plot]:
     return plots
 
 
+# ------------------------------------------------------------
+# Reading a file
+# ------------------------------------------------------------
 def read(path: str | Path) -> list[Plot]:
     """Every plot of a raw file. Raises RawError (or FileNotFoundError) on any fault."""
     p = Path(path)

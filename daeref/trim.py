@@ -1,17 +1,7 @@
-"""The trim bench: a one-point trim at 27 C and 1.2 V, then the trimmed output over 0..100 C and supply.
-
-    python -m daeref.trim            (run by the sign-off tool once per corner and mismatch sample)
-
-It writes one ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER (models, corner, seed) and
-$SIGNOFF_NETLIST (the five leaves), wires the macro (netlist/daeref.spice) with its supply through 10 ohm and
-1 nH and its trim pins through 1 kohm, and:
-  1. at 27 C and 1.2 V, solves the output at each of the 32 codes and keeps the nearest to 400 mV;
-  2. with that code, at 1.14, 1.2 and 1.32 V, sweeps temperature from the trimmed 27 C solution up to 100 C and
-     down to 0 C in 1 C steps, so each point starts from its neighbour's solution.
-It prints the state of every solved point (node A and the ladder top in their working ranges), the code, and
-vref_error_pct: the largest |vref / 400 mV - 1| over the 0..100 C points on the 5 C grid at the three supplies.
-It exits non-zero unless every one of the 32 + 3 x (74 + 28) points solved and was in the working state.
-"""
+# ============================================================
+# trim.py  one-point trim bench, 0..100 C and supply sweep
+# ============================================================
+"""Trim bench of the sign-off run: python -m daeref.trim (in the run folder signoff gives)."""
 from __future__ import annotations
 
 import os
@@ -24,24 +14,41 @@ import numpy as np
 from . import measure, raw
 from .post import WORKING
 
+# ------------------------------------------------------------
+# trim point and sweep grid
+# ------------------------------------------------------------
 TARGET_V = 0.400
 SUPPLIES = (1.14, 1.2, 1.32)
-T_TRIM = 27
-CODES = range(32)
-# Codes are solved in Gray order, so each DC solve starts from a neighbour one pin away. In a mismatch sample
-# at ff_hot the walk still fell into a false state (Q2 array near 0.34 V, vtop 1.02 V) after code 23, so a
-# code outside the working state is solved once more from scratch, and still fails if it stays there.
+T_TRIM   = 27
+CODES    = range(32)
+UP       = list(range(T_TRIM, 101))       # 74 points
+DOWN     = list(range(T_TRIM, -1, -1))    # 28 points
+GRID     = list(range(0, 101, 5))         # points of the figure
+
+# Codes are solved in Gray order, so each DC solve starts one pin away from the last. A walked solve can
+# still land in a false state (ff_hot sample 4: the Q2 array near 0.34 V), so such a code is solved again
+# after a reset.
 SOLVE_ORDER = [c ^ (c >> 1) for c in CODES]
-UP = list(range(T_TRIM, 101))      # 27..100: 74 points
-DOWN = list(range(T_TRIM, -1, -1))  # 27..0: 28 points
-GRID = list(range(0, 101, 5))      # the 5 C grid the figure is taken on
+
+# A code that stays outside the working state after the reset is solved a third time from a working code's
+# solution, given as .nodeset on the core, start-up and bias nodes. The code only moves the ladder's tap,
+# so their working solution is the same at every code. The false point found at tt sample 9, code 30 (the
+# start-up's release sense at mid-rail) is an unstable equilibrium: a transient started on it leaves it in
+# about 1 us and settles in the working state.
+SEED_PREFIXES = ("xdut.xcore.", "xdut.xsu.", "xdut.xbias.")
+SEED_NODES    = ("xdut.vbp", "xdut.va", "xdut.vtop", "xdut.ib")
+
+PROBES = "v(vref) v(xdut.va) v(xdut.vtop)"
 
 
+# ------------------------------------------------------------
+# decks
+# ------------------------------------------------------------
 def _pins(code: int, vdd: float) -> list[str]:
     return [f"alter Vb{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(5)]
 
 
-def deck(root: Path, header: str, netlist: str) -> str:
+def _circuit(root: Path, header: str, netlist: str) -> list[str]:
     lines = [
         "Daeref trim: one-point trim at 27 C, 1.2 V, then the trimmed output over temperature and supply",
         f".include {header}",
@@ -55,41 +62,75 @@ def deck(root: Path, header: str, netlist: str) -> str:
     lines += [
         "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref",
         "Cload vref 0 10p",
-        ".option method=gear reltol=1e-4 rshunt=1e13",  # the same options as the sign-off configuration's [spice]
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        # the sign-off configuration's [spice] options
+        ".option method=gear reltol=1e-4 rshunt=1e13",
     ]
-    # 1. the codes at 27 C, 1.2 V: each a one-point temperature sweep at 27 C
+    return lines
+
+
+def _control(lines: list[str]) -> list[str]:
+    return [".control", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
+
+
+def _solve(code: int) -> list[str]:
+    return _pins(code, 1.2) + [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt {PROBES}"]
+
+
+def deck(root: Path, header: str, netlist: str) -> str:
+    body = []
     for code in SOLVE_ORDER:
-        lines += _pins(code, 1.2)
-        lines += [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        body += _solve(code)
+    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
 
 
 def retry_deck(root: Path, header: str, netlist: str, codes: list[int]) -> str:
-    """Each code solved afresh: reset drops the last solution (the sample's mismatch stays)."""
-    base = deck(root, header, netlist).split(".control")[0]
-    lines = [base.rstrip("\n"), ".control", "set wr_singlescale", "set wr_vecnames"]
+    body = []
     for code in codes:
-        lines += ["reset"] + _pins(code, 1.2)
-        lines += [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        body += ["reset"] + _solve(code)
+    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
+
+
+def seed_deck(root: Path, header: str, netlist: str, code: int) -> str:
+    body = _pins(code, 1.2) + [f"dc temp {T_TRIM} {T_TRIM} 1", "write seed.raw"]
+    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
+
+
+def seed_nodes(plot: raw.Plot) -> dict[str, float]:
+    """Node voltages of the core, start-up and bias in a solved plot, for .nodeset."""
+    nodes = {}
+    for name in plot.names:
+        n = name.lower()
+        if not (n.startswith("v(") and n.endswith(")")) or "#" in n:
+            continue
+        node = n[2:-1]
+        if node.startswith(SEED_PREFIXES) or node in SEED_NODES:
+            nodes[node] = float(plot[name][0])
+    missing = [n for n in SEED_NODES[:3] if n not in nodes]
+    if missing or not all(np.isfinite(list(nodes.values()))):
+        raise raw.RawError(f"seed solution lacks {missing} or holds non-finite values")
+    return nodes
+
+
+def nodeset_deck(root: Path, header: str, netlist: str, codes: list[int], nodes: dict[str, float]) -> str:
+    seeds = [f".nodeset v({n})={v:.9g}" for n, v in sorted(nodes.items())]
+    body = []
+    for code in codes:
+        body += _solve(code)
+    return "\n".join(_circuit(root, header, netlist) + seeds + _control(body)) + "\n"
 
 
 def sweep_deck(root: Path, header: str, netlist: str, code: int) -> str:
-    base = deck(root, header, netlist).split(".control")[0]
-    lines = [base.rstrip("\n"), ".control", "set wr_singlescale", "set wr_vecnames"]
+    body = []
     for vdd in SUPPLIES:
-        lines += [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
-        lines += [f"dc temp {T_TRIM} 100 1", f"wrdata up_{vdd}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
-        lines += [f"dc temp {T_TRIM} 0 -1", f"wrdata down_{vdd}.txt v(vref) v(xdut.va) v(xdut.vtop)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        body += [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
+        body += [f"dc temp {T_TRIM} 100 1", f"wrdata up_{vdd}.txt {PROBES}"]
+        body += [f"dc temp {T_TRIM} 0 -1", f"wrdata down_{vdd}.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
 
 
+# ------------------------------------------------------------
+# runs and tables
+# ------------------------------------------------------------
 def _spiceinit() -> str:
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(
@@ -125,18 +166,41 @@ def _bad_state(t: dict) -> list[str]:
     return bad
 
 
+def nearest_good(bad: list[int], codes=CODES) -> int:
+    """The working code nearest to the first false one (the lower on a tie)."""
+    good = [c for c in codes if c not in bad]
+    if not good:
+        raise RuntimeError("no code solved in the working state")
+    return min(good, key=lambda c: (abs(c - bad[0]), c))
+
+
+def _false_codes(d: Path) -> list[int]:
+    return [c for c in CODES if _bad_state(_table(d / f"code{c}.txt"))]
+
+
+# ------------------------------------------------------------
+# bench
+# ------------------------------------------------------------
 def main() -> int:
     root = Path.cwd()
     d = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (d / ".spiceinit").write_text(_spiceinit())
-    _run(d, "trim_codes.sp", deck(root, header, netlist))
 
-    # false states of a walked solve, solved again from scratch
-    retry = [c for c in CODES if _bad_state(_table(d / f"code{c}.txt"))]
+    # codes at 27 C, 1.2 V
+    _run(d, "trim_codes.sp", deck(root, header, netlist))
+    retry = _false_codes(d)
     if retry:
         _run(d, "trim_retry.sp", retry_deck(root, header, netlist, retry))
+    seeded = _false_codes(d)
+    if seeded:
+        good = nearest_good(seeded)
+        _run(d, "trim_seed.sp", seed_deck(root, header, netlist, good))
+        nodes = seed_nodes(raw.plot(d / "seed.raw", "dc"))
+        _run(d, "trim_nodeset.sp", nodeset_deck(root, header, netlist, seeded, nodes))
+        print(f"seed_code = {good}")
     print(f"codes_resolved = {len(retry)}")
+    print(f"codes_seeded = {len(seeded)}")
 
     vref = []
     for code in CODES:
@@ -150,12 +214,16 @@ def main() -> int:
     if not np.all(steps > 0):
         print(f"error: the output is not monotonic in the code (smallest step {steps.min() * 1e3:.3f} mV)")
         return 1
+
+    # one-point trim
     code = int(np.argmin(np.abs(vref - TARGET_V)))
     print(f"vref_code16_mv = {vref[16] * 1e3:.4f}")
     print(f"step_min_pct = {steps.min() / vref[16] * 100:.4f}")
     print(f"step_max_pct = {steps.max() / vref[16] * 100:.4f}")
     print(f"code = {code}")
     print(f"vref_trim27_mv = {vref[code] * 1e3:.4f}")
+
+    # trimmed output over temperature and supply
     _run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code))
     errors = []
     for vdd in SUPPLIES:

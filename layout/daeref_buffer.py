@@ -4,7 +4,7 @@
 # ============================================================
 """Draw the output buffer: kit PCells made one at a time by KLayout, placed and wired here with gdstk.
 
-Usage: daeref_buffer.py OUT.gds [--png PLOT.png]
+Usage: daeref_buffer.py OUT.gds
 """
 from __future__ import annotations
 
@@ -110,8 +110,6 @@ LAYERS = {
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "pSD": (14, 0), "EXTBlock": (111, 0), "Metal3.label": (30, 25),
 }
-
-
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -507,42 +505,14 @@ def build(out: Path) -> gdstk.Library:
     return library
 
 
-def png(library: gdstk.Library, path: Path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    colours = {(31, 0): "#e8e0a0", (1, 0): "#40a040", (5, 0): "#d03030", (8, 0): "#3060d0",
-               (10, 0): "#a040c0", (30, 0): "#20a0a0", (50, 0): "#c08020", (67, 0): "#808080",
-               (126, 0): "#c0a000"}
-    top = next(c for c in library.top_level() if c.name == "daeref_buffer")
-    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=110)
-    for key, colour in colours.items():
-        polys = [p.points for p in top.get_polygons(layer=key[0], datatype=key[1])]
-        axes.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=0.45))
-    (x1, y1), (x2, y2) = top.bounding_box()
-    axes.set_xlim(x1, x2)
-    axes.set_ylim(y1, y2)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("daeref_buffer layout (layout/daeref_buffer.py)")
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}")
-
-
 def main(argv: list[str]) -> int:
     if not argv or argv[0].startswith("-"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     out = Path(argv[0])
     out.parent.mkdir(parents=True, exist_ok=True)
-    library = build(out)
+    build(out)
     print(f"wrote {out}")
-    if "--png" in argv:
-        png(library, Path(argv[argv.index("--png") + 1]))
     return 0
 
 

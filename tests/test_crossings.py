@@ -1,4 +1,6 @@
-"""The crossings run's reading of `signoff sim` output and its judgement against the rows."""
+# ============================================================
+# test_crossings.py  crossings run: parsing and judgement
+# ============================================================
 import importlib.util
 import sys
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Generated netlists equal what their generators write now (the committed file is the generator's)."""
+# ============================================================
+# test_generated.py  generated netlists match their generators
+# ============================================================
 import os
 import subprocess
 import sys

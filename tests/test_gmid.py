@@ -1,4 +1,6 @@
-"""The gm/ID lookup on a hand-written table, and the committed tables' sanity."""
+# ============================================================
+# test_gmid.py  gm/ID lookup and committed tables
+# ============================================================
 from pathlib import Path
 
 import pytest

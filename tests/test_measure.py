@@ -1,4 +1,6 @@
-"""Known-answer tests of the measurement code (daeref.measure)."""
+# ============================================================
+# test_measure.py  known answers of the measurement code
+# ============================================================
 import numpy as np
 import pytest
 
@@ -192,8 +194,9 @@ def test_box_drift():
         m.box_drift_ppm([27, 27], [0.4, 0.41])
 
 
-# ---- start-up peak ----
-
+# ------------------------------------------------------------
+# Start-up peak
+# ------------------------------------------------------------
 def test_peak_known_overshoot():
     t = np.linspace(0, 60e-6, 6001)
     y = 0.4 * np.clip(t / 10e-6, 0, 1) + 0.1 * np.exp(-((t - 20e-6) / 0.5e-6) ** 2)
@@ -222,8 +225,9 @@ def test_peak_refuses_bad_input():
         m.peak_over_final_pct(t, np.ones_like(t), 70e-6, 1.0)
 
 
-# ---- noise ----
-
+# ------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------
 def test_noise_white_total_and_density():
     f = np.logspace(1, 6, 101)
     s = np.full_like(f, 100e-9)

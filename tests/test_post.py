@@ -1,4 +1,6 @@
-"""The benches' post scripts: figures from written vectors, and a false state refused (no figure, exit 1)."""
+# ============================================================
+# test_post.py  post scripts of the macro's benches
+# ============================================================
 import numpy as np
 import pytest
 

@@ -1,4 +1,6 @@
-"""The raw reader on hand-written files, a real ngspice run, and broken files that must fail."""
+# ============================================================
+# test_raw.py  ngspice raw reader
+# ============================================================
 import shutil
 import subprocess
 from pathlib import Path

@@ -2,12 +2,9 @@
 # ============================================================
 # crossings.py  each block's shortest bench at the range crossings
 # ============================================================
-"""Runs each block's shortest bench once at the crossings of the supply, temperature and process ranges,
-two simulations at a time, and writes every figure, failures too, into doc/crossings.md.
+"""Run each block's shortest bench at the crossings of the ranges into doc/crossings.md.
 
-    python tools/crossings.py [--out build/crossings] [--doc doc/crossings.md] [-j 2]
-
-A run that prints no figure, or a figure outside its row, is listed as a failure; the script then exits 1.
+Usage: python tools/crossings.py [--out build/crossings] [--doc doc/crossings.md] [-j 2]
 """
 from __future__ import annotations
 
@@ -21,11 +18,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-MAIN = "signoff/daeref.toml"
+ROOT  = Path(__file__).resolve().parent.parent
+MAIN  = "signoff/daeref.toml"
 MIXED = "crossings/daeref_crossings.toml"
 
-# ---- crossings
+# ------------------------------------------------------------
+# Crossings and benches
+# ------------------------------------------------------------
 # name, configuration, corner, supply, temperature, what it is
 CROSSINGS = [
     ("slow_cold_low", MAIN,  "ss_cold", 1.14, 0,   "ss MOS, wcs passives"),
@@ -34,7 +33,7 @@ CROSSINGS = [
     ("ff_wcs",        MIXED, "ff_wcs",  1.32, 100, "ff MOS, wcs passives"),
 ]
 
-# ---- benches: the shortest one for each block
+# the shortest bench of each block
 BENCHES = [
     ("idle", "macro: output at code 16, supply current"),
     ("startup", "start-up: time and peak"),
@@ -50,6 +49,9 @@ NUMBER = r"-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?"
 FIGURE = re.compile(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?")
 
 
+# ------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------
 @dataclass
 class Run:
     crossing: str
@@ -107,6 +109,9 @@ def parse(bench: str, text: str, returncode: int) -> tuple[dict, str]:
     return figures, ""
 
 
+# ------------------------------------------------------------
+# Judgement and document
+# ------------------------------------------------------------
 def judge(figure: str, value: float, limits: dict) -> str:
     verdicts = []
     base = re.sub(r"_(low|high)$", "", figure)
@@ -165,6 +170,9 @@ def write_doc(doc: Path, runs: list[Run], limits: dict, started: str) -> int:
     return failures
 
 
+# ------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default="build/crossings")

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Builds data/gmid/sg13_lv_{nmos,pmos}.csv from ngspice sweeps of the kit's devices (tt, 27 C).
+# ============================================================
+# gmid_sweep.py  gm/ID tables into data/gmid
+# ============================================================
+"""Write data/gmid/sg13_lv_{nmos,pmos}.csv (generated files) from ngspice sweeps.
 
 Usage: python tools/gmid_sweep.py [OUTDIR]
-The tables are generated files, committed with this generator; `make gmid` remakes them.
 """
 import sys
 from pathlib import Path

@@ -1,0 +1,197 @@
+# ============================================================
+# test_datasheet.py  reading code of the datasheet generator
+# ============================================================
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+TOOL = Path(__file__).resolve().parent.parent / "tools/datasheet.py"
+spec = importlib.util.spec_from_file_location("datasheet", TOOL)
+datasheet = importlib.util.module_from_spec(spec)
+sys.modules["datasheet"] = datasheet  # dataclasses look their module up here
+spec.loader.exec_module(datasheet)
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------
+# values.csv
+# ------------------------------------------------------------
+def test_values_read(tmp_path):
+    p = write(tmp_path / "values.csv", HEADER + "psrr_1k,tt,71.698,dB,schematic\n"
+                                                '"buffer_offset_sigma","tt, sigma of 30 samples",0.766,mV,schematic\n')
+    v = datasheet.read_values(p)
+    assert [(x.row, x.where, x.value) for x in v] == [("psrr_1k", "tt", 71.698),
+                                                      ("buffer_offset_sigma", "tt, sigma of 30 samples", 0.766)]
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit\npsrr_1k,tt,71.7,dB\n",        # header short of a column
+    HEADER + "psrr_1k,tt,seventy,dB,schematic\n",        # value not a number
+    HEADER + "psrr_1k,tt,71.7,dB\n",                     # row short of a field
+    HEADER + "psrr_1k,tt,nan,dB,schematic\n",            # non-finite value
+    HEADER + ",tt,71.7,dB,schematic\n",                  # no row name
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_garbled_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_report(write(tmp_path / "report.json", '{"checks": {"spec": '))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_report(write(tmp_path / "report.json", '{"checks": {}}'))
+
+
+def test_stretch_rows_come_from_the_notes(tmp_path):
+    report = {"checks": {"spec": {"items": [], "notes": [
+        "stretch row psrr_1meg, met on the schematic: 30.7 dB (at least 25) at ss_cold",
+        "stretch row output_noise, not measured: there is no [[bench]] named model yet"]}}}
+    items = datasheet.read_report(write(tmp_path / "report.json", json.dumps(report)))["spec_items"]
+    assert items["psrr_1meg"]["status"] == "pass"
+    assert items["output_noise"]["status"] == "error"
+
+
+# ------------------------------------------------------------
+# Worst value
+# ------------------------------------------------------------
+def values(*xs):
+    return [datasheet.Value("r", f"w{i}", x, "", "") for i, x in enumerate(xs)]
+
+
+@pytest.mark.parametrize("xs", [(62.3, 74.8), (74.8, 62.3)])
+def test_worst_of_a_floor_is_the_least(xs):
+    row = datasheet.Row("r", "", "psrr.x", low=40)
+    assert datasheet.worst(row, values(*xs)).value == 62.3
+
+
+@pytest.mark.parametrize("xs", [(444.2, 513.3), (513.3, 444.2)])
+def test_worst_of_a_ceiling_is_the_greatest(xs):
+    row = datasheet.Row("r", "", "step.x", high=1000)
+    assert datasheet.worst(row, values(*xs)).value == 513.3
+
+
+@pytest.mark.parametrize("xs", [(-0.032, 0.002), (0.002, -0.032)])
+def test_worst_of_a_window_is_the_nearer_edge(xs):
+    row = datasheet.Row("r", "", "startcross.x", low=-0.5, high=0.5)
+    assert datasheet.worst(row, values(*xs)).value == -0.032
+
+
+def test_result_met_without_values_fails(tmp_path):
+    run = tmp_path / "run"
+    write(run / "spec/values.csv", HEADER)
+    write(run / "report.json", json.dumps({"checks": {"spec": {"items": [{"name": "r", "status": "pass"}]}}}))
+    config = datasheet.Config("c", {}, [datasheet.Row("r", "", "idle.x", high=1)])
+    with pytest.raises(datasheet.DatasheetError, match="no value"):
+        datasheet.results(config, run)
+
+
+# ------------------------------------------------------------
+# Trimmed error split
+# ------------------------------------------------------------
+def trim_run(folder: Path, curve, log_error: float | None = None) -> Path:
+    """A finished trim run whose vref (V) at each supply and temperature is curve(vdd, T)."""
+    for part, temps in (("up", range(27, 101)), ("down", range(27, -1, -1))):
+        for vdd in (1.14, 1.2, 1.32):
+            rows = [f" {T:.8e}  {curve(vdd, T):.8e}  5.8e-01  4.2e-01" for T in temps]
+            head = " temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
+            write(folder / f"{part}_{vdd}.txt", head + "\n".join(rows) + "\n")
+    write(folder / "command.log", f"code = 17\nvref_code16_mv = 398.0\nstep_min_pct = 0.249\nstep_max_pct = 0.251\n"
+                                  + (f"vref_error_pct = {log_error}\n" if log_error is not None else ""))
+    return folder
+
+
+def shaped(vdd, T):
+    # 0.1% high at 27 C, a 0.2% rise from 27 to 100 C, 0.05% per 60 mV of supply (0.1% at 1.32 V)
+    return 0.4 * (1 + 0.001 + 0.002 * max(T - 27, 0) / 73 + 0.0005 * (vdd - 1.2) / 0.06)
+
+
+def test_split_known_curve(tmp_path):
+    s = datasheet.trim_split(trim_run(tmp_path / "tt_sample_1", shaped))
+    assert s.residual == pytest.approx(0.1, abs=1e-5)
+    assert s.drift == pytest.approx(0.2, abs=1e-5)   # 100 C is on the grid
+    assert s.line == pytest.approx(0.1, abs=1e-5)
+    assert s.total == pytest.approx(0.4, abs=1e-5)
+    assert (s.corner, s.code, s.run) == ("tt", 17, "tt sample 1")
+
+
+def test_split_sign_of_drift_does_not_matter(tmp_path):
+    falling = datasheet.trim_split(trim_run(tmp_path / "a_sample_1", lambda v, T: 0.4 * (1 - 0.002 * T / 100)))
+    rising = datasheet.trim_split(trim_run(tmp_path / "b_sample_1", lambda v, T: 0.4 * (1 + 0.002 * T / 100)))
+    assert falling.drift == pytest.approx(rising.drift)
+    assert falling.drift == pytest.approx(0.2 * 73 / 100, abs=1e-4)
+
+
+def test_split_disagreeing_with_its_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="in its log"):
+        datasheet.trim_split(trim_run(tmp_path / "tt_sample_1", shaped, log_error=0.7))
+
+
+def test_split_missing_grid_point_fails(tmp_path):
+    folder = trim_run(tmp_path / "tt_sample_1", shaped)
+    text = (folder / "up_1.2.txt").read_text().splitlines()
+    write(folder / "up_1.2.txt", "\n".join(line for line in text if not line.startswith(" 5.00000000e+01")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="no point"):
+        datasheet.trim_split(folder)
+
+
+def test_unfinished_run_is_named(tmp_path):
+    trim_run(tmp_path / "spec/trim/tt_sample_1", shaped, log_error=0.4)
+    write(tmp_path / "spec/trim/tt_sample_2/command.log", "codes_resolved = 0\nerror: code 30\n")
+    done, failed = datasheet.trim_splits(tmp_path)
+    assert [s.run for s in done] == ["tt sample 1"] and failed == ["tt sample 2"]
+
+
+def test_garbled_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_log(write(tmp_path / "command.log", "code = seventeen\n"))
+
+
+# ------------------------------------------------------------
+# Area
+# ------------------------------------------------------------
+def test_netlist_devices(tmp_path):
+    p = write(tmp_path / "x.spice", "* x\n.subckt x a b\n"
+                                    "XM1 a b a a sg13_lv_pmos w=48.3u  l=6u   ng=6  $ tail, 3 Ib\n"
+                                    "XR1 a b a rppd w=1u l=8u b=0\nXQ1 a a b b npn13G2 Nx=1\n"
+                                    "XC1 a b cap_cmim w=65u l=65u\nCw_a a b 2f\n.ends x\n")
+    devices = datasheet.netlist_devices(p)
+    assert [m for m, _ in devices] == ["sg13_lv_pmos", "rppd", "npn13G2", "cap_cmim"]
+    assert datasheet.pcell_request(*devices[0]) == ("pmos", {"w": "8.05u", "l": "6u", "ng": "1"}, 6)
+
+
+def test_unknown_device_fails(tmp_path):
+    p = write(tmp_path / "x.spice", ".subckt x a b\nXR1 a b a rhigh w=1u l=8u\n.ends x\n")
+    with pytest.raises(datasheet.DatasheetError, match="no footprint rule"):
+        datasheet.netlist_devices(p)
+
+
+def test_area_factor():
+    table = datasheet.area_table({"core": (10, 1000.0), "buffer": (5, 2000.0)}, "buffer", 5000.0)
+    assert "| core | 10 | 1,000 | 2,500 | estimate: footprint × 2.50 |" in table
+    assert "| buffer | 5 | 2,000 | 5,000 | drawn" in table
+    assert "| macro | 15 | 3,000 | 7,500 |" in table
+
+
+def test_fill_needs_one_marker_pair():
+    text = "a\n<!-- begin x: generated by tools/datasheet.py -->\nold\n<!-- end x -->\nb\n"
+    assert datasheet.fill(text, "x", "new") == text.replace("old", "new")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(text, "y", "new")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill(text + text, "x", "new")

@@ -286,6 +286,20 @@ the sample's mismatch kept; it still fails if it stays outside. The bench prints
 first samples at ff_hot then ran, with five codes solved again in sample 4 and vref_trimmed at most 0.304%
 (`signoff sim signoff/daeref.toml trim --corner ff_hot --samples 4`, 04:38 UTC).
 
+**The trim bench found an unstable equilibrium of the start-up at tt sample 9, code 30.**
+Symptom: in the full runs of 2026-12-25 04:59 and 05:39 UTC the DC solve of code 30 settled at vtop 246 mV,
+va 542 mV and 58% of the core current, with the release sense x at 0.47 V and y at 0.26 V. A fresh solve after
+a reset landed there too, so the sample gave no figure for vref_trimmed and trim_code_inside.
+Cause: at that point the forced current sits exactly at the release threshold with the resistor switch half
+open and the diode switch still closed, a point that Newton can reach from scratch. It is not a state the
+circuit keeps. A transient started on it (every node voltage of the DC solution as .ic, supply at 1.2 V,
+work run of 06:55 UTC) leaves it within 1.04 us (x falls through 0.2 V) and settles at vref 422.93 mV, the
+working state, and a supply-ramp start of the same sample at code 30 settles there as well.
+Fix: a code that stays outside the working state after the reset is solved a third time with .nodeset on the
+core, start-up and bias nodes taken from the nearest working code's solution. The code moves only the tap, so
+that solution is the same at every code. Code 30 of sample 9 then solves to vref 422.93 mV, the transient's
+value. The bench prints seed_code and codes_seeded.
+
 **The step bench ran 20 minutes at ff_hot on the extracted buffer.**
 Symptom: in the same CI run the step bench took 1160 s at ff_hot against under a minute at tt, and 32 s at
 ff_hot on the schematic buffer.
