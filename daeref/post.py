@@ -39,14 +39,15 @@ def say(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
-def check_state(state: dict, working: dict = WORKING) -> None:
-    """Print each state figure; raise StateError naming those outside the working state."""
+def check_state(state: dict, working: dict = WORKING, block: str = "") -> None:
+    """Print each state figure (under BLOCK_name when a block is named); raise StateError for any outside."""
     bad = []
     for name, value in state.items():
-        say(name, value)
+        label = f"{block}_{name}" if block else name
+        say(label, value)
         lo, hi = working[name]
         if not (np.isfinite(value) and lo <= value <= hi):
-            bad.append(f"{name} = {value:.4g} outside {lo:g}..{hi:g}")
+            bad.append(f"{label} = {value:.4g} outside {lo:g}..{hi:g}")
     if bad:
         raise StateError("not the working state: " + "; ".join(bad))
 

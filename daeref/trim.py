@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw
+from . import measure, ngspice, raw
 from .post import WORKING
 
 # ------------------------------------------------------------
@@ -129,22 +129,8 @@ def sweep_deck(root: Path, header: str, netlist: str, code: int) -> str:
 
 
 # ------------------------------------------------------------
-# runs and tables
+# tables
 # ------------------------------------------------------------
-def _spiceinit() -> str:
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / n}\n" for n in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
-
-
-def _run(d: Path, name: str, text: str) -> None:
-    (d / name).write_text(text)
-    r = subprocess.run(["ngspice", "-b", name], cwd=d, capture_output=True, text=True, timeout=1500)
-    (d / (name + ".log")).write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RuntimeError(f"ngspice exited {r.returncode} on {name}; see {d / (name + '.log')}")
-
-
 def _table(path: Path) -> dict:
     if not path.is_file():
         raise FileNotFoundError(f"{path} was not written: the sweep did not run")
@@ -185,19 +171,19 @@ def main() -> int:
     root = Path.cwd()
     d = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (d / ".spiceinit").write_text(_spiceinit())
+    (d / ".spiceinit").write_text(ngspice.spiceinit())
 
     # codes at 27 C, 1.2 V
-    _run(d, "trim_codes.sp", deck(root, header, netlist))
+    ngspice.run(d, "trim_codes.sp", deck(root, header, netlist))
     retry = _false_codes(d)
     if retry:
-        _run(d, "trim_retry.sp", retry_deck(root, header, netlist, retry))
+        ngspice.run(d, "trim_retry.sp", retry_deck(root, header, netlist, retry))
     seeded = _false_codes(d)
     if seeded:
         good = nearest_good(seeded)
-        _run(d, "trim_seed.sp", seed_deck(root, header, netlist, good))
+        ngspice.run(d, "trim_seed.sp", seed_deck(root, header, netlist, good))
         nodes = seed_nodes(raw.plot(d / "seed.raw", "dc"))
-        _run(d, "trim_nodeset.sp", nodeset_deck(root, header, netlist, seeded, nodes))
+        ngspice.run(d, "trim_nodeset.sp", nodeset_deck(root, header, netlist, seeded, nodes))
         print(f"seed_code = {good}")
     print(f"codes_resolved = {len(retry)}")
     print(f"codes_seeded = {len(seeded)}")
@@ -224,7 +210,7 @@ def main() -> int:
     print(f"vref_trim27_mv = {vref[code] * 1e3:.4f}")
 
     # trimmed output over temperature and supply
-    _run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code))
+    ngspice.run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code))
     errors = []
     for vdd in SUPPLIES:
         temps, values = [], []

@@ -9,7 +9,7 @@ Daeref design review record
 --------
 
 The plan was reviewed twice by reviewers who took no part in it: once before any circuit (findings R1 to R10),
-and once after the first circuit (findings R11 to R15, and the cases S1 and S2). Each finding is listed with
+and once after the first circuit (findings R11 to R15). The cases S1 to S3 were found in the project's own runs. Each finding is listed with
 the case that fails, its severity, the fix taken into the plan and the design, the run or test that shows the
 fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
 wrongly, and minor where a budget or a report would be wrong with no row at stake.
@@ -185,4 +185,12 @@ The table holds every finding with its present state.
      - Crossings are counted above the start-up's release current; the ambiguous current is read from the signed difference
      - startcross_one_crossing and startcross_release_margin
      - full run: one crossing above the release in all 30 runs
+     - fixed
+   * - S3
+     - The trim bench's DC solve can land on an unstable point of the start-up
+     - tt sample 9, code 30: Newton settles with the release sense at mid-rail and the core at 58% of its current, even after a reset, so the sample gives no trimmed figure
+     - serious
+     - A code still outside the working state is solved a third time from the nearest working code's solution as .nodeset; a transient started on the false point leaves it in 1.04 us and settles in the working state
+     - trim bench (codes_seeded, seed_code); tests/test_trim.py
+     - trim run at tt, 10 samples (2026-12-25 07:37 UTC): sample 9 seeded from code 29, trimmed to code 8, 0.534%; every sample met (at most 1.0)
      - fixed

@@ -1,7 +1,10 @@
 # ============================================================
-# test_trim.py  solve order of the trim bench's code search
+# test_trim.py  trim bench: solve order and re-solve
 # ============================================================
-from daeref import trim
+import numpy as np
+import pytest
+
+from daeref import raw, trim
 
 
 def test_every_code_once():
@@ -22,11 +25,6 @@ def test_binary_order_fails_the_one_pin_rule():
 # ------------------------------------------------------------
 # re-solve from a working code
 # ------------------------------------------------------------
-import numpy as np  # noqa: E402
-import pytest  # noqa: E402
-
-from daeref import raw  # noqa: E402
-
 
 def _plot(values: dict) -> raw.Plot:
     names = ["temp-sweep"] + list(values)

@@ -1,0 +1,134 @@
+# ============================================================
+# model.py  Daeref's output, supply rejection and noise model
+# ============================================================
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+BOLTZMANN = 1.380649e-23
+KELVIN    = 273.15
+T_TRIM    = 27.0
+TARGET_V  = 0.400
+F_LO      = 10.0
+F_HI      = 1e6
+
+
+# ------------------------------------------------------------
+# output over temperature
+# ------------------------------------------------------------
+
+def branch_current(vbe1, vbe2, vos_ota, r1, r0):
+    """Current of the core's node-B branch, I = (V_BE1 - V_os)/R1 + (dV_BE - V_os)/R0.
+
+    The OTA holds V_B = V_A - V_os with V_A = V_BE1, so R1 of branch B carries V_B/R1 and R0 carries
+    (V_B - V_BE2)/R0 = (dV_BE - V_os)/R0."""
+    vbe1, vbe2, vos_ota = np.asarray(vbe1), np.asarray(vbe2), np.asarray(vos_ota)
+    return (vbe1 - vos_ota) / r1 + (vbe1 - vbe2 - vos_ota) / r0
+
+
+def output(i_branch, k_copy, r_tap, vos_buf):
+    """vref = I k_copy R_tap + V_os,buf."""
+    return np.asarray(i_branch) * k_copy * r_tap + vos_buf
+
+
+def trim_code(vref_by_code, target: float = TARGET_V) -> int:
+    """The one-point trim: the code whose output at 27 C lies nearest the target."""
+    v = np.asarray(vref_by_code, dtype=float)
+    if v.ndim != 1 or len(v) != 32 or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("the trim needs the output at each of the 32 codes")
+    return int(np.argmin(np.abs(v - target)))
+
+
+def drift_pct(temps, values, v_nom: float) -> float:
+    """Box-method drift, (max - min)/v_nom over the whole span, in %."""
+    T = np.asarray(list(temps), dtype=float)
+    ppm_per_k = measure.box_drift_ppm(T, values, v_nom)
+    return ppm_per_k * (T.max() - T.min()) * 1e-4
+
+
+# ------------------------------------------------------------
+# supply rejection
+# ------------------------------------------------------------
+
+def supply_transfer(h_tap, g_cl, h_buf):
+    """H = H_tap G_cl + H_buf, a complex sum: the two paths have independent signs."""
+    return np.asarray(h_tap) * np.asarray(g_cl) + np.asarray(h_buf)
+
+
+def rejection_db(h):
+    """PSRR = -20 log10 |H|."""
+    return -20.0 * np.log10(np.abs(h))
+
+
+def value_at(f, h, f0: float) -> complex:
+    """A complex transfer at f0: log magnitude and unwrapped phase, each interpolated on log f."""
+    f, h = measure._check_sweep(f, h)
+    if not (f[0] <= f0 <= f[-1]):
+        raise measure.MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    x = np.log10(f)
+    mag = np.interp(np.log10(f0), x, np.log10(np.abs(h)))
+    ph = np.interp(np.log10(f0), x, np.unwrap(np.angle(h)))
+    return complex(10 ** mag * np.exp(1j * ph))
+
+
+def phase_deg(h: complex) -> float:
+    return float(np.degrees(np.angle(h)))
+
+
+# ------------------------------------------------------------
+# noise
+# ------------------------------------------------------------
+
+def output_density(g_cl, s_tap, s_buf_in):
+    """S_out = |G_cl|^2 (S_tap + S_buf,in), as a density in V/sqrt(Hz) from densities in V/sqrt(Hz)."""
+    g2 = np.abs(np.asarray(g_cl)) ** 2
+    return np.sqrt(g2 * (np.asarray(s_tap) ** 2 + np.asarray(s_buf_in) ** 2))
+
+
+def own_density(total, *bench_parts):
+    """A block's own density: the total less the bench parts' shares, as powers."""
+    power = np.asarray(total) ** 2 - sum(np.asarray(p) ** 2 for p in bench_parts)
+    if np.any(power < 0):
+        raise measure.MeasureError("the bench parts' noise exceeds the total: not a block's own noise")
+    return np.sqrt(power)
+
+
+def rms(f, s, f_lo: float = F_LO, f_hi: float = F_HI) -> float:
+    return measure.noise_total(f, s, f_lo, f_hi)
+
+
+def thermal_density(r_ohm: float, temp_c: float) -> float:
+    """sqrt(4kTR) in V/sqrt(Hz)."""
+    return float(np.sqrt(4 * BOLTZMANN * (temp_c + KELVIN) * r_ohm))
+
+
+# ------------------------------------------------------------
+# simulation outputs
+# ------------------------------------------------------------
+
+def read_plot(path: Path, vectors: list[str], kind: str = "") -> raw.Plot:
+    """One plot of a raw file that holds every vector named, each finite."""
+    p = raw.plot(path, kind)
+    missing = [v for v in vectors if v not in p]
+    if missing:
+        raise raw.RawError(f"{path}: no vector {', '.join(missing)}")
+    return p
+
+
+def walked_sweep(up: raw.Plot, down: raw.Plot, vectors: list[str], t_low: int = 0, t_high: int = 100,
+                 t_start: int = 27) -> dict:
+    """Two temperature sweeps from t_start, one to each end in 1 C steps, joined on one rising grid."""
+    want_up = list(range(t_start, t_high + 1))
+    want_down = list(range(t_start, t_low - 1, -1))
+    for plot, want, name in ((up, want_up, "up"), (down, want_down, "down")):
+        got = np.rint(plot["temp-sweep"]).astype(int)
+        if list(got) != want:
+            raise measure.MeasureError(f"the {name} sweep solved {len(got)} of {len(want)} points")
+    out = {"temp": np.arange(t_low, t_high + 1, dtype=float)}
+    for v in vectors:
+        out[v] = np.concatenate([down[v][::-1][:-1], up[v]])
+    return out

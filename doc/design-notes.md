@@ -349,7 +349,44 @@ source forces vbp.
 Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree within 0.0001 uA. The bench
 takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
 
-## 9. Open
+## 9. Reports and datasheet
+
+**The stretch rows were missing from the datasheet's table.**
+Symptom: tools/datasheet.py showed psrr_1meg and output_noise as "not run", although the run of commit b05c753
+(.ci/run on a clean clone, 2026-12-25 05:39 to 06:03 UTC) measured psrr_1meg at 30.74 dB.
+Cause: signoff's report.json lists stretch rows only as notes of its spec check ("stretch row NAME, STATUS:
+TEXT"), not among the check's items.
+Fix: the generator reads those notes as the stretch rows' status. A pytest case holds it.
+
+**values.csv calls every macro figure "schematic".**
+Symptom: the netlist column of build/signoff/daeref/spec/values.csv reads "schematic" for the loop, psrr and step
+rows, whose benches simulate the extracted buffer.
+Cause: the column names the configuration's view, not each cell's.
+Fix: the datasheet's Source column comes from the cells that signoff gave each bench (the header lines of
+spec/BENCH/*/cells.spice, where an extracted cell reads "extracted by Magic").
+
+**Two builds of the same layout script give GDS files of different md5.**
+Symptom: `make layout` twice on an unchanged tree gave da1a997b... and 03f58f85... (2026-12-25 about 07:00 UTC).
+Cause: gdstk writes the build time into the GDS header.
+Fix: the restyled layout script was checked by comparing the flattened polygons and labels of both GDS files
+with gdstk (26,780 polygons and 324 labels, identical), then `signoff extract signoff/daeref_buffer.toml
+daeref_buffer` (match, build/extracted/daeref_buffer.spice written).
+
+**The buffer's footprint counted from its netlist is 4% under the layout script's.**
+Symptom: the area estimate counts 14,365 um2 of PCell footprint for the buffer's 27 netlist devices, while the
+layout script prints pcell_footprint_um2 = 14,912.4.
+Cause: the layout script also counts the dummy fingers it places.
+Fix: none needed. The estimate counts netlist devices alone for every block, so its packing factor is taken
+the same way (40,084 / 14,365 = 2.79, against 2.69 with the dummies).
+
+**The startcross rows are not "core and start-up alone".**
+Symptom: the README's results table marks the startcross rows "schematic (startcross: core and start-up alone)".
+Cause: benches/startcross.sp wires the ladder, the bias generator and the buffer as loads, and in the sign-off
+run its cells.spice holds the extracted buffer.
+Fix: the datasheet calls those rows "schematic blocks, extracted buffer", as read from the run. The README's
+wording is for the lead to change.
+
+## 10. Open
 
 **The release current follows vdd - va.**
 The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
