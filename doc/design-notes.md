@@ -349,7 +349,71 @@ source forces vbp.
 Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree within 0.0001 uA. The bench
 takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
 
-## 9. Reports and datasheet
+## 9. Model (daeref/model.py, model bench)
+
+**The sweeps' resistor currents could not be written after a .noise run.**
+Symptom: the first core deck (op, .ac, .noise, then the temperature sweeps) stopped at the sweeps' `write` with
+"no such function as n.xcore.xr0_0.nr1#flow" (`signoff sim` of the model bench at tt in a scratch configuration,
+2026-12-25 06:58 UTC). `display` in the same plot listed the vectors.
+Cause: after a .noise run, ngspice 45 no longer parses the r3_cmc flow vectors (names with `#` and brackets) in
+`write`. A hand deck with one rppd unit and one npn13G2 gave the same error after .noise and none without it.
+Fix: every model deck walks its temperature sweeps first, solves its operating point again at the corner's
+temperature (the sweep restores it), then runs .ac and .noise.
+
+**The noise spectrum was not in plot noise1.**
+Symptom: "no such plot named noise1" once the sweeps came before .noise (same command, 07:00 UTC).
+Cause: the plot number counts the deck's earlier analyses. The spectrum is the plot before the integrated one
+that .noise leaves current.
+Fix: `setplot previous` after each .noise.
+
+**The buffer's per-device noise vectors were missing.**
+Symptom: "vector onoise_rtap is not available" in the buffer deck (07:02 UTC).
+Cause: ngspice writes each device's share only when .noise is given its points-per-summary argument.
+Fix: `noise v(vref) vin dec 20 10 1meg 1`, as in the buffer noise bench.
+
+**State figures were printed under the model's own figure names.**
+Symptom: the first full run printed vref_mv four times (the core deck's, the buffer's, the macro's operating
+point, then the model's) and ib_ua twice. The sign-off judges every value printed under a name, so a project
+row on model.vref_mv would have judged the operating points too.
+Fix: state figures carry their deck's name (core_vref_mv, buffer_ib_ua, macro_va_mv, and so on).
+
+**The noise model reads 2% low, from the buffer's bias path.**
+Symptom: at tt the model gives 245.5 uVrms against the macro's own .noise of 250.4 uVrms (-2.0%). The densities
+agree within 0.1% up to 100 kHz and part above it (model 75.1 nV/sqrt(Hz) against 86.1 at 1 MHz).
+Cause: the macro's noise at vtap is the core deck's to 0.1 nV/sqrt(Hz) (62.8 nV/sqrt(Hz) from the core at
+1 MHz in both), so the load on vtap is right. At vref, though, the macro's core devices give 73.6 nV/sqrt(Hz)
+at 1 MHz and the bias block 14.4, against 61 through G_cl. The core's mirror noise on vbp reaches the buffer
+through the bias block's copy into ib as well, and the buffer-alone deck feeds ib from a quiet sink (2.5 uA
+with 20 Mohm). Found by per-device .noise of the macro at vtap and at vref and of the core deck at vtap (tt,
+decks run by hand on the tt run's header and netlist).
+Not fixed: the brief's form S_out = |G_cl|^2 (S_tap + S_buf,in) has no ib term, and the error is within a few
+percent at every corner (-2.0% tt, -1.5% ss_cold, -2.5% ff_hot). An ib term would need the cross-spectrum with
+vtap, since the same mirror devices drive both.
+
+**rppd makes thermal noise in .noise.**
+One w=1u l=8u unit fed by an AC current source: its .noise density squared over 4kTR is 1.000 at tt (2125.3 ohm,
+27 C), ss_cold (2323.0 ohm, 0 C) and ff_hot (1941.9 ohm, 100 C), from 10 Hz to 1 MHz with no DC current. The
+model bench checks it in every run and fails outside 0.98..1.02 (a bench that took 27 C for
+100 C read 1.24 and failed).
+
+**At 1 kHz the tap's path dominates the supply rejection.**
+At tt, H_tap G_cl is -72.6 dB at 18.9 deg and H_buf -90.9 dB at 49.7 deg, so a sum of magnitudes would read
+71.60 dB against 71.72 dB for the complex sum and 71.70 dB for the macro. At ff_hot they lie 31 dB apart. The
+1 kHz row does not tell the two sums apart in this design. At 1 MHz the paths are of similar size (37.3 and
+31.0 dB of rejection at tt), and there the magnitude sum reads 27.5 dB against 31.2 dB (model) and 31.3 dB
+(macro).
+
+**At ff_hot the ladder alone reads 120 ppm more resistance than the ladder under the core.**
+Symptom: the model's vref at 27 C reads 399.444 mV against the macro's 399.400 mV at ff_hot (0.003 mV at tt),
+and its drift 0.081% against 0.087%.
+Cause: R_tap = vtap/I from the ladder-alone deck is 120 ppm (27 C) to 172 ppm (100 C) above vtap/I in the core
+deck, where I is the flow through the ladder's bottom unit, even at 100 C where the feed equals the core's
+copy. At tt it is 4 ppm and at ss_cold -9 ppm, so a current that enters or leaves the string at ff, 100 C
+(the tree's switches at 1.32 V) is the likely cause; it was not traced further. The buffer's offset is not
+it: with the bias block's 2.71 uA it differs from the bench's fixed 2.5 uA by 5 uV.
+Not fixed: the rows are at tt, where the model and the macro agree within 0.003 mV.
+
+## 10. Reports and datasheet
 
 **The stretch rows were missing from the datasheet's table.**
 Symptom: tools/datasheet.py showed psrr_1meg and output_noise as "not run", although the run of commit b05c753
@@ -386,7 +450,7 @@ run its cells.spice holds the extracted buffer.
 Fix: the datasheet calls those rows "schematic blocks, extracted buffer", as read from the run. The README's
 wording is for the lead to change.
 
-## 10. Open
+## 11. Open
 
 **The release current follows vdd - va.**
 The start-up releases at 57% to 76% of nominal over the corners. A pull-up referenced to the core current would
