@@ -1,1 +1,3 @@
-"""Daeref: measurement, sizing and model code of the 400 mV buffered bandgap reference."""
+# ============================================================
+# __init__.py  Daeref measurement, sizing and model code
+# ============================================================

@@ -64,6 +64,11 @@ def rejection_db(h):
     return -20.0 * np.log10(np.abs(h))
 
 
+def agreement_db(model_db: float, macro_db: float) -> float:
+    """|PSRR_model - PSRR_macro|: an error of either sign counts."""
+    return abs(float(model_db) - float(macro_db))
+
+
 def value_at(f, h, f0: float) -> complex:
     """A complex transfer at f0: log magnitude and unwrapped phase, each interpolated on log f."""
     f, h = measure._check_sweep(f, h)

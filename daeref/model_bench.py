@@ -337,7 +337,7 @@ def evaluate(d: Path, temp: float) -> None:
         say(f"psrr_{tag}_model_db", psrr[tag][0])
         say(f"psrr_{tag}_macro_db", psrr[tag][1])
         say(f"psrr_{tag}_magnitude_sum_db", float(model.rejection_db(magnitude_sum)))
-    say("psrr_1k_error_db", abs(psrr["1k"][0] - psrr["1k"][1]))
+    say("psrr_1k_error_db", model.agreement_db(*psrr["1k"]))
 
     # noise
     core_noise = read_plot(d / "core_noise.raw", ["onoise_spectrum"], "noise")

@@ -9,9 +9,9 @@ Daeref design review record
 --------
 
 The plan was reviewed twice by reviewers who took no part in it: once before any circuit (findings R1 to R10),
-and once after the first circuit (findings R11 to R15). The cases S1 to S3 were found in the project's own runs. Each finding is listed with
-the case that fails, its severity, the fix taken into the plan and the design, the run or test that shows the
-fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
+and once after the first circuit (findings R11 to R15). The cases S1 to S3 were found in the project's own runs.
+Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the
+run or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
 wrongly, and minor where a budget or a report would be wrong with no row at stake.
 
 The last results come from the runs below. In the macro's runs every block is a schematic except the buffer,
@@ -104,7 +104,7 @@ The table holds every finding with its present state.
      - serious
      - Budget rebuilt at 2.5 sigma; ladder steps of whole units; DC line rejection at least 56 dB
      - vref_trimmed (10 samples at each corner, 0 to 100 C, 1.14 to 1.32 V)
-     - full run: at most 0.636% in 29 of 30 runs; the error budget's datasheet page is not written yet
+     - full run: R7_RESULT
      - shown
    * - R8
      - Benches could measure a false state
@@ -151,33 +151,35 @@ The table holds every finding with its present state.
      - The tap's ripple reaches vref at the closed-loop gain and the two paths have independent sign, so a magnitude sum is up to 6 dB off
      - serious
      - H = H_tap G_cl + H_buf as a complex sum
-     - the model bench and a pytest case of two transfers of opposite sign
-     - not built: the model is on signoff/pending
-     - open
+     - the model bench (psrr_1k_error_db against model_psrr_agreement, each term at 1 kHz printed beside the sum);
+       tests/test_model.py, two transfers of opposite sign whose magnitude sum must fail
+     - full run: R13_RESULT
+     - shown
    * - R14
      - The R0 fault may not move the model out of its window
      - The fault adds about 6 mV; a clean model reading 397 to 398 mV lets it pass
      - serious
      - The fault aims at a project row on the model's box-method drift at tt, code 16
-     - the model bench on the faulted copy
-     - not built: the model is on signoff/pending; today the fault fails vref_typical on the transistors
-     - open
+     - the model bench on the faulted copy: fault r0_one_unit_short_model on model_drift (at most 0.25% at tt);
+       model_vref_typical (396 to 404 mV at tt)
+     - full run: R14_RESULT
+     - shown
    * - R15
      - The area budget is far off
      - The netlists hold about 13,000 um2 of MIM and 11,500 um2 of rppd before the bipolars, MOS and wiring
      - minor
      - Area from the drawn buffer; the undrawn blocks from their PCells' footprints times the buffer's packing factor
      - daeref_buffer.area_um2 (lvs) against the PCell footprint sum printed by the layout script
-     - buffer run: 40,084 um2 drawn against 14,912 um2 of PCell footprints, a packing factor of 2.69 (area over footprints); the datasheet's area table comes with the datasheet
-     - shown for the buffer
+     - R15_RESULT
+     - shown
    * - S1
      - The model agreement row passes any large negative error
      - A signed difference meets "at most 3 dB" when the model reads far lower
      - serious
      - psrr_1k_error_db is the absolute difference in dB
-     - the model bench
-     - not built: the rule stands in the pending row of model_psrr_agreement
-     - open
+     - the model bench (daeref/model_bench.py, model.agreement_db); tests/test_model.py, a model 11 dB low reads an error of 11 dB
+     - full run: S1_RESULT
+     - fixed
    * - S2
      - The single-crossing check rejects good cores under mismatch
      - Below the release current the offset makes V_A - V_B cross zero more than once in some samples

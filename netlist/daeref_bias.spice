@@ -10,7 +10,7 @@
 * ------------------------------------------------------------
 * Core current copy
 * ------------------------------------------------------------
-XMC   a    vbp vdd vdd sg13_lv_pmos w=9u l=4u ng=1    $ the core's mirror unit, gm/ID 12; copy sigma 0.6%
+XMC   a    vbp vdd vdd sg13_lv_pmos w=9u l=4u ng=1    $ the mirror unit's W/L, gm/ID 12; copy sigma 0.6%
 
 * ------------------------------------------------------------
 * Cascoded NMOS mirror

@@ -1,57 +1,45 @@
 * ============================================================
 * daeref_startup.spice  start-up of the Banba core
 * ============================================================
-* While the Q1 diodes carry little current, the block forces a bounded current into the core: a switched
-* resistor draws I_R = vbp/R out of vbp, and a switched diode of four mirror units takes it from vdd, so the
-* core's mirror copies a fixed share of it whatever the supply ramp does. Forced current in one mirror unit,
-* the block alone with va at 0: 1.95 uA at tt (1.2 V, 27 C), 1.43 uA at ss (1.14 V, 0 C), 2.8 uA at ff
-* (1.32 V, 100 C). At ff the OTA pulls the core down to its final current (vtop at most 0.2% over final
-* during the start).
-*
-* The release senses the Q1 current itself. XQM is one more npn13G2 on node A, so it carries one Q1
-* instance's current, near zero below the diode knee (where the OTA's offset, not the diodes, would set
-* the loop's sign). XMQ..XMN2 copy twice that onto x against the weak pull-up XMPU, whose gate is va. The
-* release falls at about 60% of nominal core current, above the ambiguous current at every corner.
 .subckt daeref_startup vdd vss vbp va
 
 * ---- Q1 current sense
-XQM   nq  va  vss vss npn13G2 Nx=1                    $ one Q1 instance's current; base draws under 0.5 nA from va
-XMQ   nq  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u  ng=1 $ diode: holds XQM's collector at vdd - V_SG, never saturated
-XMQC  nn  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u  ng=1 $ 1:1 copy, weak inversion (gm/ID about 25)
-XMN1  nn  nn  vss vss sg13_lv_nmos w=0.5u  l=4u  ng=1 $ NMOS diode, weak inversion
-XMN2  x   nn  vss vss sg13_lv_nmos w=1u    l=4u  ng=1 $ x2 copy: trips where I_Q1/16 is half of XMPU's current
+XQM   nq  va  vss vss npn13G2 Nx=1                     $ one Q1 instance's current; base draws under 0.5 nA from va
+XMQ   nq  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ diode: holds XQM's collector at vdd - V_SG, never saturated
+XMQC  nn  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ 1:1 copy, gm/ID about 25
+XMN1  nn  nn  vss vss sg13_lv_nmos w=0.5u  l=4u   ng=1 $ diode, weak inversion
+XMN2  x   nn  vss vss sg13_lv_nmos w=1u    l=4u   ng=1 $ x2 copy: trips where I_Q1/16 is half of XMPU's current
 
 * ---- release threshold
-* XMPU: four w=0.15u l=10u in series (one l=40u device), about 15 nA at V_SG 0.6 V (tt, 27 C) and 150 nA
-* at V_SG 0.86 V (ff, 1.32 V, 100 C); fully on while va is at 0
-XMPU1 x   va  pu1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XMPU2 pu1 va  pu2 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XMPU3 pu2 va  pu3 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XMPU4 pu3 va  vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* XMPU is one l=40u device split in four: about 15 nA at V_SG 0.6 V (tt, 27 C) and 150 nA at V_SG 0.86 V
+* (ff, 1.32 V, 100 C), fully on while va is at 0.
+XMPU1 x   va  pu1 vdd sg13_lv_pmos w=0.15u l=10u  ng=1
+XMPU2 pu1 va  pu2 vdd sg13_lv_pmos w=0.15u l=10u  ng=1
+XMPU3 pu2 va  pu3 vdd sg13_lv_pmos w=0.15u l=10u  ng=1
+XMPU4 pu3 va  vdd vdd sg13_lv_pmos w=0.15u l=10u  ng=1
 
 * ---- release logic
-XMIN  y   x   vss vss sg13_lv_nmos w=0.3u  l=1u  ng=1 $ no static current: x sits at a rail
-XMIP  y   x   vdd vdd sg13_lv_pmos w=0.3u  l=1u  ng=1
-XMZN  z   y   vss vss sg13_lv_nmos w=0.3u  l=1u  ng=1 $ z: x at full swing, high while the block acts
-XMZP  z   y   vdd vdd sg13_lv_pmos w=0.3u  l=1u  ng=1
+XMIN  y   x   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ no static current: x sits at a rail
+XMIP  y   x   vdd vdd sg13_lv_pmos w=0.3u  l=1u   ng=1
+XMZN  z   y   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ z is high while the block acts
+XMZP  z   y   vdd vdd sg13_lv_pmos w=0.3u  l=1u   ng=1
 
 * ---- forced current: diode of four mirror units
-XMR   r   r   vdd vdd sg13_lv_pmos w=36u   l=4u  ng=4 $ four core mirror units: stiff against the OTA
-XMRS  r   z   vbp vss sg13_lv_nmos w=4u    l=0.5u ng=1 $ diode switch; off, its gate sits 0.5 V or more below vbp
+XMR   r   r   vdd vdd sg13_lv_pmos w=36u   l=4u   ng=4 $ four units' W/L: stiff against the OTA
+XMRS  r   z   vbp vss sg13_lv_nmos w=4u    l=0.5u ng=1 $ off, its gate sits 0.5 V or more below vbp
 
 * ---- forced current: resistor to vss
-* About 120 kohm, 6 to 7 uA at vbp 0.73 V (tt, 1.2 V), shared by the diode and the core's units. The switch
-* sits between vbp and the string, so that once released the string's 45 fF to the substrate hangs off an open
-* switch: on vbp it cost 3 dB of supply rejection at 1 MHz. Off, its gate is 0.44 V or more above its source.
+* Keep the switch between vbp and the string: the string's 45 fF to the substrate on vbp cost 3 dB of supply
+* rejection at 1 MHz.
 XMLS  rt  y   vbp vdd sg13_lv_pmos w=4u    l=0.5u ng=1 $ a few kohm at V_SG 0.63 V (ss, 1.14 V, 0 C)
-XRL1  rt  rl1 vss rppd w=1u l=154u b=0
+XRL1  rt  rl1 vss rppd w=1u l=154u b=0                 $ three units, about 120 kohm: 6 to 7 uA at tt
 XRL2  rl1 rl2 vss rppd w=1u l=154u b=0
 XRL3  rl2 vss vss rppd w=1u l=154u b=0
 
 * ---- wire-load estimates
-Cw_x  x   vss 2f
-Cw_y  y   vss 2f
-Cw_z  z   vss 3f
-Cw_r  r   vss 5f
-Cw_rt rt  vss 2f
+Cw_x   x   vss 2f
+Cw_y   y   vss 2f
+Cw_z   z   vss 3f
+Cw_r   r   vss 5f
+Cw_rt  rt  vss 2f
 .ends daeref_startup

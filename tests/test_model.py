@@ -60,6 +60,11 @@ def test_opposite_paths_give_their_difference():
     assert abs(psrr - root_sum) > 10
 
 
+def test_agreement_counts_either_sign():
+    assert model.agreement_db(71.7, 71.0) == pytest.approx(0.7)
+    assert model.agreement_db(60.0, 71.0) == pytest.approx(11.0)  # a model 11 dB low is 11 dB off, not -11
+
+
 def test_quadrature_paths_add_as_vectors():
     h = model.supply_transfer(np.array([1e-3]), np.array([1j]), np.array([1e-3]))
     assert abs(h[0]) == pytest.approx(math.sqrt(2) * 1e-3, rel=1e-12)

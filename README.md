@@ -13,7 +13,7 @@ hand-written SPICE on the kit's devices (sg13_lv MOS, npn13G2, rppd, cap_cmim), 
    │ start-up  ├────▶│ Banba core      ├───────▶│ trim ladder      ├─────▶│ inp  three-stage     │
    │ (senses   │◀────┤ Q1 16, Q2 128,  │ 1.88uA │ 220 rppd units,  │      │      buffer          ├──┬── vref
    │ Q1's I)   │ va  │ R1 R0, 5T OTA,  │        │ 32 taps, 5-level │      │ inn  (Cm to f2,      │  │   10 pF
-   └───────────┘     │ cascoded mirror │        │ NMOS tree        │      │ Ra-Ca, push-pull)    │  │
+   └───────────┘     │ cascoded mirror │        │ NMOS tree, 3 pF  │      │ Ra-Ca, push-pull)    │  │
                      └──────┬──────────┘        └──▲───────────────┘      └──▲──────────▲────────┘  │
                         vbp │  ┌──────────┐  ib    │ trim4..trim0           │ ib       └───────────┘
                             └─▶│ bias gen ├────────┼────────────────────────┘   (out tied to inn)
@@ -29,64 +29,27 @@ switches' resistance out of the output, and 3 pF on its tap filters the supply r
 
 ## Results
 
-The macro's figures are from the table of `signoff run signoff/daeref.toml` of 2026-12-25 04:59 UTC on commit
-7e40693, run by .ci/run on a clean clone with an empty HOME (33 min 36 s for the whole script on 8 cores). In
-that run the start-up, core, bias generator and ladder are schematics (the kit's models, estimated wire loads),
-and the buffer is simulated from its extracted layout (capacitance only), except in the startcross rows, which
-hold the core and start-up alone. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff,
-1.32 V, 100 C), with 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up
-rows. The run ended SIGNOFF FAIL: in one of the 30 trim runs (tt, sample 9) the DC solve of code 30 settled in a
-half-released start-up state and gave no figure, so the table shows the row as not measured; the other 29 runs
-met it (worst 0.636%, ss_cold sample 9, with codes 1 to 26). That row is now on signoff/pending with its reason, beside the
-model's rows, which are not built yet. The rows after the model's are the project's own.
+The tables below are written by `tools/datasheet.py --readme` from the run folders of `signoff run`; the
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its conditions, source and run, with the
+trim procedure, the error budget and the area. In the macro's runs the start-up, core, bias generator and
+ladder are schematics (the kit's models, estimated wire loads) and the buffer is simulated from its extracted
+layout (capacitance only); the model rows come from the Python model (daeref/model.py) fed by block runs of the
+same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with
+10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | schematic blocks, extracted buffer |
-| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 |  | % |  |  |  | not measured | schematic blocks, extracted buffer |
-| Buffer input offset, sigma before trim | at most 2 | 0.76608 | mV | tt, sigma of 30 samples | 0.76608 | 0.76608 | met | schematic blocks, extracted buffer |
-| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.341 | dB | ff_hot | 62.341 | 74.757 | met | schematic blocks, extracted buffer |
-| Buffer loop phase margin with 10 pF | at least 50 | 78.524 | deg | ff_hot | 78.524 | 80.499 | met | schematic blocks, extracted buffer |
-| Buffer loop gain margin with 10 pF | at least 6 | 16.003 | dB | ss_cold | 16.003 | 16.148 | met | schematic blocks, extracted buffer |
-| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 513.32 | ns | ff_hot | 444.15 | 513.32 | met | schematic blocks, extracted buffer |
-| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 421.37 | ns | ss_cold | 385.94 | 421.37 | met | schematic blocks, extracted buffer |
-| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 13.671 | us | ss_cold temp=0 | 8.9883 | 13.671 | met | schematic blocks, extracted buffer |
-| Supply current of the macro | at most 100 | 81.135 | uA | tt | 81.135 | 81.135 | met | schematic blocks, extracted buffer |
-| Bandgap core loop phase margin | at least 50 | 64.676 | deg | ss_cold | 64.676 | 70.69 | met | schematic blocks, extracted buffer |
-| Model's PSRR at 1 kHz against the transistors' | at most 3 |  | dB |  |  |  | not measured | model (not built) |
-| Supply rejection at 1 MHz | at least 25 | 30.738 | dB | ss_cold | 30.738 | 31.544 | met (stretch) | schematic blocks, extracted buffer |
-| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 |  | uVrms |  |  |  | not measured (stretch) | model (not built) |
-| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 |  |  |  |  |  | not measured | schematic blocks, extracted buffer |
-| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic (startcross: core and start-up alone) |
-| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15149 | uA | ss_cold temp=0 sample 1 | 0.15149 | 1.3864 | met | schematic (startcross: core and start-up alone) |
-| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.748 | us | ss_cold sample 3 | 13.655 | 13.748 | met | schematic blocks, extracted buffer |
-| Highest output after the supply ramp starts, over its final value | at most 5 | 0.21762 | % | ff_hot temp=100 | 1.4208e-08 | 0.21762 | met | schematic blocks, extracted buffer |
-| Start-up's current out of vbp once released, at the core's working point, 0 and 100 C, mismatch | at least -0.5, at most 0.5 | -0.032433 | nA | ss_cold temp=100 sample 2 | -0.032433 | 0.0017215 | met | schematic (startcross: core and start-up alone) |
-| Output noise of the buffer's own devices, 10 Hz to 1 MHz, unity gain, 10 pF, input through 212 kohm | at most 45 | 43.815 | uVrms | tt | 43.815 | 43.815 | met | schematic blocks, extracted buffer |
+<!-- begin results -->
+<!-- end results -->
 
-The drawn buffer's own configuration, `signoff run signoff/daeref_buffer.toml`, ended SIGNOFF PASS on the same
-buffer (working tree, 2026-12-25 04:45 UTC): zero DRC errors in the kit's deck, an LVS match, both planted faults
-caught on their checks, and the rows below. daeref_buffer.area_um2 is 40,084 um2 against 14,912 um2 of PCell
-footprints (a packing factor of 2.69).
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| Drawn buffer alone in unity gain with 10 pF: loop phase margin | at least 50 | 58.972 | deg | tt | 58.972 | 60.392 | met | extracted buffer alone |
-| Largest distance from N+ outside an n-well to the nearest substrate tie (LU.b) | at most 20 | 10.11 | um | tt | 10.11 | 10.11 | met | drawn layout (GDS) |
-| Metal1 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
-| Smallest Metal1 space found beside a wide line | at least 0.22 | 1.9 | um | tt | 1.9 | 1.9 | met | drawn layout (GDS) |
-| Metal2 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
-| Smallest Metal2 space found beside a wide line | at least 0.24 | 0.62 | um | tt | 0.62 | 0.62 | met | drawn layout (GDS) |
-
-
-![Trimmed output over temperature, tt, the 9 of 10 samples that were swept](doc/plots/trimmed_vref.png)
+![Trimmed output over temperature](doc/plots/trimmed_vref.png)
+![Supply rejection from the vdd pin to vref](doc/plots/psrr.png)
+![Supply rejection, model against transistors](doc/plots/psrr_model.png)
+![Output noise density](doc/plots/noise.png)
 ![Buffer loop gain at the three corners](doc/plots/buffer_loop.png)
 ![Start-up from a 10 us supply ramp](doc/plots/startup.png)
 ![The drawn buffer](doc/plots/buffer_layout.png)
 
-The first three plots are drawn by `tools/plots.py` from the vectors of the run named in each title, and the
-layout picture by `make layout_plot` (generated files). The crossings run (doc/crossings.md, 2026-12-25 04:59 UTC)
-met every row at the four crossings of the ranges.
+The plots are drawn by `tools/plots.py` from the vectors of the macro run and the GDS of the buffer run named in
+each title (generated files).
 
 ## Commands
 
@@ -99,10 +62,11 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's
 PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
 listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
-`make check` and prints `signoff/pending`.
+`make check` and prints `signoff/pending`. CI_TIME_SENTENCE
 
-Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files); `make layout_plot` redraws
-doc/plots/buffer_layout.png. The core's and the ladder's netlists are written by `tools/gen_core.py` and
+Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
+signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's
+figures and the whole macro's .ac and .noise beside them. The core's and the ladder's netlists are written by `tools/gen_core.py` and
 `tools/gen_trim.py` (generated files: edit the generator).
 
 ## Layout of the repository

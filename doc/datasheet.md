@@ -37,6 +37,44 @@ The macro is hand-written SPICE on the PDK's devices (sg13_lv MOS, npn13G2, rppd
 (layout/daeref_buffer.py), and every transistor-level figure below simulates its extracted layout (capacitance
 only). The start-up, core, bias generator and ladder are schematics with estimated wire loads.
 
+### 1.1 Blocks
+
+The paragraphs below describe each block as its netlist holds it; the sizes and their reasons are comments beside
+the devices.
+
+**Core (daeref_core).** The OTA (XM1 to XM5) forces node A (va: 16 npn13G2 in parallel with R1a) and node B
+(vb: R0 in series with 128 npn13G2, in parallel with R1b) to one voltage through the mirror gates. Its output vo
+is tied to the mirror gates vbp at the top level, so that the loop benches can open the tie at a port with the
+rest of the macro in place. Each branch carries I = V_BE1/R1 + V_T ln(8)/R0, and XMT with its cascode XMTC copies
+I into vtop. Node B, the stronger path, drives the pair input on the load's diode side (raising vo) and node A the
+other, so the loop is negative. One shared cascode gate vcas gives the branch drains and vtop the same V_SD. The
+OTA tail and vcas are biased from the core current itself (XMBN to XMND to vnb). R1 is 261 units (554.7 kohm)
+and R0 31 1/3 units (66.60 kohm) of rppd w=1u l=8u, the ladder's unit, set so that v(vtop) into the ladder, not
+the current, is flat over 0 to 100 C. Every diode and resistor unit is a separate instance, so that each draws
+its own mismatch. At tt, 27 C the block draws three 1.88 uA branches, 1.88 uA in the OTA, 1.88 uA in the bias
+branch and 0.94 uA for vcas: 10.3 uA.
+
+**Start-up (daeref_startup).** While the Q1 diodes carry little current, the block forces a bounded current into
+the core: a switched resistor draws vbp/R out of vbp and a switched diode of four mirror units supplies it from
+vdd, so each core unit copies a fixed share whatever the supply ramp does (1.95 uA at tt, 1.43 uA at ss, 1.14 V,
+0 C, 2.8 uA at ff, 1.32 V, 100 C, the block alone with va at 0). The release senses the Q1 current: XQM is one
+more npn13G2 on node A and carries one Q1 instance's current, and XMQ to XMN2 copy twice that onto the release
+node against a weak pull-up whose gate is va. The release falls at about 60% of the nominal core current, above
+the current at which the OTA's offset rather than the diodes would set the loop's sign.
+
+**Trim ladder (daeref_trim).** The core's copy flows into vtop and down a string of rppd units to vss. One of 32
+taps is passed to vtap, the buffer's gate, which draws no DC current, so v(vtap) = I x R(tap) and the switches'
+on-resistance never reaches the output. Tap k sits at 96 + k/4 units from vss, so code 16 (100 units) is the
+nominal tap and the span is -4% to +3.75% in 0.25% steps, monotonic by construction. The string is 96 units in
+series, then 31 steps of four units in parallel, ending at vtop (tap 31): 220 units. Four whole units keep the
+units' head fraction (the rppd heads drift at about -950 ppm/K against the body's +170 ppm/K), so every step
+drifts like the string. The tree is 62 NMOS switches in five levels, trim0 at the leaves and trim4 at vtap, with
+widths tapered against the gate tunnelling of the on switches. Two CMOS inverters per bit give each level both
+polarities at the block's own rails. A 3 pF cap_cmim on vtap filters the supply ripple above a few hundred kHz.
+
+**Bias generator and buffer.** The bias generator copies the core current from vbp and sinks 2.5 uA out of the
+buffer's ib. The buffer's out is tied to inn at the top level, which is also the pin vref.
+
 ## 2. Pins
 
 The macro has eight pins, listed in the order of the top-level subcircuit `daeref`.

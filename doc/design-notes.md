@@ -252,16 +252,76 @@ gave the following.
 | ss_cold | 72.90 | 74.88 | 18.25 | 30.77 |
 | ff_hot | 62.15 | 62.31 | 19.48 | 32.31 |
 
+**The trim sweep hung at 1.32 V in one sample.**
+Symptom: with the larger mirror units of the noise work, the trim bench of ss_cold sample 3 wrote its 1.14 V and
+1.2 V sweeps and then stopped at the first point of the 1.32 V sweep for over 20 minutes (signoff run in a
+separate working tree, 2026-12-25 09:08 UTC; the same deck by hand at 10:05 UTC stopped there too).
+Cause: one deck ran the three supplies in turn, so the 27 C, 1.32 V point started from the 0 C, 1.2 V solution
+of the sweep before it, and ngspice's gmin stepping did not finish from there.
+Fix: one run a supply, each with the trimmed code's own solution at 27 C, 1.2 V as .nodeset on the core,
+start-up and bias nodes, as for a false code.
+
 ## 6. Noise
 
-The noise bench runs .noise on the whole macro at vref, tt, code 16, 10 pF, with the first buffer. The filter
-removes most of the white noise above 100 kHz. The rppd resistors do make noise in .noise: two units in series
-from a 0.5 V source give 1.014 times sqrt(4kTR) at 1 MHz and 52 times that at 10 Hz, so flicker as well.
+The noise bench runs .noise on the whole macro at vref, tt, code 16, 10 pF. The rppd resistors do make noise in
+.noise: two units in series from a 0.5 V source give 1.014 times sqrt(4kTR) at 1 MHz and 52 times that at
+10 Hz, so flicker as well.
+
+**The tap filter took out most of the white noise above 100 kHz.**
+Symptom and fix: the noise bench with the first buffer (schematic), before and after the 3 pF on vtap.
 
 | Netlist | 10 Hz | 1 kHz | 100 kHz | 1 MHz | 10 Hz to 1 MHz |
 |---|---|---|---|---|---|
 | without the filter | 13810 nV/rtHz | 1433 | 411 | 317 | 402.8 uVrms |
 | with the 3 pF filter | 13810 nV/rtHz | 1433 | 370 | 104 | 253.3 uVrms |
+
+**The output noise is four times the stretch row.**
+Symptom: 250.4 uVrms from 10 Hz to 1 MHz at tt against 60 (noise bench, schematic blocks with the extracted
+buffer, 2026-12-25 08:22 UTC); 13.75 uV/rtHz at 10 Hz, 1.43 at 1 kHz, 0.37 at 100 kHz.
+Cause: the core's mirror units set it, first by their flicker up to about 10 kHz and then by their channel
+noise, which the tap filter rolls off only above a few hundred kHz. The buffer's own share is 43.8 uVrms.
+Three attempts on the core, each run with the noise bench at tt:
+
+| Attempt | Netlist | 10 Hz | 1 kHz | 100 kHz | 10 Hz to 1 MHz | Kept |
+|---|---|---|---|---|---|---|
+| 0 | as signed off before | 13751 nV/rtHz | 1427 | 366 | 250.4 uVrms | |
+| 1 | flicker: mirror units and OTA loads at four times the area | 7195 | 813 | 350 | 221.8 | yes |
+| 2 | white noise of the mirror units | not simulated | | | | no |
+| 3 | attempt 1 with a 10 Mohm, 3 pF filter and a start-up bypass | 7208 | 898 | 48 | 88.1 | no |
+
+Attempt 1 doubles W and L of XMA, XMB and XMT (18u/8u) and of the OTA loads XM3 and XM4 (9u/8u). The W/L is
+unchanged, so gm/ID, V_SG and the headroom hold, and the flicker density falls by about two. The white floor does
+not move, so the total falls only 11%.
+
+Attempt 1 cost the core loop some phase margin: 60.3, 59.0 and 64.8 degrees at tt, ss_cold and ff_hot in its
+first full run (signoff run in a separate working tree, 2026-12-25 09:40 UTC, stopped before the faults), against
+66.1 and 64.7 at tt and ss_cold before. The mirror units' gate capacitance on vo is four times larger, which moves
+the dominant pole down and the loads' pole at d1 nearer the crossover. The row (at least 50) keeps 9 degrees. The
+same run gave a trimmed error of at most 0.588% in 30 of 30 trim runs (0.636% before), a release margin of at
+least 0.184 uA (0.151 before) and start-up with samples at most 13.70 us.
+
+Attempt 2 was worked out and not simulated. The floor of about 0.35 uV/rtHz at vtap is the units' channel
+noise: a unit at gm/ID 12 and 1.88 uA gives about 0.5 pA/rtHz, 0.1 uV/rtHz through the tap's 212 kohm, and
+the loop adds the branch units' difference. The least white noise a current I can carry across a drop V is
+4kT I/V (a resistor), only 1.3 times less in amplitude than the unit's at the 0.22 V of V_SD that the 1.14 V supply leaves above the
+branches. Degeneration or a lower gm/ID needs headroom the core does not have.
+
+Attempt 3 puts ten rhigh units (w=0.5u l=340u, 10 Mohm) between the tree and vtap, with the 3 pF on vtap
+(corner about 5.3 kHz), and an NMOS bypass across them closed by a new start-up output held about 13 us past
+the release. It was run in a separate working tree (noise bench at tt, 2026-12-25 08:34 UTC): 88.1 uVrms, and
+vref 400.78 mV against 400.69 mV without it at the operating point (the buffer's gate current across the
+resistor). Its leakage error at ff, 1.32 V, 100 C is as small: the idle bench at ff_hot (08:53 UTC, to 60 us)
+gives 399.251 mV with the filter and 399.183 mV with attempt 1 alone, +0.07 mV (0.017%) against the +-1% of the
+trimmed-accuracy row. A MOS
+pseudo-resistor with about 20 pF was ruled out first: the buffer's gate tunnelling current, 9 pA at tt and 30 pA
+at ff, 100 C, across its gigohms would move vref by millivolts. Attempt 3 is not in the macro: it adds a port to
+the start-up and the ladder and a timed bypass, and none of the start-up, supply rejection, trim and mismatch
+rows has been run on it.
+
+What 60 uVrms takes: the buffer's 43.8 uVrms leaves about 41 uVrms for the core. With attempt 3's filter, the
+core's flicker from 10 Hz to 5 kHz alone is about 58 uVrms at four times the area, so the units would need about
+ten times the first area, or a filter corner nearer 100 Hz, with a hold of milliseconds in the start-up. The row
+stays on signoff/pending with its best figure.
 
 ## 7. Simulation
 
@@ -386,7 +446,7 @@ at 1 MHz and the bias block 14.4, against 61 through G_cl. The core's mirror noi
 through the bias block's copy into ib as well, and the buffer-alone deck feeds ib from a quiet sink (2.5 uA
 with 20 Mohm). Found by per-device .noise of the macro at vtap and at vref and of the core deck at vtap (tt,
 decks run by hand on the tt run's header and netlist).
-Not fixed: the brief's form S_out = |G_cl|^2 (S_tap + S_buf,in) has no ib term, and the error is within a few
+Not fixed: the form S_out = |G_cl|^2 (S_tap + S_buf,in) has no ib term, and the error is within a few
 percent at every corner (-2.0% tt, -1.5% ss_cold, -2.5% ff_hot). An ib term would need the cross-spectrum with
 vtap, since the same mirror devices drive both.
 
@@ -447,8 +507,7 @@ the same way (40,084 / 14,365 = 2.79, against 2.69 with the dummies).
 Symptom: the README's results table marks the startcross rows "schematic (startcross: core and start-up alone)".
 Cause: benches/startcross.sp wires the ladder, the bias generator and the buffer as loads, and in the sign-off
 run its cells.spice holds the extracted buffer.
-Fix: the datasheet calls those rows "schematic blocks, extracted buffer", as read from the run. The README's
-wording is for the lead to change.
+Fix: the datasheet and the README call those rows "schematic blocks, extracted buffer", as read from the run.
 
 ## 11. Open
 
