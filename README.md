@@ -54,7 +54,8 @@ each title (generated files).
 ## Commands
 
     make            # the macro at typical: every bench at tt (signoff sim), its figures printed
-    make check      # the tests (pytest), the buffer's GDS, then `signoff run` on each configuration in signoff/
+    make test       # the tests (pytest): the project's test command
+    make check      # the tests, the buffer's GDS, then `signoff run` on each configuration in signoff/
     make layout     # the drawn buffer's GDS, build/gds/daeref_buffer.gds
     make crossings  # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
 
@@ -62,7 +63,8 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's
 PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
 listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
-`make check` and prints `signoff/pending`. CI_TIME_SENTENCE
+`make test`, builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints
+`signoff/pending`. CI_TIME_SENTENCE
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's
