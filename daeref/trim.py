@@ -119,12 +119,13 @@ def nodeset_deck(root: Path, header: str, netlist: str, codes: list[int], nodes:
     return "\n".join(_circuit(root, header, netlist) + seeds + _control(body)) + "\n"
 
 
-def sweep_deck(root: Path, header: str, netlist: str, code: int, vdd: float, nodes: dict[str, float]) -> str:
-    seeds = [f".nodeset v({n})={v:.9g}" for n, v in sorted(nodes.items())]
-    body = [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
-    body += [f"dc temp {T_TRIM} 100 1", f"wrdata up_{vdd}.txt {PROBES}"]
-    body += [f"dc temp {T_TRIM} 0 -1", f"wrdata down_{vdd}.txt {PROBES}"]
-    return "\n".join(_circuit(root, header, netlist) + seeds + _control(body)) + "\n"
+def sweep_deck(root: Path, header: str, netlist: str, code: int) -> str:
+    body = []
+    for vdd in SUPPLIES:
+        body += [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
+        body += [f"dc temp {T_TRIM} 100 1", f"wrdata up_{vdd}.txt {PROBES}"]
+        body += [f"dc temp {T_TRIM} 0 -1", f"wrdata down_{vdd}.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
 
 
 # ------------------------------------------------------------
@@ -209,12 +210,7 @@ def main() -> int:
     print(f"vref_trim27_mv = {vref[code] * 1e3:.4f}")
 
     # trimmed output over temperature and supply
-    # One run a supply, each seeded with the trimmed code's own solution at 27 C, 1.2 V: one deck walking
-    # from 0 C, 1.2 V to 27 C, 1.32 V hung in gmin stepping (ss_cold sample 3 with the larger mirror units).
-    ngspice.run(d, "trim_seed.sp", seed_deck(root, header, netlist, code))
-    nodes = seed_nodes(raw.plot(d / "seed.raw", "dc"))
-    for vdd in SUPPLIES:
-        ngspice.run(d, f"trim_sweep_{vdd}.sp", sweep_deck(root, header, netlist, code, vdd, nodes))
+    ngspice.run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code))
     errors = []
     for vdd in SUPPLIES:
         temps, values = [], []

@@ -14,10 +14,10 @@ parser.add_argument("--n0", type=int, default=31)       # R0 units in series
 parser.add_argument("--n0par", type=int, default=3)     # R0's fraction: this many units in parallel
 parser.add_argument("--k", type=int, default=16)        # Q1 instances; Q2 has 8 K
 parser.add_argument("--cc", type=float, default=65.0)   # side of the square cap_cmim on vo, um; 0 leaves it out
-parser.add_argument("--unitw", type=float, default=18.0)
-parser.add_argument("--unitl", type=float, default=8.0)
-parser.add_argument("--loadw", type=float, default=9.0)
-parser.add_argument("--loadl", type=float, default=8.0)
+parser.add_argument("--unitw", type=float, default=9.0)
+parser.add_argument("--unitl", type=float, default=4.0)
+parser.add_argument("--loadw", type=float, default=4.5)
+parser.add_argument("--loadl", type=float, default=4.0)
 parser.add_argument("--mcdw", type=float, default=1.8)
 parser.add_argument("--mcdl", type=float, default=8.0)
 parser.add_argument("--pairw", type=float, default=24.0)
@@ -62,9 +62,9 @@ XMTC vtop vcas dt   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ as XMAC, so vtop sees the
 * ---- bias from the core current
 XMBN vnb  vbp  vdd  vdd  sg13_lv_pmos w=9u l=4u ng=1 $ the unit's W/L, uncascoded: no second off state
 XMND vnb  vnb  vss  vss  sg13_lv_nmos w=2u l=4u ng=1 $ diode at 1.88 uA, gm/ID 11
-XMNS vcas vnb  vss  vss  sg13_lv_nmos w=1u l=4u ng=1 $ half of XMND: 0.94 uA into XMCD
 * XMCD's V_SG less the cascodes' sets the mirror units' V_SD to about 0.22 V at any supply.
 XMCD vcas vcas vdd  vdd  sg13_lv_pmos w={args.mcdw:g}u l={args.mcdl:g}u ng=1 $ long diode, gm/ID 6 at 0.94 uA
+XMNS vcas vnb  vss  vss  sg13_lv_nmos w=1u l=4u ng=1 $ half of XMND: 0.94 uA into XMCD
 
 * ---- OTA
 XM1  d1   vb   tail vss  sg13_lv_nmos w={args.pairw:g}u l={args.pairl:g}u ng=1 $ node B raises vo; {pair_area:g} um2, sigma {3.9 / pair_area ** 0.5:.2f} mV, gm/ID 24

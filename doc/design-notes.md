@@ -252,14 +252,16 @@ gave the following.
 | ss_cold | 72.90 | 74.88 | 18.25 | 30.77 |
 | ff_hot | 62.15 | 62.31 | 19.48 | 32.31 |
 
-**The trim sweep hung at 1.32 V in one sample.**
-Symptom: with the larger mirror units of the noise work, the trim bench of ss_cold sample 3 wrote its 1.14 V and
-1.2 V sweeps and then stopped at the first point of the 1.32 V sweep for over 20 minutes (signoff run in a
-separate working tree, 2026-12-25 09:08 UTC; the same deck by hand at 10:05 UTC stopped there too).
-Cause: one deck ran the three supplies in turn, so the 27 C, 1.32 V point started from the 0 C, 1.2 V solution
-of the sweep before it, and ngspice's gmin stepping did not finish from there.
-Fix: one run a supply, each with the trimmed code's own solution at 27 C, 1.2 V as .nodeset on the core,
-start-up and bias nodes, as for a false code.
+**The trim sweep hung at 1.32 V with the larger mirror units.**
+Symptom: with attempt 1 of the noise work (section 6), the trim bench of ss_cold sample 3 wrote its 1.14 V and
+1.2 V sweeps and then stopped at the first point of the 1.32 V sweep until signoff's 30-minute limit ended it
+(signoff run in a separate working tree, 2026-12-25 09:08 UTC; the same deck by hand at 10:05 UTC stopped
+there too). Seeding each supply's sweep with the trimmed code's own solution as .nodeset got that sample through
+(by hand, 10:23 UTC), but in the CI run of 10:24 UTC every sweep took three times as long and eight of the
+first sixteen trim runs (tt samples 3 and 10, ss_cold samples 1 to 6) still reached the 30-minute limit.
+Cause: not found. ngspice's gmin stepping does not finish at some 1.32 V points with the larger mirror units.
+Not fixed: attempt 1 and the seeded sweep were taken out, and the macro keeps the mirror units and the sweep
+that the full runs of the corners have passed.
 
 ## 6. Noise
 
@@ -285,19 +287,20 @@ Three attempts on the core, each run with the noise bench at tt:
 | Attempt | Netlist | 10 Hz | 1 kHz | 100 kHz | 10 Hz to 1 MHz | Kept |
 |---|---|---|---|---|---|---|
 | 0 | as signed off before | 13751 nV/rtHz | 1427 | 366 | 250.4 uVrms | |
-| 1 | flicker: mirror units and OTA loads at four times the area | 7195 | 813 | 350 | 221.8 | yes |
+| 1 | flicker: mirror units and OTA loads at four times the area | 7195 | 813 | 350 | 221.8 | no |
 | 2 | white noise of the mirror units | not simulated | | | | no |
 | 3 | attempt 1 with a 10 Mohm, 3 pF filter and a start-up bypass | 7208 | 898 | 48 | 88.1 | no |
 
 Attempt 1 doubles W and L of XMA, XMB and XMT (18u/8u) and of the OTA loads XM3 and XM4 (9u/8u). The W/L is
 unchanged, so gm/ID, V_SG and the headroom hold, and the flicker density falls by about two. The white floor does
-not move, so the total falls only 11%.
+not move, so the total falls only 11%. It is not in the macro: the trim bench's DC sweeps did not converge at
+1.32 V in several mismatch samples with it (section 5), and no full run has passed on it.
 
 Attempt 1 cost the core loop some phase margin: 60.3, 59.0 and 64.8 degrees at tt, ss_cold and ff_hot in its
 first full run (signoff run in a separate working tree, 2026-12-25 09:40 UTC, stopped before the faults), against
 66.1 and 64.7 at tt and ss_cold before. The mirror units' gate capacitance on vo is four times larger, which moves
 the dominant pole down and the loads' pole at d1 nearer the crossover. The row (at least 50) keeps 9 degrees. The
-same run gave a trimmed error of at most 0.588% in 30 of 30 trim runs (0.636% before), a release margin of at
+same run gave a trimmed error of at most 0.588% in 29 of 30 trim runs (ss_cold sample 3 hung; 0.636% before), a release margin of at
 least 0.184 uA (0.151 before) and start-up with samples at most 13.70 us.
 
 Attempt 2 was worked out and not simulated. The floor of about 0.35 uV/rtHz at vtap is the units' channel
