@@ -24,7 +24,8 @@ which is simulated from its extracted layout (capacitance only).
    * - Run
      - What it is
    * - full run
-     - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone, of 2026-12-25 04:59 UTC on commit 7e40693 (33 min 36 s for the whole CI script); it ended SIGNOFF FAIL on one trim sample (signoff/pending), so the buffer run below is the one of 04:45 UTC in the working tree on the same buffer (SIGNOFF PASS)
+     - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone with an empty HOME, of
+       2026-12-25 11:08 UTC on commit 3407c2d (CI_MINUTES for the whole CI script)
    * - buffer run
      - ``signoff run signoff/daeref_buffer.toml`` in the same CI run (drawn buffer: DRC, LVS, extraction,
        its own loop bench at the three corners, layout rule figures, faults)

@@ -257,11 +257,22 @@ Symptom: with attempt 1 of the noise work (section 6), the trim bench of ss_cold
 1.2 V sweeps and then stopped at the first point of the 1.32 V sweep until signoff's 30-minute limit ended it
 (signoff run in a separate working tree, 2026-12-25 09:08 UTC; the same deck by hand at 10:05 UTC stopped
 there too). Seeding each supply's sweep with the trimmed code's own solution as .nodeset got that sample through
-(by hand, 10:23 UTC), but in the CI run of 10:24 UTC every sweep took three times as long and eight of the
-first sixteen trim runs (tt samples 3 and 10, ss_cold samples 1 to 6) still reached the 30-minute limit.
+(by hand, 10:23 UTC). In the CI run of 10:24 UTC on commit 95c7afe, though, each seeded sweep took about three
+times as long as before, and eight of the first sixteen trim runs (tt samples 3 and 10, ss_cold samples 1 to 6)
+ended with no output at signoff's 30-minute limit; the two whose files were read were in their 1.32 V sweeps.
 Cause: not found. ngspice's gmin stepping does not finish at some 1.32 V points with the larger mirror units.
 Not fixed: attempt 1 and the seeded sweep were taken out, and the macro keeps the mirror units and the sweep
 that the full runs of the corners have passed.
+
+**A code solve of the trim bench hung in one sample.**
+Symptom: in the CI run of 2026-12-25 11:08 UTC on commit 3407c2d, the trim bench of ss_cold sample 1 wrote
+seven codes in Gray order (0, 1, 3, 2, 6, 7, 5) by 11:21:34 UTC and none after; signoff's 30-minute limit ended it at 11:49:35 UTC, so
+the sample gave no trimmed figure. The same sample had finished in the runs of 04:59 and 05:39 UTC on earlier
+commits, with the same devices in the same order.
+Cause: not found. The DC solve of the next code did not return; ngspice's stepping has no count limit in the
+bench's options.
+Not fixed: the bench should limit each solve by iteration count and hand a code that fails to its re-solve
+(reset, then a working code's solution as .nodeset). The row stays on signoff/pending.
 
 ## 6. Noise
 
@@ -293,7 +304,7 @@ Three attempts on the core, each run with the noise bench at tt:
 
 Attempt 1 doubles W and L of XMA, XMB and XMT (18u/8u) and of the OTA loads XM3 and XM4 (9u/8u). The W/L is
 unchanged, so gm/ID, V_SG and the headroom hold, and the flicker density falls by about two. The white floor does
-not move, so the total falls only 11%. It is not in the macro: the trim bench's DC sweeps did not converge at
+not move, so the total falls only 11%. It is not in the macro: the trim bench's DC sweeps did not finish at
 1.32 V in several mismatch samples with it (section 5), and no full run has passed on it.
 
 Attempt 1 cost the core loop some phase margin: 60.3, 59.0 and 64.8 degrees at tt, ss_cold and ff_hot in its
