@@ -25,7 +25,7 @@ which is simulated from its extracted layout (capacitance only).
      - What it is
    * - full run
      - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone with an empty HOME, of
-       2026-12-25 11:08 UTC on commit 3407c2d (CI_MINUTES for the whole CI script)
+       2026-12-25 11:08 UTC on commit 3407c2d (75 min 38 s for the whole CI script)
    * - buffer run
      - ``signoff run signoff/daeref_buffer.toml`` in the same CI run (drawn buffer: DRC, LVS, extraction,
        its own loop bench at the three corners, layout rule figures, faults)
@@ -73,7 +73,7 @@ The table holds every finding with its present state.
      - serious
      - Cascoded mirror with one shared cascode gate
      - vref_trimmed at ss_cold and ff_hot
-     - full run: vref_trimmed at most 0.636% (at most 1.0) in 29 of 30 runs; tt sample 9 gave no figure (signoff/pending)
+     - full run: vref_trimmed at most 0.636% (at most 1.0) in 29 of 30 runs; ss_cold sample 1 gave no figure (its code solve hung, on signoff/pending)
      - shown
    * - R4
      - First-cut numbers miss vref_typical by -5.5%
@@ -89,7 +89,7 @@ The table holds every finding with its present state.
      - serious
      - The start-up senses the Q1 current and holds the core past the ambiguous region
      - startcross rows (5 samples, 0 and 100 C, three corners); startup_time_mismatch at ss_cold
-     - full run: one crossing above the release in all 30 runs; release margin at least 0.151 uA; start-up with samples at most 13.75 us (at most 20)
+     - full run: one crossing above the release in 30 of 30 runs (counts 1 to 1); release margin at least 0.151 uA; start-up with samples at most 13.75 us (at most 20)
      - shown
    * - R6
      - Untrimmed spread wider than the trim span
@@ -97,7 +97,7 @@ The table holds every finding with its present state.
      - serious
      - Q1 as 16 separate instances; large OTA pair; copy mirror large
      - trim_code_inside (10 samples at each corner)
-     - full run: codes 1 to 26 in 29 of 30 runs (tt sample 9 gave no figure, on signoff/pending) (inside 1 to 30)
+     - full run: codes 3 to 26 in 29 of 30 runs (inside 1 to 30); ss_cold sample 1 gave no figure (its code solve hung, on signoff/pending)
      - shown
    * - R7
      - Trimmed-error budget did not close
@@ -105,7 +105,7 @@ The table holds every finding with its present state.
      - serious
      - Budget rebuilt at 2.5 sigma; ladder steps of whole units; DC line rejection at least 56 dB
      - vref_trimmed (10 samples at each corner, 0 to 100 C, 1.14 to 1.32 V)
-     - full run: R7_RESULT
+     - full run: at most 0.636% in 29 of 30 runs; the datasheet's error budget (section 6) splits each run into trim residual, drift and line
      - shown
    * - R8
      - Benches could measure a false state
@@ -113,7 +113,7 @@ The table holds every finding with its present state.
      - serious
      - Every bench prints its state and gives no figure outside the working one; the trim bench solves a false code again from scratch
      - the state figures of every bench; tests/test_post.py; trim's codes_resolved
-     - full run: every state in range; the CI run of 03:31 UTC on e4c51e3 refused a false state of the trim walk (ff_hot sample 4), which is now solved again from scratch
+     - full run: every state in range; codes solved again after a reset in 1 runs, from a working code's solution in 1 runs (tt_sample_9 1)
      - shown
    * - R9
      - Measures that void a run at one corner
@@ -121,7 +121,7 @@ The table holds every finding with its present state.
      - minor
      - Times from the vectors, continuous phase to 10 GHz, point counts checked
      - pytest cases of the measurement code
-     - full run's CI: 81 passed
+     - full run's CI: 147 passed
      - shown
    * - R10
      - Buffer offset about 1.4 mV at the reference sizes
@@ -154,7 +154,7 @@ The table holds every finding with its present state.
      - H = H_tap G_cl + H_buf as a complex sum
      - the model bench (psrr_1k_error_db against model_psrr_agreement, each term at 1 kHz printed beside the sum);
        tests/test_model.py, two transfers of opposite sign whose magnitude sum must fail
-     - full run: R13_RESULT
+     - full run: psrr_1k_error_db 0.021 dB at tt (at most 3); H_tap G_cl -72.60 dB at 18.9 deg, H_buf -90.88 dB at 49.7 deg; model 71.719 dB against the macro's 71.698 dB, where a magnitude sum would read 71.599 dB
      - shown
    * - R14
      - The R0 fault may not move the model out of its window
@@ -163,7 +163,7 @@ The table holds every finding with its present state.
      - The fault aims at a project row on the model's box-method drift at tt, code 16
      - the model bench on the faulted copy: fault r0_one_unit_short_model on model_drift (at most 0.25% at tt);
        model_vref_typical (396 to 404 mV at tt)
-     - full run: R14_RESULT
+     - full run: model_vref_typical 400.55 mV (396 to 404); model_drift 0.044% clean (at most 0.25); with R0 one unit short the model reads 406.66 mV and model_drift 0.547%, so the fault fails model_drift (faults: 2 of 2 caught)
      - shown
    * - R15
      - The area budget is far off
@@ -171,7 +171,7 @@ The table holds every finding with its present state.
      - minor
      - Area from the drawn buffer; the undrawn blocks from their PCells' footprints times the buffer's packing factor
      - daeref_buffer.area_um2 (lvs) against the PCell footprint sum printed by the layout script
-     - R15_RESULT
+     - buffer run: daeref_buffer.area_um2 40,084 um2 against 14,365 um2 of netlist PCell footprints (packing factor 2.79; 2.69 with the dummy fingers); the datasheet (section 7) estimates the macro at about 113,340 um2 before top-level wiring
      - shown
    * - S1
      - The model agreement row passes any large negative error
@@ -179,7 +179,7 @@ The table holds every finding with its present state.
      - serious
      - psrr_1k_error_db is the absolute difference in dB
      - the model bench (daeref/model_bench.py, model.agreement_db); tests/test_model.py, a model 11 dB low reads an error of 11 dB
-     - full run: S1_RESULT
+     - full run: psrr_1k_error_db 0.021 dB, the absolute difference
      - fixed
    * - S2
      - The single-crossing check rejects good cores under mismatch
@@ -187,7 +187,7 @@ The table holds every finding with its present state.
      - serious
      - Crossings are counted above the start-up's release current; the ambiguous current is read from the signed difference
      - startcross_one_crossing and startcross_release_margin
-     - full run: one crossing above the release in all 30 runs
+     - full run: one crossing above the release in 30 of 30 runs
      - fixed
    * - S3
      - The trim bench's DC solve can land on an unstable point of the start-up
@@ -195,5 +195,5 @@ The table holds every finding with its present state.
      - serious
      - A code still outside the working state is solved a third time from the nearest working code's solution as .nodeset; a transient started on the false point leaves it in 1.04 us and settles in the working state
      - trim bench (codes_seeded, seed_code); tests/test_trim.py
-     - trim run at tt, 10 samples (2026-12-25 07:37 UTC): sample 9 seeded from code 29, trimmed to code 8, 0.534%; every sample met (at most 1.0)
+     - full run: 29 of 30 trim runs gave a figure, 1 of them seeded from a working code; vref_trimmed at most 0.636%
      - fixed

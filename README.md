@@ -37,7 +37,49 @@ layout (capacitance only); the model rows come from the Python model (daeref/mod
 same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
+The macro's run below ended SIGNOFF FAIL: in one of the 30 trim runs (ss_cold sample 1) the DC solve of a code
+did not return before signoff's time limit, so the trimmed-error and trim-code rows show 29 runs (worst 0.636%)
+and stand on signoff/pending with the output noise stretch row. The drawn buffer's run ended SIGNOFF PASS.
+
 <!-- begin results -->
+Macro (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | schematic blocks, extracted buffer |
+| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 |  | % |  |  |  | not measured | schematic blocks, extracted buffer |
+| Buffer input offset, sigma before trim | at most 2 | 0.76608 | mV | tt, sigma of 30 samples | 0.76608 | 0.76608 | met | schematic blocks, extracted buffer |
+| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.341 | dB | ff_hot | 62.341 | 74.757 | met | schematic blocks, extracted buffer |
+| Buffer loop phase margin with 10 pF | at least 50 | 78.524 | deg | ff_hot | 78.524 | 80.499 | met | schematic blocks, extracted buffer |
+| Buffer loop gain margin with 10 pF | at least 6 | 16.003 | dB | ss_cold | 16.003 | 16.148 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 513.32 | ns | ff_hot | 444.15 | 513.32 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 421.37 | ns | ss_cold | 385.94 | 421.37 | met | schematic blocks, extracted buffer |
+| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 13.671 | us | ss_cold temp=0 | 8.9883 | 13.671 | met | schematic blocks, extracted buffer |
+| Supply current of the macro | at most 100 | 81.135 | uA | tt | 81.135 | 81.135 | met | schematic blocks, extracted buffer |
+| Bandgap core loop phase margin | at least 50 | 64.676 | deg | ss_cold | 64.676 | 70.69 | met | schematic blocks, extracted buffer |
+| Model's PSRR at 1 kHz against the transistors' | at most 3 | 0.021044 | dB | tt | 0.021044 | 0.021044 | met | model |
+| Supply rejection at 1 MHz | at least 25 | 30.738 | dB | ss_cold | 30.738 | 31.544 | met (stretch) | schematic blocks, extracted buffer |
+| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 | 264.36 | uVrms | ff_hot | 234.78 | 264.36 | unmet (stretch) | model |
+| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 |  |  |  |  |  | not measured | schematic blocks, extracted buffer |
+| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic blocks, extracted buffer |
+| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15149 | uA | ss_cold temp=0 sample 1 | 0.15149 | 1.3864 | met | schematic blocks, extracted buffer |
+| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.748 | us | ss_cold sample 3 | 13.655 | 13.748 | met | schematic blocks, extracted buffer |
+| Highest output after the supply ramp starts, over its final value | at most 5 | 0.21762 | % | ff_hot temp=100 | 1.4e-08 | 0.21762 | met | schematic blocks, extracted buffer |
+| Start-up's current out of vbp once released, at the core's working point, 0 and 100 C, mismatch | at least -0.5, at most 0.5 | -0.032433 | nA | ss_cold temp=100 sample 2 | -0.032433 | 0.0017215 | met | schematic blocks, extracted buffer |
+| Output noise of the buffer's own devices, 10 Hz to 1 MHz, unity gain, 10 pF, input through 212 kohm | at most 45 | 43.815 | uVrms | tt | 43.815 | 43.815 | met | extracted buffer alone |
+| Model's output at mid trim code, 27 C, 1.2 V, from the block simulations | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | model |
+| Model's box-method drift over 0 to 100 C at mid trim code, 1.2 V | at most 0.25 | 0.044215 | % | tt | 0.044215 | 0.044215 | met | model |
+
+Drawn buffer (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Drawn buffer alone in unity gain with 10 pF: loop phase margin | at least 50 | 58.972 | deg | tt | 58.972 | 60.392 | met | extracted buffer alone |
+| Largest distance from N+ outside an n-well to the nearest substrate tie (LU.b) | at most 20 | 10.11 | um | tt | 10.11 | 10.11 | met | drawn layout (GDS) |
+| Metal1 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal1 space found beside a wide line | at least 0.22 | 1.9 | um | tt | 1.9 | 1.9 | met | drawn layout (GDS) |
+| Metal2 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal2 space found beside a wide line | at least 0.24 | 0.62 | um | tt | 0.62 | 0.62 | met | drawn layout (GDS) |
 <!-- end results -->
 
 ![Trimmed output over temperature](doc/plots/trimmed_vref.png)
@@ -64,7 +106,7 @@ KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's modu
 PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
 listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
 `make test`, builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints
-`signoff/pending`. CI_TIME_SENTENCE
+`signoff/pending`. On this machine `.ci/run` took 75 min 38 s on a clean clone with an empty HOME (2026-12-25 11:08 UTC, commit 3407c2d), above the 30 minutes it aims at: most of it is the 30 trim runs, each solving 32 codes and sweeping 0 to 100 C at three supplies.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's

@@ -266,7 +266,7 @@ that the full runs of the corners have passed.
 
 **A code solve of the trim bench hung in one sample.**
 Symptom: in the CI run of 2026-12-25 11:08 UTC on commit 3407c2d, the trim bench of ss_cold sample 1 wrote
-seven codes in Gray order (0, 1, 3, 2, 6, 7, 5) by 11:21:34 UTC and none after; signoff's 30-minute limit ended it at 11:49:35 UTC, so
+seven codes in Gray order (0, 1, 3, 2, 6, 7, 5) by 11:21:34 UTC and none after; signoff ended it at its time limit at 11:49:35 UTC, so
 the sample gave no trimmed figure. The same sample had finished in the runs of 04:59 and 05:39 UTC on earlier
 commits, with the same devices in the same order.
 Cause: not found. The DC solve of the next code did not return; ngspice's stepping has no count limit in the
