@@ -113,7 +113,7 @@ The table holds every finding with its present state.
      - serious
      - Every bench prints its state and gives no figure outside the working one; the trim bench solves a false code again from scratch
      - the state figures of every bench; tests/test_post.py; trim's codes_resolved
-     - full run: every state in range; codes solved again after a reset in 1 runs, from a working code's solution in 1 runs (tt_sample_9 1)
+     - full run: every state in range in the runs that finished (ss_cold sample 1's trim run timed out, on signoff/pending); codes solved again after a reset in 1 trim run, from a working code's solution in 1 (tt sample 9, one code)
      - shown
    * - R9
      - Measures that void a run at one corner

@@ -104,7 +104,7 @@ string("R1B", "vb", "vss", args.n1)
 if args.n0par:
     string("R0", "vb", "r0_f", args.n0)
     put("")
-    put(f"* ---- R0's fraction: {args.n0par} units in parallel")
+    put(f"* ---- R0's fraction: {args.n0par} units in parallel, the same unit so R1/R0 holds over process")
     for i in range(args.n0par):
         put(f"XR0F_{i} r0_f q2 vss {UNIT_R}")
 else:

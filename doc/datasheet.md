@@ -52,12 +52,12 @@ OTA tail and vcas are biased from the core current itself (XMBN to XMND to vnb).
 and R0 31 1/3 units (66.60 kohm) of rppd w=1u l=8u, the ladder's unit, set so that v(vtop) into the ladder, not
 the current, is flat over 0 to 100 C. Every diode and resistor unit is a separate instance, so that each draws
 its own mismatch. At tt, 27 C the block draws three 1.88 uA branches, 1.88 uA in the OTA, 1.88 uA in the bias
-branch and 0.94 uA for vcas: 10.3 uA.
+branch and 0.94 uA for vcas: 10.3 uA (schematic, the core's block runs while it was sized).
 
 **Start-up (daeref_startup).** While the Q1 diodes carry little current, the block forces a bounded current into
 the core: a switched resistor draws vbp/R out of vbp and a switched diode of four mirror units supplies it from
 vdd, so each core unit copies a fixed share whatever the supply ramp does (1.95 uA at tt, 1.43 uA at ss, 1.14 V,
-0 C, 2.8 uA at ff, 1.32 V, 100 C, the block alone with va at 0). The release senses the Q1 current: XQM is one
+0 C, 2.8 uA at ff, 1.32 V, 100 C: schematic, the start-up's block runs with va at 0). The release senses the Q1 current: XQM is one
 more npn13G2 on node A and carries one Q1 instance's current, and XMQ to XMN2 copy twice that onto the release
 node against a weak pull-up whose gate is va. The release falls at about 60% of the nominal core current, above
 the current at which the OTA's offset rather than the diodes would set the loop's sign.
