@@ -25,18 +25,27 @@ UP       = list(range(T_TRIM, 101))       # 74 points
 DOWN     = list(range(T_TRIM, -1, -1))    # 28 points
 GRID     = list(range(0, 101, 5))         # points of the figure
 
-# Codes are solved in Gray order, so each DC solve starts one pin away from the last. A walked solve can
-# still land in a false state (ff_hot sample 4: the Q2 array near 0.34 V), so such a code is solved again
-# after a reset.
-SOLVE_ORDER = [c ^ (c >> 1) for c in CODES]
+# ------------------------------------------------------------
+# code table: one power-up, then the codes in Gray order
+# ------------------------------------------------------------
+# The table is taken as a tester takes it, in one transient at 27 C: the supply ramps 0 to 1.2 V, the
+# start-up block brings the core up, and the pins then step through the codes one pin a step, each code held
+# for a plateau. No code is a DC solve from scratch: from scratch, ngspice's gmin stepping reached false states
+# (ff_hot sample 4, tt sample 9) and once did not return (ss_cold sample 1, code 4).
+GRAY       = [k ^ (k >> 1) for k in CODES]
+RAMP_US    = 10
+POWERUP_US = 40        # three times the slowest start-up
+PLATEAU_US = 20
+EDGE_US    = 0.1       # pin edges through the pins' 1k
+SETTLE_US  = 5         # window of the settling check
+SETTLED_UV = 5         # largest move of vref over that window
 
-# A code that stays outside the working state after the reset is solved a third time from a working code's
-# solution, given as .nodeset on the core, start-up and bias nodes. The code only moves the ladder's tap,
-# so their working solution is the same at every code. The false point found at tt sample 9, code 30 (the
-# start-up's release sense at mid-rail) is an unstable equilibrium: a transient started on it leaves it in
-# about 1 us and settles in the working state.
-SEED_PREFIXES = ("xdut.xcore.", "xdut.xsu.", "xdut.xbias.")
-SEED_NODES    = ("xdut.vbp", "xdut.va", "xdut.vtop", "xdut.ib")
+# Each sweep over temperature, and each code where the code transient fails (ss_cold sample 9: a NaN in a Q2
+# unit's self-heating at a pin edge, after which the time step collapses), starts from ngspice's own search
+# after a reset: Newton, then gmin and source stepping, then its transient operating point. This search has no
+# bound on its count. It has returned at every sweep's first point so far (six a trim run); the solve that did
+# not return was the eighth code of a walk with no reset. A first point taken from a supply-ramped transient
+# operating point instead (optran) leaves a state from which the next temperature point does not converge.
 
 PROBES = "v(vref) v(xdut.va) v(xdut.vtop)"
 
@@ -44,21 +53,34 @@ PROBES = "v(vref) v(xdut.va) v(xdut.vtop)"
 # ------------------------------------------------------------
 # decks
 # ------------------------------------------------------------
-def _pins(code: int, vdd: float) -> list[str]:
-    return [f"alter Vb{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(5)]
+def plateau_end_us(k: int) -> float:
+    """End of the plateau of the k-th code in Gray order; the first one holds the power-up."""
+    return POWERUP_US + k * PLATEAU_US
 
 
-def _circuit(root: Path, header: str, netlist: str) -> list[str]:
+def pin_waves() -> dict[int, list[tuple[float, float]]]:
+    """Each pin's (time in us, level in V) corners: low at power-up, then the Gray sequence."""
+    waves = {b: [(0.0, 0.0)] for b in range(5)}
+    for k in range(1, len(GRAY)):
+        t = plateau_end_us(k - 1)
+        for b in range(5):
+            old, new = (GRAY[k - 1] >> b) & 1, (GRAY[k] >> b) & 1
+            if old != new:
+                waves[b] += [(t, 1.2 * old), (t + EDGE_US, 1.2 * new)]
+    return waves
+
+
+def _circuit(root: Path, header: str, netlist: str, supply: str, pins: list[str]) -> list[str]:
     lines = [
         "Daeref trim: one-point trim at 27 C, 1.2 V, then the trimmed output over temperature and supply",
         f".include {header}",
         f".include {netlist}",
         f".include {root / 'netlist/daeref.spice'}",
-        "Vsup vsrc 0 dc 1.2",
+        f"Vsup vsrc 0 {supply}",
         "Rsup vsrc vl 10",
         "Lsup vl vdd 1n",
     ]
-    lines += [f"Vb{b} b{b} 0 dc 0\nRt{b} b{b} trim{b} 1k" for b in range(5)]
+    lines += [f"Vb{b} b{b} 0 {pins[b]}\nRt{b} b{b} trim{b} 1k" for b in range(5)]
     lines += [
         "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref",
         "Cload vref 0 10p",
@@ -72,60 +94,36 @@ def _control(lines: list[str]) -> list[str]:
     return [".control", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
 
 
-def _solve(code: int) -> list[str]:
-    return _pins(code, 1.2) + [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt {PROBES}"]
+def codes_deck(root: Path, header: str, netlist: str) -> str:
+    pins = ["pwl(" + " ".join(f"{t:g}u {v:g}" for t, v in w) + ")" for w in pin_waves().values()]
+    body = [f"option temp = {T_TRIM}", f"tran 100n {plateau_end_us(len(GRAY) - 1):g}u",
+            f"wrdata codes.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist, f"pwl(0 0 {RAMP_US}u 1.2)", pins) + _control(body)) + "\n"
 
 
-def deck(root: Path, header: str, netlist: str) -> str:
+def _pins(code: int, vdd: float) -> list[str]:
+    return [f"alter Vb{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(5)]
+
+
+def _set(code: int, vdd: float) -> list[str]:
+    return [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
+
+
+def codes_dc_deck(root: Path, header: str, netlist: str) -> str:
     body = []
-    for code in SOLVE_ORDER:
-        body += _solve(code)
-    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
-
-
-def retry_deck(root: Path, header: str, netlist: str, codes: list[int]) -> str:
-    body = []
-    for code in codes:
-        body += ["reset"] + _solve(code)
-    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
-
-
-def seed_deck(root: Path, header: str, netlist: str, code: int) -> str:
-    body = _pins(code, 1.2) + [f"dc temp {T_TRIM} {T_TRIM} 1", "write seed.raw"]
-    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
-
-
-def seed_nodes(plot: raw.Plot) -> dict[str, float]:
-    """Node voltages of the core, start-up and bias in a solved plot, for .nodeset."""
-    nodes = {}
-    for name in plot.names:
-        n = name.lower()
-        if not (n.startswith("v(") and n.endswith(")")) or "#" in n:
-            continue
-        node = n[2:-1]
-        if node.startswith(SEED_PREFIXES) or node in SEED_NODES:
-            nodes[node] = float(plot[name][0])
-    missing = [n for n in SEED_NODES[:3] if n not in nodes]
-    if missing or not all(np.isfinite(list(nodes.values()))):
-        raise raw.RawError(f"seed solution lacks {missing} or holds non-finite values")
-    return nodes
-
-
-def nodeset_deck(root: Path, header: str, netlist: str, codes: list[int], nodes: dict[str, float]) -> str:
-    seeds = [f".nodeset v({n})={v:.9g}" for n, v in sorted(nodes.items())]
-    body = []
-    for code in codes:
-        body += _solve(code)
-    return "\n".join(_circuit(root, header, netlist) + seeds + _control(body)) + "\n"
+    for code in CODES:
+        body += ["reset"] + _set(code, 1.2)
+        body += [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist, "dc 1.2", ["dc 0"] * 5) + _control(body)) + "\n"
 
 
 def sweep_deck(root: Path, header: str, netlist: str, code: int) -> str:
     body = []
     for vdd in SUPPLIES:
-        body += [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
-        body += [f"dc temp {T_TRIM} 100 1", f"wrdata up_{vdd}.txt {PROBES}"]
-        body += [f"dc temp {T_TRIM} 0 -1", f"wrdata down_{vdd}.txt {PROBES}"]
-    return "\n".join(_circuit(root, header, netlist) + _control(body)) + "\n"
+        for name, stop, step in (("up", 100, 1), ("down", 0, -1)):
+            body += ["reset"] + _set(code, vdd)
+            body += [f"dc temp {T_TRIM} {stop} {step}", f"wrdata {name}_{vdd}.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist, "dc 1.2", ["dc 0"] * 5) + _control(body)) + "\n"
 
 
 # ------------------------------------------------------------
@@ -152,16 +150,28 @@ def _bad_state(t: dict) -> list[str]:
     return bad
 
 
-def nearest_good(bad: list[int], codes=CODES) -> int:
-    """The working code nearest to the first false one (the lower on a tie)."""
-    good = [c for c in codes if c not in bad]
-    if not good:
-        raise RuntimeError("no code solved in the working state")
-    return min(good, key=lambda c: (abs(c - bad[0]), c))
+def code_table(t: dict) -> tuple[np.ndarray, float]:
+    """vref (V) of each code at the end of its plateau, and the largest move over the settling window (uV)."""
+    time = t["time"] * 1e6
+    vref, moves = np.zeros(len(GRAY)), []
+    for k, code in enumerate(GRAY):
+        end = plateau_end_us(k)
+        if time[-1] < end - 1e-3:
+            raise raw.RawError(f"the transient ended at {time[-1]:.2f} us, before code {code}'s plateau end")
+        at = {key: float(np.interp(end, time, t[key])) for key in ("v(vref)", "v(xdut.va)", "v(xdut.vtop)")}
+        bad = _bad_state({key: np.array([v]) for key, v in at.items()})
+        if bad:
+            raise RuntimeError(f"code {code} at 27 C, 1.2 V left the working state: {', '.join(bad)}")
+        vref[code] = at["v(vref)"]
+        moves.append(abs(at["v(vref)"] - float(np.interp(end - SETTLE_US, time, t["v(vref)"]))) * 1e6)
+    return vref, max(moves)
 
 
-def _false_codes(d: Path) -> list[int]:
-    return [c for c in CODES if _bad_state(_table(d / f"code{c}.txt"))]
+def _one_code(d: Path, code: int) -> float:
+    t = _table(d / f"code{code}.txt")
+    if len(t["v(vref)"]) != 1 or _bad_state(t):
+        raise RuntimeError(f"code {code} at 27 C, 1.2 V: {len(t['v(vref)'])} points, {_bad_state(t)}")
+    return float(t["v(vref)"][0])
 
 
 # ------------------------------------------------------------
@@ -173,29 +183,19 @@ def main() -> int:
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (d / ".spiceinit").write_text(ngspice.spiceinit())
 
-    # codes at 27 C, 1.2 V
-    ngspice.run(d, "trim_codes.sp", deck(root, header, netlist))
-    retry = _false_codes(d)
-    if retry:
-        ngspice.run(d, "trim_retry.sp", retry_deck(root, header, netlist, retry))
-    seeded = _false_codes(d)
-    if seeded:
-        good = nearest_good(seeded)
-        ngspice.run(d, "trim_seed.sp", seed_deck(root, header, netlist, good))
-        nodes = seed_nodes(raw.plot(d / "seed.raw", "dc"))
-        ngspice.run(d, "trim_nodeset.sp", nodeset_deck(root, header, netlist, seeded, nodes))
-        print(f"seed_code = {good}")
-    print(f"codes_resolved = {len(retry)}")
-    print(f"codes_seeded = {len(seeded)}")
-
-    vref = []
-    for code in CODES:
-        t = _table(d / f"code{code}.txt")
-        if len(t["v(vref)"]) != 1 or _bad_state(t):
-            print(f"error: code {code} at 27 C, 1.2 V: {len(t['v(vref)'])} points, {_bad_state(t)}")
-            return 1
-        vref.append(float(t["v(vref)"][0]))
-    vref = np.array(vref)
+    # codes at 27 C, 1.2 V: the code transient, or else a power-up for each code
+    try:
+        ngspice.run(d, "trim_codes.sp", codes_deck(root, header, netlist))
+        vref, move = code_table(_table(d / "codes.txt"))
+        print(f"codes_settle_uv = {move:.3f}")
+        if move > SETTLED_UV:
+            raise RuntimeError(f"a code moved {move:.2f} uV over the last {SETTLE_US} us of its plateau")
+        print("codes_from_reset = 0")
+    except (RuntimeError, FileNotFoundError, raw.RawError) as e:
+        (d / "trim_codes_failed.txt").write_text(f"{e}\n")
+        ngspice.run(d, "trim_codes_dc.sp", codes_dc_deck(root, header, netlist))
+        vref = np.array([_one_code(d, code) for code in CODES])
+        print(f"codes_from_reset = {len(CODES)}")
     steps = np.diff(vref)
     if not np.all(steps > 0):
         print(f"error: the output is not monotonic in the code (smallest step {steps.min() * 1e3:.3f} mV)")

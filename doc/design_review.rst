@@ -9,7 +9,7 @@ Daeref design review record
 --------
 
 The plan was reviewed twice by reviewers who took no part in it: once before any circuit (findings R1 to R10),
-and once after the first circuit (findings R11 to R15). The cases S1 to S3 were found in the project's own runs.
+and once after the first circuit (findings R11 to R15). The cases S1 to S4 were found in the project's own runs.
 Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the
 run or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
 wrongly, and minor where a budget or a report would be wrong with no row at stake.
@@ -111,8 +111,8 @@ The table holds every finding with its present state.
      - Benches could measure a false state
      - A bandgap stuck at a false point, or a run linearised around one, passes a plain measure
      - serious
-     - Every bench prints its state and gives no figure outside the working one; the trim bench solves a false code again from scratch
-     - the state figures of every bench; tests/test_post.py; trim's codes_resolved
+     - Every bench prints its state and gives no figure outside the working one; the trim bench reads its codes from one transient after a power-up instead of DC solves from scratch
+     - the state figures of every bench; tests/test_post.py; tests/test_trim.py (a false state in the code table fails)
      - full run: every state in range in the runs that finished (ss_cold sample 1's trim run timed out, on signoff/pending); codes solved again after a reset in 1 trim run, from a working code's solution in 1 (tt sample 9, one code)
      - shown
    * - R9
@@ -193,7 +193,15 @@ The table holds every finding with its present state.
      - The trim bench's DC solve can land on an unstable point of the start-up
      - tt sample 9, code 30: Newton settles with the release sense at mid-rail and the core at 58% of its current, even after a reset, so the sample gives no trimmed figure
      - serious
-     - A code still outside the working state is solved a third time from the nearest working code's solution as .nodeset; a transient started on the false point leaves it in 1.04 us and settles in the working state
-     - trim bench (codes_seeded, seed_code); tests/test_trim.py
+     - The codes are read from one transient after a power-up, in which the start-up leaves no such point; a transient started on the false point leaves it in 1.04 us and settles in the working state
+     - trim bench (codes_from_reset); tests/test_trim.py
      - full run: 29 of 30 trim runs gave a figure, 1 of them seeded from a working code; vref_trimmed at most 0.636%
+     - fixed
+   * - S4
+     - The trim bench's DC solve of a code did not return
+     - ss_cold sample 1, code 4: Newton fails from scratch (a NaN in the bipolar model's self-heating) and ngspice's dynamic gmin stepping, which has no bound on its steps, ran until signoff's time limit, so the sample gave no trimmed figure
+     - serious
+     - The 32 codes are read in one fixed-length transient (power-up, then the codes in Gray order, 20 us each); where that transient fails, each code is solved after a reset by ngspice's search
+     - trim bench (codes_settle_uv, codes_from_reset); tests/test_trim.py
+     - runs by hand (14:27 UTC, 8 samples): every one gave a figure, ss_cold sample 1 at 0.327%, ss_cold sample 9 through the re-solve of each code after a reset; values as in the 11:08 UTC run for the others
      - fixed

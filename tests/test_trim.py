@@ -1,5 +1,5 @@
 # ============================================================
-# test_trim.py  trim bench: solve order and re-solve
+# test_trim.py  trim bench: code sequence, table, power-ups
 # ============================================================
 import numpy as np
 import pytest
@@ -7,12 +7,20 @@ import pytest
 from daeref import raw, trim
 
 
+# ------------------------------------------------------------
+# code sequence
+# ------------------------------------------------------------
+def _level(wave, t):
+    ts, vs = zip(*wave)
+    return float(np.interp(t, ts, vs))
+
+
 def test_every_code_once():
-    assert sorted(trim.SOLVE_ORDER) == list(range(32))
+    assert sorted(trim.GRAY) == list(range(32))
 
 
 def test_one_pin_a_step():
-    steps = [bin(a ^ b).count("1") for a, b in zip(trim.SOLVE_ORDER, trim.SOLVE_ORDER[1:])]
+    steps = [bin(a ^ b).count("1") for a, b in zip(trim.GRAY, trim.GRAY[1:])]
     assert steps == [1] * 31
 
 
@@ -22,51 +30,93 @@ def test_binary_order_fails_the_one_pin_rule():
     assert max(steps) == 5
 
 
+def test_pins_hold_each_code_at_its_plateau_end():
+    waves = trim.pin_waves()
+    for k, code in enumerate(trim.GRAY):
+        end = trim.plateau_end_us(k)
+        got = sum(1 << b for b in range(5) if _level(waves[b], end) > 0.6)
+        assert got == code
+        assert all(_level(waves[b], end) in (0.0, 1.2) for b in range(5))
+
+
+def test_pins_are_low_through_the_power_up():
+    waves = trim.pin_waves()
+    assert all(_level(waves[b], t) == 0.0 for b in range(5) for t in np.linspace(0, trim.POWERUP_US, 41))
+
+
+def test_pin_edges_are_not_steps():
+    for wave in trim.pin_waves().values():
+        ts = [t for t, _ in wave]
+        assert all(b - a > 0 for a, b in zip(ts, ts[1:]))
+
+
 # ------------------------------------------------------------
-# re-solve from a working code
+# code table
 # ------------------------------------------------------------
-
-def _plot(values: dict) -> raw.Plot:
-    names = ["temp-sweep"] + list(values)
-    data = {"temp-sweep": np.array([27.0])}
-    data.update({k.lower(): np.array([v]) for k, v in values.items()})
-    return raw.Plot("t", "DC transfer characteristic", False, names, data)
-
-
-def test_seed_keeps_core_startup_bias_only():
-    p = _plot({"v(xdut.vbp)": 0.76, "v(xdut.va)": 0.59, "v(xdut.vtop)": 0.42, "v(xdut.xsu.x)": 0.006,
-               "v(xdut.xcore.vcas)": 0.5, "v(xdut.xtrim.t16)": 0.4, "v(vref)": 0.4,
-               "v(xdut.xcore.xq1_0.#b)": 0.1, "i(vsup)": -8e-5})
-    nodes = trim.seed_nodes(p)
-    assert set(nodes) == {"xdut.vbp", "xdut.va", "xdut.vtop", "xdut.xsu.x", "xdut.xcore.vcas"}
-    assert nodes["xdut.va"] == pytest.approx(0.59)
+def _transient(vref_of, va=0.59, vtop=0.42, settle_uv=0.0, stop=None):
+    """A transient table that holds vref_of(code) on each plateau, with an optional late move."""
+    stop = trim.plateau_end_us(31) if stop is None else stop
+    t = np.arange(0.0, stop + 1e-9, 0.5)
+    v = np.zeros_like(t)
+    for k, code in enumerate(trim.GRAY):
+        start = 0.0 if k == 0 else trim.plateau_end_us(k - 1)
+        on = (t > start) & (t <= trim.plateau_end_us(k))
+        v[on] = vref_of(code)
+    last = t > trim.plateau_end_us(31) - 1.0
+    v[last] += settle_uv * 1e-6
+    return {"time": t * 1e-6, "v(vref)": v, "v(xdut.va)": np.full_like(t, va), "v(xdut.vtop)": np.full_like(t, vtop)}
 
 
-def test_seed_without_core_nodes_fails():
-    with pytest.raises(raw.RawError):
-        trim.seed_nodes(_plot({"v(vref)": 0.4, "v(xdut.xsu.x)": 0.006}))
+def test_table_puts_each_code_in_its_place():
+    vref, move = trim.code_table(_transient(lambda c: 0.38 + 0.001 * c))
+    assert vref == pytest.approx(0.38 + 0.001 * np.arange(32))
+    assert move == pytest.approx(0.0, abs=1e-6)
 
 
-def test_seed_with_nan_fails():
-    with pytest.raises(raw.RawError):
-        trim.seed_nodes(_plot({"v(xdut.vbp)": float("nan"), "v(xdut.va)": 0.59, "v(xdut.vtop)": 0.42}))
+def test_table_reports_a_code_still_moving():
+    _, move = trim.code_table(_transient(lambda c: 0.4, settle_uv=20.0))
+    assert move == pytest.approx(20.0, rel=1e-6)
 
 
-def test_nearest_good_code():
-    assert trim.nearest_good([30]) == 29
-    assert trim.nearest_good([30, 29, 31]) == 28
-    assert trim.nearest_good([0]) == 1
-    assert trim.nearest_good([5, 4, 6]) == 3
-
-
-def test_no_good_code_fails():
+def test_table_of_a_false_state_fails():
     with pytest.raises(RuntimeError):
-        trim.nearest_good(list(range(32)))
+        trim.code_table(_transient(lambda c: 0.4, vtop=1.02))
 
 
-def test_nodeset_deck_seeds_and_solves_only_the_false_codes(tmp_path):
-    text = trim.nodeset_deck(tmp_path, "h.spice", "n.spice", [30], {"xdut.va": 0.59, "xdut.vbp": 0.76})
-    assert ".nodeset v(xdut.va)=0.59" in text and ".nodeset v(xdut.vbp)=0.76" in text
-    assert text.count("dc temp 27 27 1") == 1 and "wrdata code30.txt" in text
-    assert "reset" not in text
-    assert text.index(".nodeset") < text.index(".control")
+def test_table_of_a_short_transient_fails():
+    with pytest.raises(raw.RawError):
+        trim.code_table(_transient(lambda c: 0.4, stop=trim.plateau_end_us(30)))
+
+
+# ------------------------------------------------------------
+# decks
+# ------------------------------------------------------------
+def test_codes_deck_is_one_transient_at_the_trim_temperature(tmp_path):
+    text = trim.codes_deck(tmp_path, "h.spice", "n.spice")
+    assert text.count("tran ") == 1 and f"option temp = {trim.T_TRIM}" in text
+    assert f"tran 100n {trim.plateau_end_us(31):g}u" in text
+    assert "dc " not in text and "optran" not in text
+
+
+def test_every_sweep_starts_from_a_reset(tmp_path):
+    lines = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12).splitlines()
+    sweeps = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
+    assert len(sweeps) == 2 * len(trim.SUPPLIES)
+    for i in sweeps:
+        assert lines[i - 7] == "reset" and lines[i - 6].startswith("alter Vsup")
+
+
+def test_fallback_solves_each_code_from_a_reset(tmp_path):
+    lines = trim.codes_dc_deck(tmp_path, "h.spice", "n.spice").splitlines()
+    solves = [i for i, ln in enumerate(lines) if ln.startswith("dc temp 27 27 1")]
+    assert len(solves) == 32
+    assert all(lines[i - 7] == "reset" for i in solves)
+    assert all(f"wrdata code{c}.txt " in "\n".join(lines) for c in range(32))
+
+
+def test_sweep_sets_supply_and_pins_after_each_reset(tmp_path):
+    text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12)
+    for vdd in trim.SUPPLIES:
+        assert text.count(f"alter Vsup dc = {vdd}") == 2
+        assert f"wrdata up_{vdd}.txt" in text and f"wrdata down_{vdd}.txt" in text
+    assert text.count("alter Vb2 dc = 1.32") == 2 and text.count("alter Vb0 dc = 0") == 6
