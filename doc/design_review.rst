@@ -25,7 +25,7 @@ which is simulated from its extracted layout (capacitance only).
      - What it is
    * - full run
      - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone with an empty HOME, of
-       2026-12-25 11:08 UTC on commit 3407c2d (75 min 38 s for the whole CI script)
+       2026-12-25 14:37 UTC on commit daf66b5 (53 min 19 s for the whole CI script)
    * - buffer run
      - ``signoff run signoff/daeref_buffer.toml`` in the same CI run (drawn buffer: DRC, LVS, extraction,
        its own loop bench at the three corners, layout rule figures, faults)
@@ -73,7 +73,7 @@ The table holds every finding with its present state.
      - serious
      - Cascoded mirror with one shared cascode gate
      - vref_trimmed at ss_cold and ff_hot
-     - full run: vref_trimmed at most 0.636% (at most 1.0) in 29 of 30 runs; ss_cold sample 1 gave no figure (its code solve hung, on signoff/pending)
+     - full run: vref_trimmed at most 0.636% (at most 1.0) in 30 of 30 runs
      - shown
    * - R4
      - First-cut numbers miss vref_typical by -5.5%
@@ -97,7 +97,7 @@ The table holds every finding with its present state.
      - serious
      - Q1 as 16 separate instances; large OTA pair; copy mirror large
      - trim_code_inside (10 samples at each corner)
-     - full run: codes 3 to 26 in 29 of 30 runs (inside 1 to 30); ss_cold sample 1 gave no figure (its code solve hung, on signoff/pending)
+     - full run: codes 1 to 26 in 30 of 30 runs (inside 1 to 30)
      - shown
    * - R7
      - Trimmed-error budget did not close
@@ -105,7 +105,7 @@ The table holds every finding with its present state.
      - serious
      - Budget rebuilt at 2.5 sigma; ladder steps of whole units; DC line rejection at least 56 dB
      - vref_trimmed (10 samples at each corner, 0 to 100 C, 1.14 to 1.32 V)
-     - full run: at most 0.636% in 29 of 30 runs; the datasheet's error budget (section 6) splits each run into trim residual, drift and line
+     - full run: at most 0.636% in 30 of 30 runs; the datasheet's error budget (section 6) splits each run into trim residual, drift and line
      - shown
    * - R8
      - Benches could measure a false state
@@ -113,7 +113,7 @@ The table holds every finding with its present state.
      - serious
      - Every bench prints its state and gives no figure outside the working one; the trim bench reads its codes from one transient after a power-up instead of DC solves from scratch
      - the state figures of every bench; tests/test_post.py; tests/test_trim.py (a false state in the code table fails)
-     - full run: every state in range in the runs that finished (ss_cold sample 1's trim run timed out, on signoff/pending); codes solved again after a reset in 1 trim run, from a working code's solution in 1 (tt sample 9, one code)
+     - full run: every state in range; codes read from the code transient in 26 trim runs, codes re-solved after a reset in 4 runs (ss_cold sample 10, ss_cold sample 2, ss_cold sample 6, ss_cold sample 9)
      - shown
    * - R9
      - Measures that void a run at one corner
@@ -121,7 +121,7 @@ The table holds every finding with its present state.
      - minor
      - Times from the vectors, continuous phase to 10 GHz, point counts checked
      - pytest cases of the measurement code
-     - full run's CI: 147 passed
+     - full run's CI: 152 passed
      - shown
    * - R10
      - Buffer offset about 1.4 mV at the reference sizes
@@ -195,7 +195,7 @@ The table holds every finding with its present state.
      - serious
      - The codes are read from one transient after a power-up, in which the start-up leaves no such point; a transient started on the false point leaves it in 1.04 us and settles in the working state
      - trim bench (codes_from_reset); tests/test_trim.py
-     - full run: 29 of 30 trim runs gave a figure, 1 of them seeded from a working code; vref_trimmed at most 0.636%
+     - full run: 30 of 30 trim runs gave a figure, every code in the working state; vref_trimmed at most 0.636%
      - fixed
    * - S4
      - The trim bench's DC solve of a code did not return
@@ -203,5 +203,5 @@ The table holds every finding with its present state.
      - serious
      - The 32 codes are read in one fixed-length transient (power-up, then the codes in Gray order, 20 us each); where that transient fails, each code is solved after a reset by ngspice's search
      - trim bench (codes_settle_uv, codes_from_reset); tests/test_trim.py
-     - runs by hand (14:27 UTC, 8 samples): every one gave a figure, ss_cold sample 1 at 0.327%, ss_cold sample 9 through the re-solve of each code after a reset; values as in the 11:08 UTC run for the others
+     - full run: 30 of 30 trim runs gave a figure; codes re-solved after a reset in 4 runs (ss_cold sample 10, ss_cold sample 2, ss_cold sample 6, ss_cold sample 9); vref moved at most 0.003 uV over the last 5 us of a code's hold (at most 5)
      - fixed

@@ -37,17 +37,18 @@ layout (capacitance only); the model rows come from the Python model (daeref/mod
 same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
-The macro's run below ended SIGNOFF FAIL: in one of the 30 trim runs (ss_cold sample 1) the DC solve of a code
-did not return before signoff's time limit, so the trimmed-error and trim-code rows show 29 runs (worst 0.636%)
-and stand on signoff/pending with the output noise stretch row. The drawn buffer's run ended SIGNOFF PASS.
+The macro's run below ended SIGNOFF PASS; its one unmet row is the output noise stretch row, which signoff
+notes without failing and signoff/pending lists. In its trim runs ss_cold sample 1 chose code 1, one step inside
+the end of the span (416.0 mV at code 16, +4.0% untrimmed), so the trim range has a single step of margin there.
+The drawn buffer's run ended SIGNOFF PASS.
 
 <!-- begin results -->
-Macro (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
+Macro (.ci/run on a clean clone of commit daf66b5, 2026-12-25 14:37 UTC):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | schematic blocks, extracted buffer |
-| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 |  | % |  |  |  | not measured | schematic blocks, extracted buffer |
+| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 | 0.6361 | % | ss_cold sample 9 | 0.0559 | 0.6361 | met | schematic blocks, extracted buffer |
 | Buffer input offset, sigma before trim | at most 2 | 0.76608 | mV | tt, sigma of 30 samples | 0.76608 | 0.76608 | met | schematic blocks, extracted buffer |
 | Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.341 | dB | ff_hot | 62.341 | 74.757 | met | schematic blocks, extracted buffer |
 | Buffer loop phase margin with 10 pF | at least 50 | 78.524 | deg | ff_hot | 78.524 | 80.499 | met | schematic blocks, extracted buffer |
@@ -60,7 +61,7 @@ Macro (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
 | Model's PSRR at 1 kHz against the transistors' | at most 3 | 0.021044 | dB | tt | 0.021044 | 0.021044 | met | model |
 | Supply rejection at 1 MHz | at least 25 | 30.738 | dB | ss_cold | 30.738 | 31.544 | met (stretch) | schematic blocks, extracted buffer |
 | Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 | 264.36 | uVrms | ff_hot | 234.78 | 264.36 | unmet (stretch) | model |
-| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 |  |  |  |  |  | not measured | schematic blocks, extracted buffer |
+| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 | 1 |  | ss_cold sample 1 | 1 | 26 | met | schematic blocks, extracted buffer |
 | V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic blocks, extracted buffer |
 | The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15149 | uA | ss_cold temp=0 sample 1 | 0.15149 | 1.3864 | met | schematic blocks, extracted buffer |
 | Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.748 | us | ss_cold sample 3 | 13.655 | 13.748 | met | schematic blocks, extracted buffer |
@@ -70,7 +71,7 @@ Macro (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
 | Model's output at mid trim code, 27 C, 1.2 V, from the block simulations | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | model |
 | Model's box-method drift over 0 to 100 C at mid trim code, 1.2 V | at most 0.25 | 0.044215 | % | tt | 0.044215 | 0.044215 | met | model |
 
-Drawn buffer (.ci/run on a clean clone of commit 3407c2d, 2026-12-25 11:08 UTC):
+Drawn buffer (.ci/run on a clean clone of commit daf66b5, 2026-12-25 14:37 UTC):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +107,7 @@ KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's modu
 PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
 listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
 `make test`, builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints
-`signoff/pending`. On this machine `.ci/run` took 75 min 38 s on a clean clone with an empty HOME (2026-12-25 11:08 UTC, commit 3407c2d), above the 30 minutes it aims at: most of it is the 30 trim runs, each solving 32 codes and sweeping 0 to 100 C at three supplies.
+`signoff/pending`. On this machine `.ci/run` took 53 min 19 s on a clean clone with an empty HOME (2026-12-25 14:37 UTC, commit daf66b5), above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and sweeping 0 to 100 C at three supplies.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's

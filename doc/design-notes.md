@@ -265,28 +265,31 @@ Not fixed: attempt 1 and the seeded sweep were taken out, and the macro keeps th
 that the full runs of the corners have passed.
 
 **A code solve of the trim bench hung in one sample.**
-Symptom: in the CI run of 2026-12-25 11:08 UTC on commit 3407c2d, the trim bench of ss_cold sample 1 wrote
-seven codes in Gray order (0, 1, 3, 2, 6, 7, 5) by 11:21:34 UTC and none after; signoff ended it at its time
-limit at 11:49:35 UTC, so the sample gave no trimmed figure. The same deck run by hand (13:36 UTC) stopped at
-the same code.
-Cause: each code was a DC solve from scratch. Newton never converges from scratch here (the kit's bipolar
-model reports a NaN in its self-heating at the first iteration), so ngspice falls back to dynamic gmin
-stepping, whose step factor can shrink towards 1 with no bound on the number of steps. Code 4 of that sample
-solved alone after a reset needed dynamic gmin, true gmin and source stepping to fail before ngspice's
-transient operating point found it (403.576 mV, 423 s); in the walk it did not return.
-Fix: the 32 codes are taken in one transient at 27 C, as a tester takes them: the supply ramps 0 to 1.2 V in
-10 us, the start-up brings the core up by 40 us, then the pins step through the codes in Gray order with
-100 ns edges through their 1 kohm, each code held 20 us and read at the end of its hold. The run has a fixed
-length (660 us) and no search. On ss_cold sample 1 it read code 4 as 403.542 mV and the seven codes that the
-walk had solved within 0.01 uV of their DC values; on six other samples (tt 1, 5, 9, ss_cold 3, ff_hot 1, 4)
-all 32 values matched the DC solves of the 11:08 UTC run within 0.02 uV (runs by hand, 14:27 UTC). Where the transient fails (ss_cold sample 9: a NaN in one Q2 unit's self-heating at a
-pin edge, after which the time step collapses), each code is solved after a reset by ngspice's own search, and
-the bench prints codes_from_reset. The bench also prints codes_settle_uv, the largest move of vref over the
-last 5 us of a hold. This replaces the re-solve after a reset and the .nodeset re-solve of the two notes on
-false states below. The six sweeps over temperature still start from ngspice's search, now each after a reset;
-that search has no count bound, and a first point taken from a supply-ramped transient operating point (optran)
-left a state from which the next temperature point did not converge, so each point would have needed a
-power-up of its own (runs by hand, 14:20 to 14:27 UTC).
+Symptom: in the CI run of 2026-12-25 11:08 UTC on commit 3407c2d, the trim bench of ss_cold sample 1 wrote seven
+codes in Gray order (0, 1, 3, 2, 6, 7, 5) by 11:21:34 UTC and none after; signoff ended it at its time limit at
+11:49:35 UTC, so the sample gave no trimmed figure. The same deck run by hand (13:36 UTC) did not get past the
+same code in the 4 minutes it was left to run.
+Cause: each code was a DC solve from scratch. Newton did not converge from scratch in any code solve of the logs
+(the kit's bipolar model reports a NaN in its self-heating at the start of each solve), so ngspice fell back to
+dynamic gmin stepping, whose step factor can shrink towards 1 with no bound on the number of steps. Code 4 of
+that sample solved alone after a reset needed dynamic gmin, true gmin and source stepping to fail before
+ngspice's transient operating point found it (403.576 mV, 423 s); in the walk it did not return.
+Fix: the 32 codes are taken in one transient at 27 C, as a tester takes them: the supply ramps 0 to 1.2 V in 10
+us, the start-up brings the core up by 40 us, then the pins step through the codes in Gray order with 100 ns
+edges through their 1 kohm, each code held 20 us and read at the end of its hold. The run has a fixed length (660
+us) and no search. On ss_cold sample 1 it read code 4 as 403.542 mV and the seven codes that the walk had solved
+within 0.01 uV of their DC values; on six other samples (tt 1, 5, 9, ss_cold 3, ff_hot 1, 4) all 32 values
+matched the DC solves of the 11:08 UTC run within 0.02 uV (runs by hand, 14:27 UTC). Where the transient fails
+(ss_cold sample 9 by hand: a NaN in one Q2 unit's self-heating at a pin edge, after which the time step
+collapses; in the CI run of 14:37 UTC on commit daf66b5, ss_cold samples 2, 6, 9 and 10, each at Q2's last unit),
+each code is solved after a reset by ngspice's own search, and the bench prints codes_from_reset. The bench also
+prints codes_settle_uv, the largest move of vref over the last 5 us of a hold. This replaces the re-solve after a
+reset and the .nodeset re-solve of the two notes on false states below. The six sweeps over temperature still
+start from ngspice's search, now each after a reset; that search has no count bound, and a first point taken from
+a supply-ramped transient operating point (optran) left a state from which the next temperature point did not
+converge, so each point would have needed a power-up of its own (runs by hand, 14:20 to 14:27 UTC).
+In the CI run of 14:37 UTC all 30 trim runs gave a figure (worst 0.636%, ss_cold sample 9; ss_cold sample 1
+0.327% at code 1), and `.ci/run` took 53 min 19 s against 75 min 38 s in the run of 11:08 UTC.
 
 ## 6. Noise
 
