@@ -183,16 +183,22 @@ def main() -> int:
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (d / ".spiceinit").write_text(ngspice.spiceinit())
 
-    # codes at 27 C, 1.2 V: the code transient, or else a power-up for each code
+    # codes at 27 C, 1.2 V: the code transient; each code after a reset only where ngspice fails on it
+    table = None
     try:
         ngspice.run(d, "trim_codes.sp", codes_deck(root, header, netlist))
-        vref, move = code_table(_table(d / "codes.txt"))
-        print(f"codes_settle_uv = {move:.3f}")
-        if move > SETTLED_UV:
-            raise RuntimeError(f"a code moved {move:.2f} uV over the last {SETTLE_US} us of its plateau")
-        print("codes_from_reset = 0")
+        table = _table(d / "codes.txt")
     except (RuntimeError, FileNotFoundError, raw.RawError) as e:
         (d / "trim_codes_failed.txt").write_text(f"{e}\n")
+    if table is not None:
+        # a false state or a moving code in a finished transient is the circuit's, so it fails the bench
+        vref, move = code_table(table)
+        print(f"codes_settle_uv = {move:.3f}")
+        if move > SETTLED_UV:
+            print(f"error: a code moved {move:.2f} uV over the last {SETTLE_US} us of its hold")
+            return 1
+        print("codes_from_reset = 0")
+    else:
         ngspice.run(d, "trim_codes_dc.sp", codes_dc_deck(root, header, netlist))
         vref = np.array([_one_code(d, code) for code in CODES])
         print(f"codes_from_reset = {len(CODES)}")

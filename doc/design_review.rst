@@ -193,7 +193,7 @@ The table holds every finding with its present state.
      - The trim bench's DC solve can land on an unstable point of the start-up
      - tt sample 9, code 30: Newton settles with the release sense at mid-rail and the core at 58% of its current, even after a reset, so the sample gives no trimmed figure
      - serious
-     - The codes are read from one transient after a power-up, in which the start-up leaves no such point; a transient started on the false point leaves it in 1.04 us and settles in the working state
+     - The codes are read from one transient after a power-up, in which the start-up leaves no such point; a transient started on the false point leaves it in 1.04 us and settles in the working state. Where ngspice fails on that transient, the codes are DC solves after a reset again and such a point fails the run (the .nodeset re-solve was removed)
      - trim bench (codes_from_reset); tests/test_trim.py
      - full run: 30 of 30 trim runs gave a figure, every code in the working state; vref_trimmed at most 0.636%
      - fixed

@@ -1,5 +1,5 @@
 # ============================================================
-# test_trim.py  trim bench: code sequence, table, power-ups
+# test_trim.py  trim bench: code sequence, table, decks
 # ============================================================
 import numpy as np
 import pytest
@@ -64,7 +64,8 @@ def _transient(vref_of, va=0.59, vtop=0.42, settle_uv=0.0, stop=None):
         v[on] = vref_of(code)
     last = t > trim.plateau_end_us(31) - 1.0
     v[last] += settle_uv * 1e-6
-    return {"time": t * 1e-6, "v(vref)": v, "v(xdut.va)": np.full_like(t, va), "v(xdut.vtop)": np.full_like(t, vtop)}
+    return {"time": t * 1e-6, "v(vref)": v,
+            "v(xdut.va)": np.full_like(t, va), "v(xdut.vtop)": np.full_like(t, vtop)}
 
 
 def test_table_puts_each_code_in_its_place():
@@ -120,3 +121,56 @@ def test_sweep_sets_supply_and_pins_after_each_reset(tmp_path):
         assert text.count(f"alter Vsup dc = {vdd}") == 2
         assert f"wrdata up_{vdd}.txt" in text and f"wrdata down_{vdd}.txt" in text
     assert text.count("alter Vb2 dc = 1.32") == 2 and text.count("alter Vb0 dc = 0") == 6
+
+
+# ------------------------------------------------------------
+# bench: when the per-code re-solve runs
+# ------------------------------------------------------------
+def _bench(tmp_path, monkeypatch, codes_run):
+    """Run trim.main with ngspice replaced: codes_run(folder) stands for the code transient."""
+    calls = []
+
+    def fake_run(d, name, text, **kw):
+        calls.append(name)
+        if name == "trim_codes.sp":
+            codes_run(d)
+        elif name == "trim_codes_dc.sp":
+            for c in range(32):
+                (d / f"code{c}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
+                                                 f" 27 {0.38 + 0.001 * c} 0.59 0.42\n")
+
+    monkeypatch.setattr(trim.ngspice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    return calls
+
+
+def _write_transient(d, t):
+    cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"]
+    rows = np.column_stack([t[c] for c in cols])
+    np.savetxt(d / "codes.txt", rows, header=" ".join(cols), comments="")
+
+
+def test_a_false_state_in_the_transient_fails_without_a_re_solve(tmp_path, monkeypatch):
+    calls = _bench(tmp_path, monkeypatch, lambda d: _write_transient(d, _transient(lambda c: 0.4, vtop=1.02)))
+    with pytest.raises(RuntimeError):
+        trim.main()
+    assert calls == ["trim_codes.sp"]
+
+
+def test_a_moving_code_fails_without_a_re_solve(tmp_path, monkeypatch):
+    calls = _bench(tmp_path, monkeypatch,
+                   lambda d: _write_transient(d, _transient(lambda c: 0.38 + 0.001 * c, settle_uv=20.0)))
+    assert trim.main() == 1
+    assert calls == ["trim_codes.sp"]
+
+
+def test_a_failed_transient_goes_to_the_re_solve(tmp_path, monkeypatch):
+    def fails(d):
+        raise RuntimeError("ngspice exited 1 on trim_codes.sp")
+    calls = _bench(tmp_path, monkeypatch, fails)
+    with pytest.raises(FileNotFoundError):      # the fake writes no sweep tables
+        trim.main()
+    assert calls[:3] == ["trim_codes.sp", "trim_codes_dc.sp", "trim_sweep.sp"]
+    assert "exited 1" in (tmp_path / "trim_codes_failed.txt").read_text()

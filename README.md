@@ -38,8 +38,9 @@ same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and 
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
 The macro's run below ended SIGNOFF PASS; its one unmet row is the output noise stretch row, which signoff
-notes without failing and signoff/pending lists. In its trim runs ss_cold sample 1 chose code 1, one step inside
-the end of the span (416.0 mV at code 16, +4.0% untrimmed), so the trim range has a single step of margin there.
+notes without failing and signoff/pending lists. In its trim runs (schematic blocks, extracted buffer) ss_cold
+sample 1 chose code 1, one step inside the end of the span (416.0 mV at code 16, +4.0% untrimmed), so the trim
+range has a single step of margin there.
 The drawn buffer's run ended SIGNOFF PASS.
 
 <!-- begin results -->
