@@ -25,7 +25,7 @@ which is simulated from its extracted layout (capacitance only).
      - What it is
    * - full run
      - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone with an empty HOME, of
-       2026-12-25 14:37 UTC on commit daf66b5 (53 min 19 s for the whole CI script)
+       2026-12-25 15:35 UTC on commit 009aeba (56 min 27 s for the whole CI script)
    * - buffer run
      - ``signoff run signoff/daeref_buffer.toml`` in the same CI run (drawn buffer: DRC, LVS, extraction,
        its own loop bench at the three corners, layout rule figures, faults)
@@ -121,7 +121,7 @@ The table holds every finding with its present state.
      - minor
      - Times from the vectors, continuous phase to 10 GHz, point counts checked
      - pytest cases of the measurement code
-     - full run's CI: 152 passed
+     - full run's CI: 155 passed
      - shown
    * - R10
      - Buffer offset about 1.4 mV at the reference sizes

@@ -44,7 +44,7 @@ range has a single step of margin there.
 The drawn buffer's run ended SIGNOFF PASS.
 
 <!-- begin results -->
-Macro (.ci/run on a clean clone of commit daf66b5, 2026-12-25 14:37 UTC):
+Macro (.ci/run on a clean clone of commit 009aeba, 2026-12-25 15:35 UTC):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Macro (.ci/run on a clean clone of commit daf66b5, 2026-12-25 14:37 UTC):
 | Model's output at mid trim code, 27 C, 1.2 V, from the block simulations | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | model |
 | Model's box-method drift over 0 to 100 C at mid trim code, 1.2 V | at most 0.25 | 0.044215 | % | tt | 0.044215 | 0.044215 | met | model |
 
-Drawn buffer (.ci/run on a clean clone of commit daf66b5, 2026-12-25 14:37 UTC):
+Drawn buffer (.ci/run on a clean clone of commit 009aeba, 2026-12-25 15:35 UTC):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's modu
 PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
 listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
 `make test`, builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints
-`signoff/pending`. On this machine `.ci/run` took 53 min 19 s on a clean clone with an empty HOME (2026-12-25 14:37 UTC, commit daf66b5), above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and sweeping 0 to 100 C at three supplies.
+`signoff/pending`. On this machine `.ci/run` took 56 min 27 s on a clean clone with an empty HOME (2026-12-25 15:35 UTC, commit 009aeba), above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and sweeping 0 to 100 C at three supplies.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's

@@ -284,7 +284,8 @@ matched the DC solves of the 11:08 UTC run within 0.02 uV (runs by hand, 14:27 U
 collapses; in the CI run of 14:37 UTC on commit daf66b5, ss_cold samples 2, 6, 9 and 10, each at Q2's last unit),
 each code is solved after a reset by ngspice's own search, and the bench prints codes_from_reset. A false state or
 a moving code in a transient that finished fails the bench rather than going to that re-solve (mended after the
-CI run of 14:37 UTC, where no such case arose). The bench also
+CI run of 14:37 UTC, where no such case arose; the CI run of 15:35 UTC on commit 009aeba gave the same trim
+figures and the same four re-solved samples). The bench also
 prints codes_settle_uv, the largest move of vref over the last 5 us of a hold. This replaces the re-solve after a
 reset and the .nodeset re-solve of the two notes on false states below. The six sweeps over temperature still
 start from ngspice's search, now each after a reset; that search has no count bound, and a first point taken from
