@@ -10,7 +10,7 @@ SIGNOFF    := signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := idle psrr loop coreloop step startup startcross offset noise buffer_noise model
 
-.PHONY: all typical check test signoff venv gmid layout crossings clean
+.PHONY: all typical check test signoff venv gmid layout crossings loadrange codestep clean
 
 # ------------------------------------------------------------
 # targets
@@ -42,6 +42,12 @@ layout: venv
 
 crossings: venv
 	$(PY) tools/crossings.py
+
+loadrange: venv layout
+	$(PY) tools/characterise.py loadrange
+
+codestep: venv layout
+	$(PY) tools/characterise.py codestep
 
 clean:
 	rm -rf build

@@ -136,9 +136,9 @@ def step(d: Path) -> None:
     t, out = p.scale, p["v(vref)"]
     ib = float(np.mean(p["i(vib)"][t > t[-1] - 1e-6])) * 1e6  # ib flows from the buffer into the sink
     check_state({"ib_ua": ib})
-    # edges (bench): 300 -> 500 mV at 5 us, 500 -> 300 mV at 10 us, each window 5 us (the limit is 1 us)
-    say("settle_rise_ns", measure.settling_time(t, out, 5e-6, 0.3, 0.5, t_end=10e-6, min_window=2e-6) * 1e9)
-    say("settle_fall_ns", measure.settling_time(t, out, 10e-6, 0.5, 0.3, t_end=15e-6, min_window=2e-6) * 1e9)
+    # edges (bench): 300 -> 500 mV at 30 us, 500 -> 300 mV at 35 us, each window 5 us (the limit is 1 us)
+    say("settle_rise_ns", measure.settling_time(t, out, 30e-6, 0.3, 0.5, t_end=35e-6, min_window=2e-6) * 1e9)
+    say("settle_fall_ns", measure.settling_time(t, out, 35e-6, 0.5, 0.3, t_end=40e-6, min_window=2e-6) * 1e9)
 
 
 def noise(d: Path) -> None:

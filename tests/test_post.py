@@ -49,13 +49,13 @@ def test_missing_raw_fails(tmp_path, capsys):
 
 
 def test_step_both_edges(tmp_path, capsys):
-    t = np.linspace(0, 15e-6, 15001)
+    t = np.linspace(0, 40e-6, 40001)
     tau_r, tau_f = 60e-9, 90e-9  # unequal, so a swapped pair of edges fails
     y = np.full_like(t, 0.3)
-    r = (t >= 5e-6) & (t < 10e-6)
-    y[r] = 0.5 - 0.2 * np.exp(-(t[r] - 5e-6) / tau_r)
-    f = t >= 10e-6
-    y[f] = 0.3 + 0.2 * np.exp(-(t[f] - 10e-6) / tau_f)
+    r = (t >= 30e-6) & (t < 35e-6)
+    y[r] = 0.5 - 0.2 * np.exp(-(t[r] - 30e-6) / tau_r)
+    f = t >= 35e-6
+    y[f] = 0.3 + 0.2 * np.exp(-(t[f] - 35e-6) / tau_f)
     write_ascii_raw(tmp_path / "step.raw", ["time", "v(vref)", "i(vib)"], [t, y, np.full_like(t, 2.5e-6)])
     assert post.main(["step", str(tmp_path)]) == 0
     out = capsys.readouterr().out

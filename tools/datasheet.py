@@ -395,6 +395,66 @@ def budget_table(splits: list[TrimSplit], failed: list[str], model: str) -> str:
 
 
 # ------------------------------------------------------------
+# Bench figures by corner, for the integrator's tables
+# ------------------------------------------------------------
+def bench_figures(run: Path, bench: str, where: str) -> dict[str, float]:
+    """The figures one run of a bench printed: its post script's log, or a command bench's own log."""
+    folder = run / "spec" / bench / where
+    for name in ("post.log", "command.log"):
+        if (folder / name).is_file():
+            return read_log(folder / name)
+    raise DatasheetError(f"{folder} holds no post.log or command.log: the bench did not run there")
+
+
+def figure_table(run: Path, bench: str, figures: list[tuple[str, str, str]], corners: list[str],
+                 digits: int = 4) -> str:
+    """One line a figure (name, label, unit) and one column a corner, each value from that corner's run."""
+    logs = {c: bench_figures(run, bench, c) for c in corners}
+    lines = ["| Parameter | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, label, unit in figures:
+        cells = []
+        for c in corners:
+            if name not in logs[c]:
+                raise DatasheetError(f"{run}/spec/{bench}/{c} printed no {name}")
+            cells.append(f"{logs[c][name]:.{digits}g}")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def row_by_corner(values: list[Value], rows: list[str], corners: list[str]) -> str:
+    """A figure held by several rows (one corner each), one column a corner."""
+    found = {v.where: v for v in values if v.row in rows}
+    missing = [c for c in corners if c not in found]
+    if missing:
+        raise DatasheetError(f"rows {', '.join(rows)} have no value at {', '.join(missing)}")
+    unit = found[corners[0]].unit
+    return ("| Corner | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners) + "\n"
+            f"| Supply current ({unit}) | " + " | ".join(fmt(found[c].value) for c in corners) + " |")
+
+
+PSRR_POINTS = [("psrr_100_db", "Supply rejection at 100 Hz", "dB"),
+               ("psrr_1k_db", "Supply rejection at 1 kHz", "dB"),
+               ("psrr_10k_db", "Supply rejection at 10 kHz", "dB"),
+               ("psrr_100k_db", "Supply rejection at 100 kHz", "dB"),
+               ("psrr_1meg_db", "Supply rejection at 1 MHz", "dB"),
+               ("psrr_10meg_db", "Supply rejection at 10 MHz", "dB"),
+               ("psrr_min_db", "Least rejection, 1 Hz to 100 MHz", "dB"),
+               ("psrr_min_hz", "Frequency of the least rejection", "Hz"),
+               ("zout_1k_ohm", "Output impedance at 1 kHz, 10 pF on vref", "ohm"),
+               ("zout_1meg_ohm", "Output impedance at 1 MHz, 10 pF on vref", "ohm")]
+
+NOISE_POINTS = [(f"noise_{tag}_{src}_nv", f"Density at {label}, {what}", "nV/√Hz")
+                for tag, label in (("10", "10 Hz"), ("100", "100 Hz"), ("1k", "1 kHz"), ("10k", "10 kHz"),
+                                   ("100k", "100 kHz"), ("1meg", "1 MHz"))
+                for src, what in (("model", "model"), ("macro", "transistors"))] + [
+               ("noise_uvrms", "Integrated, 10 Hz to 1 MHz, model", "uVrms"),
+               ("noise_macro_uvrms", "Integrated, 10 Hz to 1 MHz, transistors", "uVrms"),
+               ("noise_0p1_10_uvrms", "Integrated, 0.1 Hz to 10 Hz, model", "uVrms")]
+
+STEP_POINTS = [("supply_step_mv", "Largest excursion of vref, 50 mV supply steps up and down, 10 ns edges", "mV")]
+
+
+# ------------------------------------------------------------
 # Area from the kit's PCell footprints
 # ------------------------------------------------------------
 DEVICE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "cap_cmim"}
