@@ -195,3 +195,66 @@ def test_fill_needs_one_marker_pair():
         datasheet.fill(text, "y", "new")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fill(text + text, "x", "new")
+
+
+# ------------------------------------------------------------
+# Integrator's tables
+# ------------------------------------------------------------
+def psrr_logs(run, values):
+    for corner, (low, high) in values.items():
+        write(run / "spec/psrr" / corner / "post.log", f"va_mv = 586.9\npsrr_1k_db = {low}\npsrr_1meg_db = {high}\n")
+
+
+def test_figure_table_one_column_a_corner(tmp_path):
+    psrr_logs(tmp_path, {"tt": (71.7, 31.3), "ss_cold": (66.2, 30.7), "ff_hot": (62.3, 31.5)})
+    table = datasheet.figure_table(tmp_path, "psrr", [("psrr_1k_db", "At 1 kHz", "dB"),
+                                                       ("psrr_1meg_db", "At 1 MHz", "dB")],
+                                   ["tt", "ss_cold", "ff_hot"])
+    lines = table.splitlines()
+    assert lines[0] == "| Parameter | Unit | tt | ss_cold | ff_hot |"
+    assert lines[2] == "| At 1 kHz | dB | 71.7 | 66.2 | 62.3 |"
+    assert lines[3] == "| At 1 MHz | dB | 31.3 | 30.7 | 31.5 |"
+
+
+def test_figure_table_fails_on_a_missing_figure_or_run(tmp_path):
+    psrr_logs(tmp_path, {"tt": (71.7, 31.3), "ss_cold": (66.2, 30.7)})
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        datasheet.figure_table(tmp_path, "psrr", [("psrr_1k_db", "At 1 kHz", "dB")], ["tt", "ss_cold", "ff_hot"])
+    with pytest.raises(datasheet.DatasheetError, match="psrr_100_db"):
+        datasheet.figure_table(tmp_path, "psrr", [("psrr_100_db", "At 100 Hz", "dB")], ["tt"])
+
+
+def test_command_bench_figures_come_from_its_log(tmp_path):
+    write(tmp_path / "spec/model/tt/command.log", "noise_uvrms = 245.5\n")
+    assert datasheet.bench_figures(tmp_path, "model", "tt") == {"noise_uvrms": 245.5}
+    write(tmp_path / "spec/model/ff_hot/command.log", "noise_uvrms = lots\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_figures(tmp_path, "model", "ff_hot")
+
+
+def test_supply_current_from_two_rows(tmp_path):
+    v = datasheet.read_values(write(tmp_path / "values.csv", HEADER + "supply_current,tt,81.1,uA,schematic\n"
+                                    "supply_current_corners,ss_cold,75.2,uA,schematic\n"
+                                    "supply_current_corners,ff_hot,89.4,uA,schematic\n"))
+    table = datasheet.row_by_corner(v, ["supply_current", "supply_current_corners"], ["tt", "ss_cold", "ff_hot"])
+    assert table.splitlines()[-1] == "| Supply current (uA) | 81.1 | 75.2 | 89.4 |"
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        datasheet.row_by_corner(v[:2], ["supply_current", "supply_current_corners"], ["tt", "ss_cold", "ff_hot"])
+
+
+def test_buffer_checks_need_drc_and_lvs():
+    report = {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"}}}
+    table = datasheet.buffer_checks(report, "B")
+    assert "| DRC | passed | B |" in table and "| LVS | failed | B |" in table
+    with pytest.raises(datasheet.DatasheetError, match="lvs"):
+        datasheet.buffer_checks({"checks": {"drc": {"status": "pass"}}}, "B")
+
+
+def test_layout_rows_are_found_in_the_layout():
+    row = datasheet.Row("lu_b", "LU.b distance", "layout_rules.lu_b_um", unit="um", high=20)
+    res = datasheet.Result(row, "met", "", [datasheet.Value("lu_b", "tt", 10.11, "um", "")], "drawn layout (GDS)")
+    assert res.where == "layout"
+    assert "| layout |" in datasheet.datasheet_table([res], "B")
+    sim = datasheet.Row("pm", "margin", "buffer_loop.pm_deg", low=50)
+    res = datasheet.Result(sim, "met", "", [datasheet.Value("pm", "ss_cold", 59.0, "deg", "")], "")
+    assert res.where == "ss_cold"

@@ -217,6 +217,13 @@ class Result:
         return worst(self.row, self.values) if self.values else None
 
     @property
+    def where(self) -> str:
+        """Where the worst value was found: a corner and sample, or the layout for a geometry figure."""
+        if self.row.bench in GEOMETRY_BENCHES:
+            return "layout"
+        return self.worst.where if self.values else ""
+
+    @property
     def typical(self) -> Value | None:
         at_tt = [v for v in self.values if v.where == "tt"]
         return at_tt[0] if len(at_tt) == 1 else None
@@ -251,7 +258,7 @@ def datasheet_table(res: list[Result], tag: str) -> str:
         w, t = r.worst, r.typical
         lines.append(f"| {r.row.about} | {conditions(r.row, r.values)} | {limit_text(r.row)} | "
                      f"{fmt(t.value) if t else ''} | "
-                     f"{fmt(w.value) if w else ''} | {w.where if w else ''} | {r.row.unit} | {r.status} | "
+                     f"{fmt(w.value) if w else ''} | {r.where} | {r.row.unit} | {r.status} | "
                      f"{r.source} | {tag} |")
     return "\n".join(lines)
 
@@ -263,7 +270,7 @@ def readme_table(res: list[Result]) -> str:
         w = r.worst
         vs = [v.value for v in r.values]
         lines.append(f"| {r.row.about} | {limit_text(r.row, words=True)} | {fmt(w.value) if w else ''} | "
-                     f"{r.row.unit} | {w.where if w else ''} | {fmt(min(vs)) if vs else ''} | "
+                     f"{r.row.unit} | {r.where} | {fmt(min(vs)) if vs else ''} | "
                      f"{fmt(max(vs)) if vs else ''} | {r.status} | {r.source} |")
     return "\n".join(lines)
 
@@ -451,6 +458,18 @@ NOISE_POINTS = [(f"noise_{tag}_{src}_nv", f"Density at {label}, {what}", "nV/√
                ("noise_macro_uvrms", "Integrated, 10 Hz to 1 MHz, transistors", "uVrms"),
                ("noise_0p1_10_uvrms", "Integrated, 0.1 Hz to 10 Hz, model", "uVrms")]
 
+def buffer_checks(report: dict, tag: str) -> str:
+    """The drawn buffer's DRC and LVS checks as the report gives them."""
+    lines = ["| Check | Status | Run |", "|---|---|---|"]
+    for name in ("drc", "lvs"):
+        check = report.get("checks", {}).get(name)
+        if check is None or "status" not in check:
+            raise DatasheetError(f"the buffer run's report has no {name} check")
+        status = {"pass": "passed", "fail": "failed"}.get(check["status"], check["status"])
+        lines.append(f"| {name.upper()} | {status} | {tag} |")
+    return "\n".join(lines)
+
+
 STEP_POINTS = [("supply_step_mv", "Largest excursion of vref, 50 mV supply steps up and down, 10 ns edges", "mV")]
 
 
@@ -598,7 +617,8 @@ def main(argv: list[str] | None = None) -> int:
                               f"- B: {args.buffer_run or args.run}, `signoff run signoff/daeref_buffer.toml`")
     text = fill(text, "corners", corner_table(macro_cfg))
     text = fill(text, "specification rows", datasheet_table([r for r in macro if r.row.locked], "M"))
-    text = fill(text, "project rows", datasheet_table([r for r in macro if not r.row.locked], "M"))
+    text = fill(text, "project rows", datasheet_table([r for r in macro if not r.row.locked
+                                                       and r.row.bench != "startup"], "M"))
     text = fill(text, "buffer rows", datasheet_table(buffer, "B"))
     w = max(splits, key=lambda x: x.total)
     codes = [x.code for x in splits]
@@ -606,6 +626,15 @@ def main(argv: list[str] | None = None) -> int:
              "trim_code_inside": f"The {len(splits)} trim runs that finished chose codes {min(codes)} to "
                                  f"{max(codes)}."}
     text = fill(text, "rows not met", notes(macro + buffer, extra))
+    text = fill(text, "buffer checks", buffer_checks(buffer_report, "B"))
+    values = read_values(args.macro / "spec/values.csv")
+    text = fill(text, "supply current", row_by_corner(values, ["supply_current", "supply_current_corners"],
+                                                      CORNER_ORDER))
+    text = fill(text, "supply rejection", figure_table(args.macro, "psrr", PSRR_POINTS, CORNER_ORDER))
+    text = fill(text, "noise", figure_table(args.macro, "model", NOISE_POINTS, CORNER_ORDER))
+    text = fill(text, "supply step", figure_table(args.macro, "supply_step", STEP_POINTS, CORNER_ORDER))
+    text = fill(text, "start-up", datasheet_table([r for r in macro if not r.row.locked
+                                                   and r.row.bench == "startup"], "M"))
     text = fill(text, "curves", curves(DATASHEET.parent / "plots"))
     text = fill(text, "trim codes", trim_table(splits))
     text = fill(text, "error budget", budget_table(splits, failed, model_drift(macro)))

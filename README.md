@@ -20,8 +20,8 @@ hand-written SPICE on the kit's devices (sg13_lv MOS, npn13G2, rppd, cap_cmim), 
                                └──────────┘      pins
 ```
 
-The core makes a current I = V_BE/R1 + V_T ln(8)/R0 in three cascoded PMOS branches; a fourth copy flows into the
-trim ladder, whose tap (code 16 = 100 unit resistors) gives 400 mV. The buffer is the reference design's
+The core makes a current I = V_BE/R1 + V_T ln(8)/R0 in two cascoded PMOS branches, and a cascoded copy of it flows
+into the trim ladder, whose tap (code 16 = 100 unit resistors) gives 400 mV. The buffer is the reference design's
 three-stage amplifier (Tan and Ki, "A Cascode Miller-Compensated Three-Stage Amplifier With Local Impedance
 Attenuation for Optimized Complex-Pole Control", IEEE JSSC 50(2), 2015) with its input pair in weak inversion, in
 unity gain, drawn and simulated from its extracted layout. The tapped (not switched-in-series) ladder keeps the
