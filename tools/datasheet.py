@@ -379,7 +379,7 @@ def trim_table(splits: list[TrimSplit]) -> str:
     return "\n".join(lines)
 
 
-# Plan's trimmed-error shares in %, by the causes the mismatch run can separate
+# Budgeted trimmed-error shares in %, by the causes the mismatch run can separate
 # drift: curvature, emitter area, mirror V_SD, resistor heads, buffer offset
 PLAN = {"residual": 0.125, "drift": 0.1 + 0.38 + 0.05 + 0.1 + 0.05, "line": 0.05}
 
@@ -391,7 +391,7 @@ def budget_table(splits: list[TrimSplit], failed: list[str], model: str) -> str:
         return f"{xs.mean():.3f} | {xs.max():.3f} | {w.run}"
     lines = [f"Contributions of {len(splits)} trim runs" + (f" ({len(failed)} gave no figure: {', '.join(failed)})"
                                                               if failed else "") + ".", "",
-             "| Contribution | Plan (%) | Mean (%) | Worst (%) | Worst at | Model |",
+             "| Contribution | Budget (%) | Mean (%) | Worst (%) | Worst at | Model |",
              "|---|---|---|---|---|---|",
              f"| Trim quantisation, 27 C, 1.2 V | {PLAN['residual']:.3f} | {column('residual')} | |",
              f"| Temperature drift at 1.2 V (curvature, emitter area, mirror, heads, buffer offset) | "
