@@ -258,3 +258,40 @@ def test_layout_rows_are_found_in_the_layout():
     sim = datasheet.Row("pm", "margin", "buffer_loop.pm_deg", low=50)
     res = datasheet.Result(sim, "met", "", [datasheet.Value("pm", "ss_cold", 59.0, "deg", "")], "")
     assert res.where == "ss_cold"
+
+
+# ------------------------------------------------------------
+# trim range
+# ------------------------------------------------------------
+def test_trim_span_ends():
+    low, high = datasheet.SPAN_MV
+    assert low == pytest.approx(385.54, abs=0.01)
+    assert high == pytest.approx(416.67, abs=0.01)
+
+
+def test_outside_fraction_known_tails():
+    # 2 sigma below and 3 sigma above: 2.275% and 0.135%
+    low, high = 390.0, 415.0
+    assert datasheet.outside_fraction(400.0, 5.0, (low, high)) == pytest.approx(0.02275 + 0.00135, rel=1e-3)
+    # a doubled sigma or a swapped side reads otherwise
+    assert datasheet.outside_fraction(400.0, 10.0, (low, high)) > 0.1
+    assert datasheet.outside_fraction(395.0, 5.0, (low, high)) == pytest.approx(0.15866 + 3.2e-5, rel=1e-3)
+
+
+def test_trim_range_table(tmp_path):
+    for k, v in enumerate([396.0, 400.0, 404.0]):
+        d = tmp_path / f"spec/spread/tt_sample_{k + 1}"
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"vref_move_uv = 1.0\nvref_mv = {v}\n")
+    v = datasheet.spread_outputs(tmp_path)
+    assert v == [396.0, 400.0, 404.0]
+    table = datasheet.trim_range([("spread bench, tt", v)])
+    assert "| spread bench, tt | 3 | 400.0 | 4.00 | 1.00 |" in table
+
+
+def test_trim_range_needs_every_sample(tmp_path):
+    (tmp_path / "spec/spread/tt_sample_1").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="did not finish"):
+        datasheet.spread_outputs(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="too few"):
+        datasheet.trim_range([("x", [400.0, 401.0])])

@@ -379,6 +379,50 @@ def trim_table(splits: list[TrimSplit]) -> str:
     return "\n".join(lines)
 
 
+# Tap k sits at 96 + k/4 ladder units from vss, tap 16 at 100, so the output at code k is v16 (0.96 + 0.0025 k)
+# and a sample can be trimmed to 400 mV while its output at code 16 lies inside this span.
+SPAN_MV = (trim.TARGET_V * 1e3 / (0.96 + 0.0025 * 31), trim.TARGET_V * 1e3 / 0.96)
+
+
+def outside_fraction(mean: float, sigma: float, span: tuple[float, float] = SPAN_MV) -> float:
+    """Fraction of a normal spread of the untrimmed output that falls outside the trim span."""
+    low, high = span
+    tail = lambda z: 0.5 * math.erfc(z / math.sqrt(2))  # noqa: E731
+    return tail((mean - low) / sigma) + tail((high - mean) / sigma)
+
+
+def trim_range(groups: list[tuple[str, list[float]]]) -> str:
+    """Mean, sigma and the estimated fraction outside the span of each group of untrimmed outputs (mV)."""
+    lines = [f"| Runs | Samples | Mean (mV) | Sigma (mV) | Sigma (%) | Span (sigma below, above) | "
+             f"Estimated outside span |", "|---|---|---|---|---|---|---|"]
+    low, high = SPAN_MV
+    for label, v in groups:
+        if len(v) < 3:
+            raise DatasheetError(f"{label}: {len(v)} untrimmed outputs, too few for a sigma")
+        x = np.array(v)
+        mean, sigma = float(x.mean()), float(x.std(ddof=1))
+        lines.append(f"| {label} | {len(x)} | {mean:.1f} | {sigma:.2f} | {sigma / mean * 100:.2f} | "
+                     f"{(mean - low) / sigma:.1f}, {(high - mean) / sigma:.1f} | "
+                     f"{outside_fraction(mean, sigma) * 100:.2g}% |")
+    return "\n".join(lines)
+
+
+def spread_outputs(run: Path) -> list[float]:
+    """The spread bench's untrimmed output of every tt sample of a run."""
+    folders = sorted((run / "spec/spread").glob("tt_sample_*"))
+    if not folders:
+        raise DatasheetError(f"{run}/spec/spread holds no tt sample")
+    out = []
+    for folder in folders:
+        if not (folder / "post.log").is_file():
+            raise DatasheetError(f"{folder} holds no post.log: the spread run did not finish")
+        log = read_log(folder / "post.log")
+        if "vref_mv" not in log:
+            raise DatasheetError(f"{folder}/post.log has no vref_mv")
+        out.append(log["vref_mv"])
+    return out
+
+
 # Budgeted trimmed-error shares in %, by the causes the mismatch run can separate
 # drift: curvature, emitter area, mirror V_SD, resistor heads, buffer offset
 PLAN = {"residual": 0.125, "drift": 0.1 + 0.38 + 0.05 + 0.1 + 0.05, "line": 0.05}
@@ -637,6 +681,10 @@ def main(argv: list[str] | None = None) -> int:
                                                    and r.row.bench == "startup"], "M"))
     text = fill(text, "curves", curves(DATASHEET.parent / "plots"))
     text = fill(text, "trim codes", trim_table(splits))
+    untrimmed = [("spread bench, tt", spread_outputs(args.macro))] + [
+        (f"trim bench, {c}", [x.log["vref_code16_mv"] for x in splits if x.corner == c])
+        for c in CORNER_ORDER if any(x.corner == c for x in splits)]
+    text = fill(text, "trim range", trim_range(untrimmed))
     text = fill(text, "error budget", budget_table(splits, failed, model_drift(macro)))
     if args.area:
         drawn_area = buffer_report["figures"].get("daeref_buffer.area_um2")
