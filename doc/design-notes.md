@@ -402,6 +402,18 @@ times higher at ff, 100 C with the extracted netlist (37 s against 0.6 s for 0.2
 Fix: the step deck selects KLU for its transient (`option klu`). The whole bench at the three corners then took
 46 s, and every figure matched the CI run's to the last digit. KLU is not used in any .noise run.
 
+**The step bench's operating point converged only through ngspice's transient fallback.**
+Symptom: the step bench's log showed the operating point giving up on Newton, gmin and source stepping and
+taking ngspice's transient operating point, and its comment gave the tap's source as 180 kohm against 212.5 at
+tt (about 300 kohm at ss_cold with the tree).
+Cause: from scratch the whole macro at code 16 has the same nearly floating start-up and core nodes as the trim
+bench's DC solves, and the step bench's 1 A source stepping began from a state with the core off.
+Fix: the bench starts from 0 V and ramps the supply over 10 us, as the start-up bench does, and steps the load
+at 30 and 35 us through a 300 kohm source, the worst corner's. Its operating point is the trivial one with every
+node at 0 V. In the runs of 2026-12-25 (`signoff sim signoff/daeref.toml step --corner C`) the log shows no
+transient operating point at tt, ss_cold or ff_hot (one dynamic gmin stepping at ff_hot, which completed), and
+settling read 589.5/422.9 ns at tt, 605.2/454.8 ns at ss_cold and 584.0/409.3 ns at ff_hot (rise/fall).
+
 ## 8. Start-up crossing bench (startcross)
 
 **Mismatch samples at ss_cold, 0 C stalled for many minutes, or gave false figures.**
@@ -442,6 +454,14 @@ Cause: the forced-current start-up lets go abruptly (the diode and the resistor 
 source forces vbp.
 Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree within 0.0001 uA. The bench
 takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
+
+**The 3 sigma bound on the OTA's offset was one device's sigma, not the pair's.**
+Symptom: the bench took 3 x 0.376 mV (1.13 mV) as the OTA's input offset bound when it judged where V_A - V_B
+is ambiguous.
+Cause: the offset is the difference of two devices' thresholds, whose sigma is sqrt(2) times one device's.
+Fix: three_sigma = 3 sqrt(2) x 0.376 mV (1.59 mV). At ss_cold, 0 and 100 C, 5 samples each, the worst release
+margin fell from 0.151 to 0.147 uA with one crossing in every run
+(`signoff sim signoff/daeref.toml startcross --corner ss_cold`, 2026-12-25).
 
 ## 9. Model (daeref/model.py, model bench)
 
