@@ -403,16 +403,17 @@ Fix: the step deck selects KLU for its transient (`option klu`). The whole bench
 46 s, and every figure matched the CI run's to the last digit. KLU is not used in any .noise run.
 
 **The step bench's operating point converged only through ngspice's transient fallback.**
-Symptom: the step bench's log showed the operating point giving up on Newton, gmin and source stepping and
-taking ngspice's transient operating point, and its comment gave the tap's source as 180 kohm against 212.5 at
-tt (about 300 kohm at ss_cold with the tree).
-Cause: from scratch the whole macro at code 16 has the same nearly floating start-up and core nodes as the trim
-bench's DC solves, and the step bench's 1 A source stepping began from a state with the core off.
-Fix: the bench starts from 0 V and ramps the supply over 10 us, as the start-up bench does, and steps the load
-at 30 and 35 us through a 300 kohm source, the worst corner's. Its operating point is the trivial one with every
-node at 0 V. In the runs of 2026-12-25 (`signoff sim signoff/daeref.toml step --corner C`) the log shows no
-transient operating point at tt, ss_cold or ff_hot (one dynamic gmin stepping at ff_hot, which completed), and
-settling read 589.5/422.9 ns at tt, 605.2/454.8 ns at ss_cold and 584.0/409.3 ns at ff_hot (rise/fall).
+Symptom: the step bench's operating point, with the supply at its full value from the start, gave up on Newton
+and on gmin and source stepping and was taken from ngspice's transient operating point. Its comment gave the
+source as 240 kohm built from 180 kohm of string, against 212.5 kohm at tt and about 300 kohm at ss_cold with
+the tree.
+Cause: from scratch the whole macro has the same nearly floating start-up and core nodes as the trim bench's DC
+solves (above).
+Fix: the bench starts from 0 V and ramps the supply over 10 us, as the start-up bench does, and steps the input
+at 30 and 35 us through 300 kohm, the worst corner's source. Its operating point is then the trivial one with
+every node at 0 V. In the runs of 2026-12-25 (`signoff sim signoff/daeref.toml step --corner C`) the log shows
+no transient operating point at tt, ss_cold or ff_hot (one dynamic gmin stepping at ff_hot, which completed),
+and settling read 589.5/422.9 ns at tt, 605.2/454.8 ns at ss_cold and 584.0/409.3 ns at ff_hot (rise/fall).
 
 ## 8. Start-up crossing bench (startcross)
 
