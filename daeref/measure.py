@@ -189,6 +189,15 @@ def worst_abs(values) -> float:
     return float(v[np.argmax(np.abs(v))])
 
 
+def nearest_code(values_by_code: dict, target: float) -> int:
+    """The code whose output lies nearest the target (the lower code on a tie): the one-point trim."""
+    codes = sorted(values_by_code)
+    v = np.array([values_by_code[c] for c in codes], dtype=float)
+    if len(v) == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no outputs, or NaN among them")
+    return int(codes[int(np.argmin(np.abs(v - target)))])
+
+
 def error_pct(values, target: float) -> np.ndarray:
     """Relative error of each value against the target, in %."""
     v = np.asarray(list(values), dtype=float)

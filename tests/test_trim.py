@@ -1,121 +1,280 @@
 # ============================================================
-# test_trim.py  trim bench: code sequence, table, decks
+# test_trim.py  trim bench: search, tables, walks, decks
 # ============================================================
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from daeref import raw, trim
+from daeref import measure, raw, trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def ladder(v0, step):
+    return lambda code: v0 + step * code
+
+
+def read_codes(name):
+    """A hand-written code table (code, vref in mV) as {code: V}."""
+    rows = np.loadtxt(CASES / "trim_codes" / name, skiprows=1, ndmin=2)
+    return {int(c): v * 1e-3 for c, v in rows}
 
 
 # ------------------------------------------------------------
-# code sequence
+# search
 # ------------------------------------------------------------
-def _level(wave, t):
-    ts, vs = zip(*wave)
-    return float(np.interp(t, ts, vs))
+@pytest.mark.parametrize("v16", np.linspace(0.375, 0.425, 41))
+def test_search_keeps_the_nearest_of_the_whole_ladder(v16):
+    # 0.25% a step, the ladder placed from beyond one end of the span to beyond the other
+    v = ladder(v16 * (1 - 0.04), v16 * 0.0025)
+    reads = trim.search(v)
+    assert len(reads) == trim.HOLDS and reads[0][0] == 16
+    everywhere = int(np.argmin([abs(v(c) - trim.TARGET_V) for c in trim.CODES]))
+    assert measure.nearest_code(dict(reads), trim.TARGET_V) == everywhere
 
 
-def test_every_code_once():
-    assert sorted(trim.GRAY) == list(range(32))
+def test_search_reads_the_chosen_code_and_both_neighbours():
+    reads = trim.search(ladder(0.3901, 0.001))
+    codes = [c for c, _ in reads]
+    assert codes == [16, 8, 12, 10, 9, 9, 11]     # bits end on 9, and 10 (400.1 mV) is the nearest
+    chosen = measure.nearest_code(dict(reads), trim.TARGET_V)
+    assert chosen == 10 and codes[-2:] == [chosen - 1, chosen + 1]
 
 
-def test_one_pin_a_step():
-    steps = [bin(a ^ b).count("1") for a, b in zip(trim.GRAY, trim.GRAY[1:])]
-    assert steps == [1] * 31
+def test_search_bit_kept_at_or_below_the_target():
+    exactly = trim.search(ladder(0.384, 0.001))       # code 16 reads exactly 400 mV
+    assert [c for c, _ in exactly][:2] == [16, 24]
+    above = trim.search(ladder(0.38401, 0.001))
+    assert [c for c, _ in above][:2] == [16, 8]
 
 
-def test_binary_order_fails_the_one_pin_rule():
-    codes = list(range(32))
-    steps = [bin(a ^ b).count("1") for a, b in zip(codes, codes[1:])]
-    assert max(steps) == 5
+@pytest.mark.parametrize("code,want", [(12, [11, 13]), (0, [0, 1]), (31, [30, 31])])
+def test_neighbours(code, want):
+    assert trim.neighbours(code) == want
 
 
-def test_pins_hold_each_code_at_its_plateau_end():
-    waves = trim.pin_waves()
-    for k, code in enumerate(trim.GRAY):
-        end = trim.plateau_end_us(k)
-        got = sum(1 << b for b in range(5) if _level(waves[b], end) > 0.6)
-        assert got == code
-        assert all(_level(waves[b], end) in (0.0, 1.2) for b in range(5))
-
-
-def test_pins_are_low_through_the_power_up():
-    waves = trim.pin_waves()
-    assert all(_level(waves[b], t) == 0.0 for b in range(5) for t in np.linspace(0, trim.POWERUP_US, 41))
-
-
-def test_pin_edges_are_not_steps():
-    for wave in trim.pin_waves().values():
-        ts = [t for t, _ in wave]
-        assert all(b - a > 0 for a, b in zip(ts, ts[1:]))
+def test_search_at_the_ends_of_the_span():
+    low = [c for c, _ in trim.search(ladder(0.401, 0.001))]     # every code above 400 mV
+    high = [c for c, _ in trim.search(ladder(0.36, 0.001))]     # every code below
+    assert low == [16, 8, 4, 2, 1, 0, 2]
+    assert high == [16, 24, 28, 30, 31, 30, 31]
 
 
 # ------------------------------------------------------------
-# code table
+# nearest code, monotonic check
 # ------------------------------------------------------------
-def _transient(vref_of, va=0.59, vtop=0.42, settle_uv=0.0, stop=None):
-    """A transient table that holds vref_of(code) on each plateau, with an optional late move."""
-    stop = trim.plateau_end_us(31) if stop is None else stop
-    t = np.arange(0.0, stop + 1e-9, 0.5)
-    v = np.zeros_like(t)
-    for k, code in enumerate(trim.GRAY):
-        start = 0.0 if k == 0 else trim.plateau_end_us(k - 1)
-        on = (t > start) & (t <= trim.plateau_end_us(k))
-        v[on] = vref_of(code)
-    last = t > trim.plateau_end_us(31) - 1.0
-    v[last] += settle_uv * 1e-6
-    return {"time": t * 1e-6, "v(vref)": v,
-            "v(xdut.va)": np.full_like(t, va), "v(xdut.vtop)": np.full_like(t, vtop)}
+@pytest.mark.parametrize("name,want", [("nearer_above.txt", 13), ("nearer_below.txt", 12)])
+def test_nearest_of_unequal_near_misses(name, want):
+    table = read_codes(name)
+    assert [c for c, _ in trim.search(table.get)] == [16, 8, 12, 14, 13, want - 1, want + 1]
+    assert measure.nearest_code(table, trim.TARGET_V) == want
 
 
-def test_table_puts_each_code_in_its_place():
-    vref, move = trim.code_table(_transient(lambda c: 0.38 + 0.001 * c))
-    assert vref == pytest.approx(0.38 + 0.001 * np.arange(32))
+def test_nearest_code_tie_goes_to_the_lower_code():
+    assert measure.nearest_code({7: 0.399, 8: 0.401}, 0.4) == 7
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code({}, 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code({3: float("nan")}, 0.4)
+
+
+def test_steps_of_adjacent_codes_read():
+    steps = trim.steps_pct(read_codes("nearer_above.txt"))
+    v16 = 0.40321
+    assert steps == pytest.approx([(0.39962 - 0.39862) / v16 * 100, (0.40027 - 0.39962) / v16 * 100,
+                                   (0.40125 - 0.40027) / v16 * 100])
+
+
+def test_steps_of_a_falling_code_fail():
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.steps_pct(read_codes("not_monotonic.txt"))
+
+
+def test_code_read_twice_must_agree():
+    assert trim.code_table([(12, 0.3996), (13, 0.4003), (12, 0.3996 + 2e-6)])[12] == pytest.approx(0.399602)
+    with pytest.raises(trim.TrimError, match="read twice"):
+        trim.code_table([(12, 0.3996), (13, 0.4003), (12, 0.3996 + 20e-6)])
+
+
+# ------------------------------------------------------------
+# search transient: holds read from the pins
+# ------------------------------------------------------------
+def search_transient(values, va=0.59, vtop=0.42, move_uv=0.0, stop=None, pin_scale=1.0):
+    """The table a search transient writes when values[code] is the output: vref and the pins of each hold,
+    with an optional late move in the last hold."""
+    reads = trim.search(lambda c: values[c])
+    stop = trim.hold_end_us(trim.HOLDS - 1) if stop is None else stop
+    t = np.arange(0.0, stop + 1e-9, 0.25)
+    vref = np.zeros_like(t)
+    pins = np.zeros((5, len(t)))
+    for k, (code, v) in enumerate(reads):
+        start = trim.POWERUP_US if k == 0 else trim.hold_end_us(k - 1)
+        on = (t > start) & (t <= trim.hold_end_us(k))
+        vref[on] = v
+        for b in range(5):
+            pins[b, on] = trim.PIN_HIGH * pin_scale * ((code >> b) & 1)
+    last = t > trim.hold_end_us(trim.HOLDS - 1) - 1.0
+    vref[last] += move_uv * 1e-6
+    table = {"time": t * 1e-6, "v(vref)": vref, "v(xdut.va)": np.full_like(t, va),
+             "v(xdut.vtop)": np.full_like(t, vtop)}
+    table.update({f"v(b{b})": pins[b] for b in range(5)})
+    return table
+
+
+def test_holds_read_codes_and_outputs():
+    table = read_codes("nearer_above.txt")
+    reads, move = trim.hold_reads(search_transient(table))
+    assert reads == [(c, pytest.approx(table[c])) for c in (16, 8, 12, 14, 13, 12, 14)]
     assert move == pytest.approx(0.0, abs=1e-6)
+    trim.check_search(reads)
 
 
-def test_table_reports_a_code_still_moving():
-    _, move = trim.code_table(_transient(lambda c: 0.4, settle_uv=20.0))
+def test_holds_report_a_code_still_moving():
+    _, move = trim.hold_reads(search_transient(read_codes("nearer_above.txt"), move_uv=20.0))
     assert move == pytest.approx(20.0, rel=1e-6)
 
 
-def test_table_of_a_false_state_fails():
-    with pytest.raises(RuntimeError):
-        trim.code_table(_transient(lambda c: 0.4, vtop=1.02))
+def test_holds_of_a_false_state_fail():
+    with pytest.raises(trim.TrimError, match="working state"):
+        trim.hold_reads(search_transient(read_codes("nearer_above.txt"), vtop=1.02))
 
 
-def test_table_of_a_short_transient_fails():
+def test_holds_of_a_short_transient_fail():
     with pytest.raises(raw.RawError):
-        trim.code_table(_transient(lambda c: 0.4, stop=trim.plateau_end_us(30)))
+        trim.hold_reads(search_transient(read_codes("nearer_above.txt"), stop=trim.hold_end_us(5)))
+
+
+def test_holds_with_a_pin_between_levels_fail():
+    with pytest.raises(trim.TrimError, match="between its levels"):
+        trim.hold_reads(search_transient(read_codes("nearer_above.txt"), pin_scale=0.8))
+
+
+def test_a_hold_off_the_search_fails():
+    reads = trim.search(read_codes("nearer_above.txt").get)
+    reads[2] = (13, reads[2][1])
+    with pytest.raises(trim.TrimError, match="hold 3 held code 13"):
+        trim.check_search(reads)
+
+
+# ------------------------------------------------------------
+# the search deck in ngspice, on a linear stand-in macro
+# ------------------------------------------------------------
+@pytest.mark.parametrize("v0,step", [(0.3875, 0.00098), (0.3879, 0.00098), (0.401, 0.001), (0.36, 0.001)])
+def test_search_deck_holds_what_search_asks_for(tmp_path, v0, step):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the search deck cannot run")
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f".param v0={v0} step={step}\n")
+    cells.write_text("* no cells\n")
+    deck = trim.search_deck(CASES / "trim_fake_macro", str(header), str(cells))
+    trim.ngspice.run(tmp_path, "trim_search.sp", deck)
+    reads, move = trim.hold_reads(trim._table(tmp_path / "search.txt"))
+    want = trim.search(ladder(v0, step))
+    assert [c for c, _ in reads] == [c for c, _ in want]
+    assert [v for _, v in reads] == pytest.approx([v for _, v in want], abs=2e-6)
+    assert move < trim.SETTLED_UV
+    trim.check_search(reads)
+
+
+# ------------------------------------------------------------
+# temperature walks and trimmed error
+# ------------------------------------------------------------
+def copy_case(tmp_path, name):
+    d = tmp_path / name
+    shutil.copytree(CASES / name, d)
+    return d
+
+
+def curves(d):
+    return {vdd: trim.walk_points(d, vdd) for vdd in trim.SUPPLIES}
+
+
+def test_walks_cover_the_grid_once():
+    assert sorted(trim.UP + trim.DOWN) == trim.GRID
+    assert trim.UP[0] > trim.T_TRIM > trim.DOWN[0] and trim.UP[0] - trim.DOWN[0] == 5
+
+
+def test_worst_at_the_high_supply(tmp_path):
+    f = trim.trimmed_errors(curves(copy_case(tmp_path, "trim_sweeps_worst_high_supply")))
+    assert f["vref_error_1.14v_pct"] == pytest.approx(0.30, abs=1e-9)
+    assert f["vref_error_1.2v_pct"] == pytest.approx(0.10, abs=1e-9)
+    assert f["vref_error_1.32v_pct"] == pytest.approx(0.45, abs=1e-9)
+    assert f["vref_error_signed_pct"] == pytest.approx(-0.45, abs=1e-9)
+    assert f["vref_error_pct"] == pytest.approx(0.45, abs=1e-9)
+    assert f["drift_1.14v_ppm_k"] == pytest.approx((0.40120 - 0.40004) / (0.4 * 100) * 1e6)
+
+
+def test_worst_at_the_low_supply(tmp_path):
+    f = trim.trimmed_errors(curves(copy_case(tmp_path, "trim_sweeps_worst_low_supply")))
+    assert f["vref_error_1.14v_pct"] == pytest.approx(0.45, abs=1e-9)
+    assert f["vref_error_1.2v_pct"] == pytest.approx(0.10, abs=1e-9)
+    assert f["vref_error_1.32v_pct"] == pytest.approx(0.30, abs=1e-9)
+    assert f["vref_error_signed_pct"] == pytest.approx(0.45, abs=1e-9)
+    assert f["drift_1.32v_ppm_k"] == pytest.approx((0.39995 - 0.39880) / (0.4 * 100) * 1e6)
+
+
+def _edit(path, temp, column, value):
+    lines = path.read_text().splitlines()
+    for i, line in enumerate(lines[1:], 1):
+        cols = line.split()
+        if int(cols[0]) == temp:
+            cols[column] = value
+            lines[i] = " " + " ".join(cols)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_walk_point_in_a_false_state_fails(tmp_path):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    _edit(d / "down_1.32.txt", 0, 3, "1.02")
+    with pytest.raises(trim.TrimError, match="working state"):
+        trim.walk_points(d, 1.32)
+
+
+def test_walk_point_missing_fails(tmp_path):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    path = d / "up_1.2.txt"
+    path.write_text("\n".join(ln for ln in path.read_text().splitlines() if not ln.startswith(" 65 ")) + "\n")
+    with pytest.raises(trim.TrimError, match="14 of 15"):
+        trim.walk_points(d, 1.2)
 
 
 # ------------------------------------------------------------
 # decks
 # ------------------------------------------------------------
-def test_codes_deck_is_one_transient_at_the_trim_temperature(tmp_path):
-    text = trim.codes_deck(tmp_path, "h.spice", "n.spice")
+def test_search_deck_is_one_transient_at_the_trim_temperature(tmp_path):
+    text = trim.search_deck(tmp_path, "h.spice", "n.spice")
     assert text.count("tran ") == 1 and f"option temp = {trim.T_TRIM}" in text
-    assert f"tran 100n {trim.plateau_end_us(31):g}u" in text
+    assert f"tran {trim.STEP_NS}n {trim.hold_end_us(trim.HOLDS - 1):g}u" in text
+    assert text.count("stop when time = ") == trim.HOLDS - 1 and text.count("\nresume") == trim.HOLDS - 1
     assert "dc " not in text and "optran" not in text
 
 
-def test_every_sweep_starts_from_a_reset(tmp_path):
+def test_hold_is_ten_tap_time_constants_and_the_still_window():
+    assert trim.HOLD_US >= 10 * trim.TAP_SOURCE_KOHM * 1e3 * trim.TAP_PF * 1e-12 * 1e6 + trim.SETTLE_US
+    assert trim.TAP_PF >= 3.3 and trim.TAP_SOURCE_KOHM >= 300
+
+
+def test_pin_edges_are_ramps_through_1k(tmp_path):
+    text = trim.search_deck(tmp_path, "h.spice", "n.spice")
+    assert all(f"Rt{b} b{b} trim{b} 1k" in text for b in range(5))
+    for line in text.splitlines():
+        if line.startswith("alter @vb"):
+            corners = line.split("[")[2].split()
+            t_edge, t_end = float(corners[2][:-1]), float(corners[4][:-1])
+            assert t_end - t_edge == pytest.approx(trim.EDGE_US)
+
+
+def test_every_walk_starts_from_a_reset(tmp_path):
     lines = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12).splitlines()
-    sweeps = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
-    assert len(sweeps) == 2 * len(trim.SUPPLIES)
-    for i in sweeps:
+    walks = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
+    assert [lines[i] for i in walks] == ["dc temp 30 100 5", "dc temp 25 0 -5"] * 3
+    for i in walks:
         assert lines[i - 7] == "reset" and lines[i - 6].startswith("alter Vsup")
 
 
-def test_fallback_solves_each_code_from_a_reset(tmp_path):
-    lines = trim.codes_dc_deck(tmp_path, "h.spice", "n.spice").splitlines()
-    solves = [i for i, ln in enumerate(lines) if ln.startswith("dc temp 27 27 1")]
-    assert len(solves) == 32
-    assert all(lines[i - 7] == "reset" for i in solves)
-    assert all(f"wrdata code{c}.txt " in "\n".join(lines) for c in range(32))
-
-
-def test_sweep_sets_supply_and_pins_after_each_reset(tmp_path):
+def test_walk_sets_supply_and_pins_after_each_reset(tmp_path):
     text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12)
     for vdd in trim.SUPPLIES:
         assert text.count(f"alter Vsup dc = {vdd}") == 2
@@ -123,21 +282,37 @@ def test_sweep_sets_supply_and_pins_after_each_reset(tmp_path):
     assert text.count("alter Vb2 dc = 1.32") == 2 and text.count("alter Vb0 dc = 0") == 6
 
 
+def test_code_deck_is_one_dc_point_with_its_pins():
+    text = trim.code_dc_deck(Path("/r"), "h.spice", "n.spice", 5)
+    assert "dc temp 27 27 1" in text and "wrdata code5.txt" in text
+    assert "Vb0 b0 0 dc 1.2" in text and "Vb1 b1 0 dc 0" in text and "Vb2 b2 0 dc 1.2" in text
+
+
 # ------------------------------------------------------------
-# bench: when the per-code re-solve runs
+# bench, with ngspice replaced by the cases' tables
 # ------------------------------------------------------------
-def _bench(tmp_path, monkeypatch, codes_run):
-    """Run trim.main with ngspice replaced: codes_run(folder) stands for the code transient."""
+def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_supply", search_fails=False,
+           **transient):
+    """trim.main with ngspice replaced: the search transient comes from the code table, the walks from a case."""
     calls = []
 
     def fake_run(d, name, text, **kw):
         calls.append(name)
-        if name == "trim_codes.sp":
-            codes_run(d)
-        elif name == "trim_codes_dc.sp":
-            for c in range(32):
-                (d / f"code{c}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
-                                                 f" 27 {0.38 + 0.001 * c} 0.59 0.42\n")
+        (d / name).write_text(text)
+        if name == "trim_search.sp":
+            if search_fails:
+                raise RuntimeError("ngspice exited 1 on trim_search.sp")
+            t = search_transient(codes, **transient)
+            cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)]
+            np.savetxt(d / "search.txt", np.column_stack([t[c] for c in cols]), header=" ".join(cols), comments="")
+        elif name.startswith("trim_code"):
+            code = int(name[len("trim_code"):-3])
+            va = transient.get("va", 0.59)
+            (d / f"code{code}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
+                                               f" 27 {codes[code]} {va} 0.42\n")
+        elif name == "trim_sweep.sp" and sweeps.is_dir():
+            for f in sweeps.iterdir():
+                shutil.copy(f, d)
 
     monkeypatch.setattr(trim.ngspice, "run", fake_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -146,31 +321,104 @@ def _bench(tmp_path, monkeypatch, codes_run):
     return calls
 
 
-def _write_transient(d, t):
-    cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"]
-    rows = np.column_stack([t[c] for c in cols])
-    np.savetxt(d / "codes.txt", rows, header=" ".join(cols), comments="")
+def figures(out):
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in out.splitlines() if " = " in ln)}
 
 
-def test_a_false_state_in_the_transient_fails_without_a_re_solve(tmp_path, monkeypatch):
-    calls = _bench(tmp_path, monkeypatch, lambda d: _write_transient(d, _transient(lambda c: 0.4, vtop=1.02)))
-    with pytest.raises(RuntimeError):
-        trim.main()
-    assert calls == ["trim_codes.sp"]
+@pytest.mark.parametrize("name,want,distinct", [("nearer_above.txt", 13, 5), ("nearer_below.txt", 12, 6)])
+def test_bench_trims_to_the_nearest_code(tmp_path, monkeypatch, capsys, name, want, distinct):
+    codes = read_codes(name)
+    calls = _bench(tmp_path, monkeypatch, codes)
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert calls == ["trim_search.sp", "trim_sweep.sp"]
+    assert f["code"] == want and f["vref_trim27_mv"] == pytest.approx(codes[want] * 1e3, abs=1e-4)
+    assert f["codes_from_reset"] == 0 and f["codes_read"] == distinct
+    assert f["vref_code16_mv"] == pytest.approx(codes[16] * 1e3, abs=1e-4)
+    assert f["vref_error_pct"] == pytest.approx(0.45, abs=1e-4)
+    assert f["vref_error_signed_pct"] == pytest.approx(-0.45, abs=1e-4)
+    assert ("alter Vb0 dc = 1.32" in (tmp_path / "trim_sweep.sp").read_text()) == bool(want & 1)
 
 
-def test_a_moving_code_fails_without_a_re_solve(tmp_path, monkeypatch):
-    calls = _bench(tmp_path, monkeypatch,
-                   lambda d: _write_transient(d, _transient(lambda c: 0.38 + 0.001 * c, settle_uv=20.0)))
+def test_bench_error_of_both_cases(tmp_path, monkeypatch, capsys):
+    _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), sweeps=CASES / "trim_sweeps_worst_low_supply")
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert f["vref_error_signed_pct"] == pytest.approx(0.45, abs=1e-4)
+    assert f["vref_error_1.32v_pct"] == pytest.approx(0.30, abs=1e-4)
+
+
+def test_bench_of_a_falling_code_fails(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("not_monotonic.txt"))
     assert trim.main() == 1
-    assert calls == ["trim_codes.sp"]
+    out = capsys.readouterr().out
+    assert "not monotonic" in out and "code =" not in out
+    assert calls == ["trim_search.sp"]
 
 
-def test_a_failed_transient_goes_to_the_re_solve(tmp_path, monkeypatch):
-    def fails(d):
-        raise RuntimeError("ngspice exited 1 on trim_codes.sp")
-    calls = _bench(tmp_path, monkeypatch, fails)
-    with pytest.raises(FileNotFoundError):      # the fake writes no sweep tables
-        trim.main()
-    assert calls[:3] == ["trim_codes.sp", "trim_codes_dc.sp", "trim_sweep.sp"]
-    assert "exited 1" in (tmp_path / "trim_codes_failed.txt").read_text()
+def test_a_false_state_in_the_transient_fails_without_a_re_solve(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), vtop=1.02)
+    assert trim.main() == 1
+    assert "left the working state" in capsys.readouterr().out
+    assert calls == ["trim_search.sp"]
+
+
+def test_a_moving_code_fails_without_a_re_solve(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), move_uv=20.0)
+    assert trim.main() == 1
+    assert "moved 20.00 uV" in capsys.readouterr().out
+    assert calls == ["trim_search.sp"]
+
+
+def test_a_failed_transient_goes_to_the_dc_search(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_below.txt"), search_fails=True)
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
+    assert f["codes_from_reset"] == 6 and f["code"] == 12
+    assert "exited 1" in (tmp_path / "trim_search_failed.txt").read_text()
+
+
+def test_a_false_state_in_a_dc_solve_fails(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_below.txt"), search_fails=True, va=0.05)
+    assert trim.main() == 1
+    out = capsys.readouterr().out
+    assert "error: trim: code 16" in out and "va_mv" in out and "code =" not in out
+    assert calls == ["trim_search.sp", "trim_code16.sp"]
+
+
+def test_a_false_state_in_a_walk_fails(tmp_path, monkeypatch, capsys):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    _edit(d / "up_1.14.txt", 100, 2, "0.05")
+    run = tmp_path / "run"
+    run.mkdir()
+    _bench(run, monkeypatch, read_codes("nearer_above.txt"), sweeps=d)
+    assert trim.main() == 1
+    out = capsys.readouterr().out
+    assert "up sweep at 1.14 V left the working state" in out and "vref_error_pct" not in out
+
+
+@pytest.mark.parametrize("garble", ["text", "short_row", "empty"])
+def test_a_garbled_walk_is_an_error_line(tmp_path, monkeypatch, capsys, garble):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    path = d / "down_1.2.txt"
+    lines = path.read_text().splitlines()
+    if garble == "text":
+        lines[3] = " 15 0.4o0 0.58 0.42"
+    elif garble == "short_row":
+        lines[3] = " 15 0.40000"
+    else:
+        lines = []
+    path.write_text("\n".join(lines) + "\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    _bench(run, monkeypatch, read_codes("nearer_above.txt"), sweeps=d)
+    assert trim.main() == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1].startswith("error: trim:") and "down_1.2.txt" in out[-1]
+
+
+def test_a_walk_not_written_is_an_error_line(tmp_path, monkeypatch, capsys):
+    _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), sweeps=tmp_path / "none")
+    assert trim.main() == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("error: trim:")
