@@ -1,4 +1,4 @@
-Daeref noise: output noise density at vref and its 10 Hz to 1 MHz total
+Daeref noise: output noise density at vref, its 10 Hz to 1 MHz and 0.1 to 10 Hz totals
 * ============================================================
 * noise.sp  output noise of the whole macro at vref
 * ============================================================
@@ -21,8 +21,8 @@ Cload vref 0    10p
 op
 write noise_op.raw v(vref) v(xdut.va) v(xdut.vtop)
 
-* output density, 10 Hz to 1 MHz
-noise v(vref) vsup dec 20 10 1meg
+* output density, 0.1 Hz to 1 MHz
+noise v(vref) vsup dec 20 0.1 1meg
 setplot noise1
 write noise.raw onoise_spectrum
 .endc

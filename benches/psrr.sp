@@ -18,7 +18,7 @@ Cload vref 0    10p
 * operating point the AC run linearises around
 op
 write psrr_op.raw v(vref) v(xdut.va) v(xdut.vtop)
-ac dec 20 10 100meg
+ac dec 40 1 100meg
 write psrr_ac.raw v(vref) v(vdd)
 .endc
 .end

@@ -104,6 +104,17 @@ def psrr_db(f, h, f0: float) -> float:
     return -_interp_log(f, 20 * np.log10(np.abs(h)), f0)
 
 
+def least_rejection(f, h, f_lo: float, f_hi: float) -> tuple[float, float]:
+    """The least supply rejection (dB) at the sweep's points from f_lo to f_hi, and its frequency (Hz)."""
+    f, h = _check_sweep(f, h)
+    if not (f[0] <= f_lo * (1 + 1e-9) and f_hi * (1 - 1e-9) <= f[-1]):
+        raise MeasureError(f"the band {f_lo:g}..{f_hi:g} Hz is not inside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    db = -20 * np.log10(np.abs(h[sel]))
+    i = int(np.argmin(db))
+    return float(db[i]), float(f[sel][i])
+
+
 # ------------------------------------------------------------
 # Settling and start-up
 # ------------------------------------------------------------

@@ -81,13 +81,21 @@ def _op_state(d: Path, name: str, prefix: str = "xdut.") -> dict:
             "vref_mv": float(p["v(vref)"][0]) * 1e3}
 
 
+PSRR_POINTS = (("psrr_100_db", 100.0), ("psrr_1k_db", 1e3), ("psrr_10k_db", 1e4), ("psrr_100k_db", 1e5),
+               ("psrr_1meg_db", 1e6), ("psrr_10meg_db", 1e7))
+PSRR_BAND   = (1.0, 100e6)
+
+
 def psrr(d: Path) -> None:
     check_state(_op_state(d, "psrr_op.raw"))
     p = raw.plot(d / "psrr_ac.raw", "ac")
     f = p.scale
     h = p["v(vref)"] / p["v(vdd)"]  # from the macro's supply pin to its output
-    say("psrr_1k_db", measure.psrr_db(f, h, 1e3))
-    say("psrr_1meg_db", measure.psrr_db(f, h, 1e6))
+    for name, f0 in PSRR_POINTS:
+        say(name, measure.psrr_db(f, h, f0))
+    least, where = measure.least_rejection(f, h, *PSRR_BAND)
+    say("psrr_min_db", least)
+    say("psrr_min_hz", where)
     say("psrr_dc_db", measure.psrr_db(f, h, f[0]))
 
 
@@ -100,21 +108,33 @@ def offset(d: Path) -> None:
     say("vos_mv", (vref - vtap) * 1e3)
 
 
-def loop(d: Path) -> None:
-    st = _op_state(d, "loop_op.raw", prefix="")
-    st["ib_ua"] = float(raw.plot(d / "loop_op.raw", "")["i(vib)"][0]) * 1e6  # ib flows from the buffer into the sink
-    check_state(st)
-    p = raw.plot(d / "loop_ac.raw", "ac")
-    # injection on inn through 1 TF, the tie open at AC through 1 TH: out = -A inn, so L = -out/inn
-    lg = -p["v(vref)"] / p["v(inn)"]
-    say("loop_sign", measure.loop_sign(lg[0]) * -1)  # sign of the return ratio T = -L: -1 is a negative loop
-    r = measure.margins(p.scale, lg)
+def loop_gain(p: raw.Plot, out: str) -> np.ndarray:
+    """L(f) of a loop opened at the buffer's out-inn tie, from its AC plot.
+
+    AC enters inn through 1 TF with the tie open at AC through 1 TH, so out = -A inn and L = -out/inn."""
+    return -p[f"v({out})"] / p["v(inn)"]
+
+
+def loop_figures(f: np.ndarray, lg: np.ndarray) -> measure.Margins:
+    """Margins of a loop gain, printed."""
+    r = measure.margins(f, lg)
     say("dc_gain_db", r.dc_gain_db)
     say("f_unity_mhz", r.f_unity_hz / 1e6)
     say("pm_deg", r.pm_deg)
     if r.bounded:
         print("note: the loop's phase never reaches -180 degrees up to the sweep's end; gm_db is |L| there")
     say("gm_db", r.gm_db)
+    return r
+
+
+def loop(d: Path) -> None:
+    st = _op_state(d, "loop_op.raw", prefix="")
+    st["ib_ua"] = float(raw.plot(d / "loop_op.raw", "")["i(vib)"][0]) * 1e6  # ib flows from the buffer into the sink
+    check_state(st)
+    p = raw.plot(d / "loop_ac.raw", "ac")
+    lg = loop_gain(p, "vref")
+    say("loop_sign", measure.loop_sign(lg[0]) * -1)  # sign of the return ratio T = -L: -1 is a negative loop
+    loop_figures(p.scale, lg)
 
 
 def startup(d: Path) -> None:
@@ -141,13 +161,18 @@ def step(d: Path) -> None:
     say("settle_fall_ns", measure.settling_time(t, out, 10e-6, 0.5, 0.3, t_end=15e-6, min_window=2e-6) * 1e9)
 
 
+NOISE_POINTS = (("noise_10_nv", 10.0), ("noise_100_nv", 100.0), ("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4),
+                ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6))
+
+
 def noise(d: Path) -> None:
     check_state(_op_state(d, "noise_op.raw"))
     p = raw.plot(d / "noise.raw", "noise")
     f, s = p.scale, p["onoise_spectrum"]
-    for name, f0 in (("noise_10_nv", 10.0), ("noise_1k_nv", 1e3), ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6)):
+    for name, f0 in NOISE_POINTS:
         say(name, measure.noise_density(f, s, f0) * 1e9)
     say("noise_uvrms", measure.noise_total(f, s, 10.0, 1e6) * 1e6)
+    say("noise_0p1_10_uvrms", measure.noise_total(f, s, 0.1, 10.0) * 1e6)
 
 
 # ------------------------------------------------------------

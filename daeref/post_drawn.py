@@ -10,9 +10,8 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from . import measure, raw
+from . import raw
 from . import post
-from .post import say
 from .post import check_state as _check_state
 
 # ------------------------------------------------------------
@@ -37,16 +36,8 @@ def buffer_loop(d: Path) -> None:
         "idd_ua":  -float(op["i(vsup)"][0]) * 1e6,
     }, WORKING)
 
-    # injection on inn through 1 TF with the tie open at AC: out = -A inn, so L = -out/inn
     p = raw.plot(d / "buffer_loop_ac.raw", "ac")
-    loop = -p["v(out)"] / p["v(inn)"]
-    result = measure.margins(p.scale, loop)
-    say("dc_gain_db", result.dc_gain_db)
-    say("f_unity_mhz", result.f_unity_hz / 1e6)
-    say("pm_deg", result.pm_deg)
-    if result.bounded:
-        print("note: the loop's phase never reaches -180 degrees up to the sweep's end; gm_db is |L| there")
-    say("gm_db", result.gm_db)
+    post.loop_figures(p.scale, post.loop_gain(p, "out"))
 
 
 BENCHES = {"buffer_loop": buffer_loop}

@@ -105,6 +105,19 @@ def test_psrr_known_and_outside():
         m.psrr_db(_f(1, 500), 0.01 * np.ones(2000), 1e3)  # 1 kHz lies beyond a sweep cut at 500 Hz
 
 
+def test_least_rejection_and_where():
+    f = _f(1, 1e8, 321)
+    h = 0.01 * (1 + 1j * f / 1e5) / (1 + 1j * f / 1e7)      # 40 dB low, 0 dB above 10 MHz
+    db, where = m.least_rejection(f, h, 1.0, 1e8)
+    assert db == pytest.approx(-20 * np.log10(np.abs(h[-1])), abs=1e-9) and where == pytest.approx(1e8)
+    assert m.least_rejection(f, h, 1.0, 1e3)[0] == pytest.approx(40.0, abs=1e-3)
+    peak = 0.01 / (1 - (f / 3e6) ** 2 + 1j * f / (3 * 3e6))   # a resonance at 3 MHz, Q = 3
+    db, where = m.least_rejection(f, peak, 1.0, 1e8)
+    assert where == pytest.approx(3e6, rel=0.03) and db == pytest.approx(40 - 20 * np.log10(3), abs=0.05)
+    with pytest.raises(m.MeasureError, match="not inside"):
+        m.least_rejection(_f(10, 1e8, 301), np.ones(301), 1.0, 1e8)     # a sweep from 10 Hz misses 1..10 Hz
+
+
 def _first_order(t, t0, y0, y1, tau):
     y = np.full_like(t, y0)
     on = t >= t0

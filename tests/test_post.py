@@ -1,22 +1,31 @@
 # ============================================================
 # test_post.py  post scripts of the macro's benches
 # ============================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from daeref import post
 
+CASES = Path(__file__).parent / "cases"
+
 
 def write_ascii_raw(path, names, cols, plotname="Transient Analysis"):
-    """A small ASCII raw file in ngspice's layout (the test's own writer)."""
+    """A small ASCII raw file in ngspice's layout (the test's own writer); complex columns make an AC plot."""
     n = len(cols[0])
-    lines = ["Title: test", "Date: today", f"Plotname: {plotname}", "Flags: real",
+    is_complex = any(np.iscomplexobj(c) for c in cols)
+    lines = ["Title: test", "Date: today", f"Plotname: {plotname}", f"Flags: {'complex' if is_complex else 'real'}",
              f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
     lines += [f"\t{i}\t{nm}\tvoltage" for i, nm in enumerate(names)]
     lines.append("Values:")
+
+    def value(x):
+        return f"{np.real(x):.12e},{np.imag(x):.12e}" if is_complex else f"{x:.12e}"
+
     for p in range(n):
-        lines.append(f" {p}\t{cols[0][p]:.12e}")
-        lines += [f"\t{c[p]:.12e}" for c in cols[1:]]
+        lines.append(f" {p}\t{value(cols[0][p])}")
+        lines += [f"\t{value(c[p])}" for c in cols[1:]]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -101,7 +110,7 @@ def test_startup_missing_vector_fails(tmp_path, capsys):
 def noise_case(tmp_path, density, va=0.587):
     write_ascii_raw(tmp_path / "noise_op.raw", ["v(vref)", "v(xdut.va)", "v(xdut.vtop)"],
                     [np.array([0.4006]), np.array([va]), np.array([0.4155])], plotname="Operating Point")
-    f = np.logspace(1, 6, 101)
+    f = np.logspace(-1, 6, 141)          # the bench's dec 20 from 0.1 Hz
     write_ascii_raw(tmp_path / "noise.raw", ["frequency", "onoise_spectrum"], [f, density(f)],
                     plotname="Noise Spectral Density Curves")
 
@@ -118,3 +127,182 @@ def test_noise_false_state_prints_no_figure(tmp_path, capsys):
     noise_case(tmp_path, lambda f: np.full_like(f, 200e-9), va=0.02)
     assert post.main(["noise", str(tmp_path)]) == 1
     assert "noise_uvrms" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------
+# Noise: densities and the 0.1 to 10 Hz total
+# ------------------------------------------------------------
+def test_noise_flicker_densities_and_low_band(tmp_path, capsys):
+    # 1 uV/rtHz at 1 Hz falling as 1/sqrt(f): an rms of 1 uV times sqrt(ln(f_hi/f_lo)) over any band
+    noise_case(tmp_path, lambda f: 1e-6 / np.sqrt(f))
+    assert post.main(["noise", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    for name, f0 in (("noise_10_nv", 10), ("noise_100_nv", 100), ("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4),
+                     ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6)):
+        assert figs[name] == pytest.approx(1e3 / np.sqrt(f0), rel=1e-5)
+    assert figs["noise_0p1_10_uvrms"] == pytest.approx(np.sqrt(np.log(100)), rel=1e-5)
+    assert figs["noise_uvrms"] == pytest.approx(np.sqrt(np.log(1e5)), rel=1e-5)
+
+
+def test_noise_sweep_from_10_hz_has_no_low_band(tmp_path, capsys):
+    noise_case(tmp_path, lambda f: np.full_like(f, 200e-9))
+    f = np.logspace(1, 6, 101)
+    write_ascii_raw(tmp_path / "noise.raw", ["frequency", "onoise_spectrum"], [f, np.full_like(f, 200e-9)],
+                    plotname="Noise Spectral Density Curves")
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "noise_0p1_10_uvrms" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------
+F_MIN = 10 ** 7.4      # 25.1 MHz, a point of the bench's dec 40 grid
+
+
+def rejection_db(f):
+    """A known rejection: 19 dB at F_MIN, rising 12 dB a decade either side of it."""
+    return 19.0 + 12.0 * np.abs(np.log10(f / F_MIN))
+
+
+def psrr_case(tmp_path, scale=1.0, va=0.587):
+    write_ascii_raw(tmp_path / "psrr_op.raw", ["v(vref)", "v(xdut.va)", "v(xdut.vtop)"],
+                    [np.array([0.4006]), np.array([va]), np.array([0.4155])], plotname="Operating Point")
+    f = np.logspace(0, 8, 321)                          # the bench's dec 40 from 1 Hz to 100 MHz
+    ripple = 0.9 * np.exp(-1j * f / 1e8)                # the pin's ripple behind 10 ohm and 1 nH
+    transfer = 10 ** (-rejection_db(f) / 20) * np.exp(-1j * np.arctan(f / 1e4))
+    write_ascii_raw(tmp_path / "psrr_ac.raw", ["frequency", "v(vref)", "v(vdd)"],
+                    [f.astype(complex), scale * transfer * ripple, ripple], plotname="AC Analysis")
+
+
+def test_psrr_known_transfer(tmp_path, capsys):
+    psrr_case(tmp_path)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    for name, f0 in (("psrr_100_db", 100), ("psrr_1k_db", 1e3), ("psrr_10k_db", 1e4), ("psrr_100k_db", 1e5),
+                     ("psrr_1meg_db", 1e6), ("psrr_10meg_db", 1e7), ("psrr_dc_db", 1.0)):
+        assert figs[name] == pytest.approx(rejection_db(f0), abs=0.01)
+    assert figs["psrr_1k_db"] == pytest.approx(71.8, abs=0.01)
+    assert figs["psrr_min_db"] == pytest.approx(19.0, abs=0.01)
+    assert figs["psrr_min_hz"] == pytest.approx(F_MIN, rel=1e-4)
+
+
+def test_psrr_doubled_transfer_moves_6_db(tmp_path, capsys):
+    psrr_case(tmp_path)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    one = _figures(capsys.readouterr().out)
+    psrr_case(tmp_path, scale=2.0)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    two = _figures(capsys.readouterr().out)
+    for name in ("psrr_100_db", "psrr_1k_db", "psrr_10k_db", "psrr_100k_db", "psrr_1meg_db", "psrr_10meg_db",
+                 "psrr_min_db"):
+        assert one[name] - two[name] == pytest.approx(20 * np.log10(2), abs=0.005)
+    assert two["psrr_min_hz"] == pytest.approx(one["psrr_min_hz"])
+
+
+def test_psrr_false_state_prints_no_figure(tmp_path, capsys):
+    psrr_case(tmp_path, va=0.02)
+    assert post.main(["psrr", str(tmp_path)]) == 1
+    assert "psrr_1k_db" not in capsys.readouterr().out
+
+
+def test_psrr_sweep_short_of_100_mhz_fails(tmp_path, capsys):
+    psrr_case(tmp_path)
+    p = tmp_path / "psrr_ac.raw"
+    f = np.logspace(0, 7.5, 301)
+    write_ascii_raw(p, ["frequency", "v(vref)", "v(vdd)"],
+                    [f.astype(complex), 10 ** (-rejection_db(f) / 20) + 0j, np.ones_like(f, dtype=complex)],
+                    plotname="AC Analysis")
+    assert post.main(["psrr", str(tmp_path)]) == 1
+    assert "psrr_min_db" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------
+# Loop gain, shared by the macro's loop bench and the drawn buffer's
+# ------------------------------------------------------------
+A0, POLES = 1e4, (1e2, 1e6, 1e7)
+
+
+def three_pole(f, a0=A0):
+    s = 1j * f
+    return a0 / np.prod([1 + s / p for p in POLES], axis=0)
+
+
+def _bisect(fun, lo, hi):
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        lo, hi = (mid, hi) if fun(mid) > 0 else (lo, mid)
+    return np.sqrt(lo * hi)
+
+
+def loop_case(tmp_path, gain=three_pole, ib=2.5e-6):
+    write_ascii_raw(tmp_path / "loop_op.raw", ["v(vref)", "v(va)", "v(vtop)", "i(vib)"],
+                    [np.array([0.4006]), np.array([0.587]), np.array([0.4155]), np.array([ib])],
+                    plotname="Operating Point")
+    f = np.logspace(0, 10, 401)                          # the bench's dec 40 from 1 Hz to 10 GHz
+    inn = 0.5 * np.exp(1j * 0.3) * np.ones_like(f)       # what reaches inn through the 1 TF injection
+    write_ascii_raw(tmp_path / "loop_ac.raw", ["frequency", "v(vref)", "v(inn)"],
+                    [f.astype(complex), -gain(f) * inn, inn], plotname="AC Analysis")
+
+
+def test_loop_known_three_pole_margins(tmp_path, capsys):
+    loop_case(tmp_path)
+    assert post.main(["loop", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    mag = lambda x: np.abs(three_pole(np.array([x]))[0])
+    phase = lambda x: np.degrees(sum(np.arctan(x / p) for p in POLES))
+    fu = _bisect(lambda x: mag(x) - 1, 1e3, 1e9)
+    f180 = _bisect(lambda x: 180 - phase(x), 1e3, 1e10)
+    assert figs["loop_sign"] == -1
+    assert figs["dc_gain_db"] == pytest.approx(80, abs=0.01)
+    assert figs["f_unity_mhz"] == pytest.approx(fu / 1e6, rel=0.005)
+    assert figs["pm_deg"] == pytest.approx(180 - phase(fu), abs=0.3)
+    assert figs["gm_db"] == pytest.approx(-20 * np.log10(mag(f180)), abs=0.1)
+
+
+def test_loop_doubled_gain_moves_the_margins(tmp_path, capsys):
+    loop_case(tmp_path)
+    assert post.main(["loop", str(tmp_path)]) == 0
+    one = _figures(capsys.readouterr().out)
+    loop_case(tmp_path, gain=lambda f: three_pole(f, 2 * A0))
+    assert post.main(["loop", str(tmp_path)]) == 0
+    two = _figures(capsys.readouterr().out)
+    assert one["gm_db"] - two["gm_db"] == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert two["pm_deg"] < one["pm_deg"] - 3
+
+
+def test_loop_positive_feedback_is_refused(tmp_path, capsys):
+    loop_case(tmp_path, gain=lambda f: -three_pole(f))
+    assert post.main(["loop", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "loop_sign = 1" in out and "pm_deg" not in out
+
+
+# ------------------------------------------------------------
+# Offset: v(vref) - v(xdut.vtap), hand-written run folders
+# ------------------------------------------------------------
+@pytest.mark.parametrize("case,want", [("post_offset_positive", 0.70), ("post_offset_negative", -0.45)])
+def test_offset_value_and_sign(case, want, capsys):
+    assert post.main(["offset", str(CASES / case)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["vos_mv"] == pytest.approx(want, abs=1e-9)
+
+
+# ------------------------------------------------------------
+# Start-up time through the bench's path
+# ------------------------------------------------------------
+TAU_START = 2e-6
+
+
+def test_startup_time_of_a_known_exponential(tmp_path, capsys):
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / TAU_START)))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    # into 1% of final: tau ln(100) = 9.21 us; a 2% band would give tau ln(50) = 7.82 us
+    assert figs["t_start_us"] == pytest.approx(TAU_START * np.log(100) * 1e6, rel=0.01)
+
+
+def test_startup_time_of_a_slower_start_moves(tmp_path, capsys):
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / (2 * TAU_START))))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["t_start_us"] == pytest.approx(2 * TAU_START * np.log(100) * 1e6, rel=0.01)
