@@ -1,6 +1,7 @@
 # ============================================================
 # test_post.py  post scripts of the macro's benches
 # ============================================================
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -281,8 +282,10 @@ def test_loop_positive_feedback_is_refused(tmp_path, capsys):
 # Offset: v(vref) - v(xdut.vtap), hand-written run folders
 # ------------------------------------------------------------
 @pytest.mark.parametrize("case,want", [("post_offset_positive", 0.70), ("post_offset_negative", -0.45)])
-def test_offset_value_and_sign(case, want, capsys):
-    assert post.main(["offset", str(CASES / case)]) == 0
+def test_offset_value_and_sign(tmp_path, case, want, capsys):
+    # the cases hold ASCII raw files under another name, since raw files stay out of the repository
+    shutil.copy(CASES / case / "offset_raw.txt", tmp_path / "offset.raw")
+    assert post.main(["offset", str(tmp_path)]) == 0
     figs = _figures(capsys.readouterr().out)
     assert figs["vos_mv"] == pytest.approx(want, abs=1e-9)
 
