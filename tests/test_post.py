@@ -134,15 +134,17 @@ def test_noise_false_state_prints_no_figure(tmp_path, capsys):
 # Noise: densities and the 0.1 to 10 Hz total
 # ------------------------------------------------------------
 def test_noise_flicker_densities_and_low_band(tmp_path, capsys):
-    # 1 uV/rtHz at 1 Hz falling as 1/sqrt(f): an rms of 1 uV times sqrt(ln(f_hi/f_lo)) over any band
-    noise_case(tmp_path, lambda f: 1e-6 / np.sqrt(f))
+    # 1 uV/rtHz at 1 Hz falling as 1/sqrt(f), over a white floor of 20 nV/rtHz
+    flicker, white = 1e-12, (20e-9) ** 2
+    noise_case(tmp_path, lambda f: np.sqrt(flicker / f + white))
     assert post.main(["noise", str(tmp_path)]) == 0
     figs = _figures(capsys.readouterr().out)
     for name, f0 in (("noise_10_nv", 10), ("noise_100_nv", 100), ("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4),
                      ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6)):
-        assert figs[name] == pytest.approx(1e3 / np.sqrt(f0), rel=1e-5)
-    assert figs["noise_0p1_10_uvrms"] == pytest.approx(np.sqrt(np.log(100)), rel=1e-5)
-    assert figs["noise_uvrms"] == pytest.approx(np.sqrt(np.log(1e5)), rel=1e-5)
+        assert figs[name] == pytest.approx(np.sqrt(flicker / f0 + white) * 1e9, rel=1e-3)
+    band = lambda lo, hi: np.sqrt(flicker * np.log(hi / lo) + white * (hi - lo)) * 1e6
+    assert figs["noise_0p1_10_uvrms"] == pytest.approx(band(0.1, 10), rel=1e-4)
+    assert figs["noise_uvrms"] == pytest.approx(band(10, 1e6), rel=1e-3)
 
 
 def test_noise_sweep_from_10_hz_has_no_low_band(tmp_path, capsys):
