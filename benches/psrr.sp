@@ -1,6 +1,6 @@
-Daeref psrr: ripple on the supply source; rejection from the macro's vdd pin to vref
+Daeref psrr: ripple on the supply source; rejection from the macro's vdd pin to vref, then output impedance
 * ============================================================
-* psrr.sp  supply rejection, vdd pin to vref
+* psrr.sp  supply rejection and output impedance
 * ============================================================
 .include netlist/daeref.spice
 
@@ -14,11 +14,23 @@ Lsup  vl   vdd  1n
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref
 Cload vref 0    10p
 
+* test current into vref, read back through a 0 V source
+Izout 0    zin  dc 0 ac 0
+Vzout zin  vref 0
+
 .control
-* operating point the AC run linearises around
+* operating point the AC runs linearise around
 op
 write psrr_op.raw v(vref) v(xdut.va) v(xdut.vtop)
+
+* supply rejection
 ac dec 40 1 100meg
 write psrr_ac.raw v(vref) v(vdd)
+
+* output impedance: the current source drives, the supply is quiet
+alter Vsup acmag = 0
+alter Izout acmag = 1
+ac dec 40 1 100meg
+write psrr_zout.raw v(vref) i(vzout)
 .endc
 .end

@@ -115,6 +115,16 @@ def least_rejection(f, h, f_lo: float, f_hi: float) -> tuple[float, float]:
     return float(db[i]), float(f[sel][i])
 
 
+def impedance_ohm(f, z, f0: float) -> float:
+    """|z(f0)| in ohm from an impedance sweep (V/A), interpolated on log axes."""
+    f, z = _check_sweep(f, z)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    if np.any(np.abs(z) == 0):
+        raise MeasureError("the impedance is zero at a point of the sweep")
+    return float(10 ** _interp_log(f, np.log10(np.abs(z)), f0))
+
+
 # ------------------------------------------------------------
 # Settling and start-up
 # ------------------------------------------------------------

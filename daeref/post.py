@@ -84,6 +84,7 @@ def _op_state(d: Path, name: str, prefix: str = "xdut.") -> dict:
 PSRR_POINTS = (("psrr_100_db", 100.0), ("psrr_1k_db", 1e3), ("psrr_10k_db", 1e4), ("psrr_100k_db", 1e5),
                ("psrr_1meg_db", 1e6), ("psrr_10meg_db", 1e7))
 PSRR_BAND   = (1.0, 100e6)
+ZOUT_POINTS = (("zout_1k_ohm", 1e3), ("zout_1meg_ohm", 1e6))
 
 
 def psrr(d: Path) -> None:
@@ -97,6 +98,12 @@ def psrr(d: Path) -> None:
     say("psrr_min_db", least)
     say("psrr_min_hz", where)
     say("psrr_dc_db", measure.psrr_db(f, h, f[0]))
+
+    # output impedance, 10 pF on vref: the test current read back through its 0 V source
+    p = raw.plot(d / "psrr_zout.raw", "ac")
+    z = p["v(vref)"] / p["i(vzout)"]
+    for name, f0 in ZOUT_POINTS:
+        say(name, measure.impedance_ohm(p.scale, z, f0))
 
 
 def offset(d: Path) -> None:

@@ -175,6 +175,9 @@ def psrr_case(tmp_path, scale=1.0, va=0.587):
     transfer = 10 ** (-rejection_db(f) / 20) * np.exp(-1j * np.arctan(f / 1e4))
     write_ascii_raw(tmp_path / "psrr_ac.raw", ["frequency", "v(vref)", "v(vdd)"],
                     [f.astype(complex), scale * transfer * ripple, ripple], plotname="AC Analysis")
+    current = np.ones_like(f, dtype=complex)
+    write_ascii_raw(tmp_path / "psrr_zout.raw", ["frequency", "v(vref)", "i(vzout)"],
+                    [f.astype(complex), 2.0 / (1 + 1j * f / 1e5) * current, current], plotname="AC Analysis")
 
 
 def test_psrr_known_transfer(tmp_path, capsys):
@@ -217,6 +220,42 @@ def test_psrr_sweep_short_of_100_mhz_fails(tmp_path, capsys):
                     plotname="AC Analysis")
     assert post.main(["psrr", str(tmp_path)]) == 1
     assert "psrr_min_db" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------
+# Output impedance, hand-written run folder
+# ------------------------------------------------------------
+def zout_case(tmp_path):
+    # the cases hold ASCII raw files under another name, since raw files stay out of the repository
+    for name in ("psrr_op", "psrr_ac", "psrr_zout"):
+        shutil.copy(CASES / "post_psrr_zout" / f"{name}_raw.txt", tmp_path / f"{name}.raw")
+
+
+def test_zout_known_impedance(tmp_path, capsys):
+    # 0.5 ohm with a zero at 100 kHz: |Z| = 0.5 sqrt(1 + (f / 100 kHz)^2)
+    zout_case(tmp_path)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["zout_1k_ohm"] == pytest.approx(0.5 * np.sqrt(1 + 0.01 ** 2), rel=1e-5)
+    assert figs["zout_1meg_ohm"] == pytest.approx(0.5 * np.sqrt(101), rel=1e-5)
+    assert figs["psrr_1k_db"] == pytest.approx(60, abs=1e-6)
+
+
+def test_zout_follows_the_test_current(tmp_path, capsys):
+    # the same voltage from half the current is twice the impedance
+    zout_case(tmp_path)
+    path = tmp_path / "psrr_zout.raw"
+    path.write_text(path.read_text().replace("\t1,0\n", "\t0.5,0\n"))
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["zout_1meg_ohm"] == pytest.approx(2 * 0.5 * np.sqrt(101), rel=1e-5)
+
+
+def test_zout_pass_missing_fails(tmp_path, capsys):
+    zout_case(tmp_path)
+    (tmp_path / "psrr_zout.raw").unlink()
+    assert post.main(["psrr", str(tmp_path)]) == 1
+    assert "zout_1k_ohm" not in capsys.readouterr().out
 
 
 # ------------------------------------------------------------
