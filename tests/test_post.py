@@ -345,6 +345,25 @@ def test_startup_time_of_a_known_exponential(tmp_path, capsys):
     assert figs["t_start_us"] == pytest.approx(TAU_START * np.log(100) * 1e6, rel=0.01)
 
 
+def test_startup_time_of_a_hand_written_exponential(tmp_path, capsys):
+    shutil.copy(CASES / "post_startup_exponential" / "startup_raw.txt", tmp_path / "startup.raw")
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["t_start_us"] == pytest.approx(2.0 * np.log(100), rel=0.01)
+    assert figs["startup_peak_pct"] == pytest.approx(0, abs=1e-6)
+    assert figs["vtap_peak_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_case_tells_a_1_from_a_2_percent_band():
+    p = post.raw.plot(CASES / "post_startup_exponential" / "startup_raw.txt", "tran")
+    t, v = p.scale, p["v(vref)"]
+    one = post.measure.startup_time(t, v, band=0.01, final=0.4)
+    two = post.measure.startup_time(t, v, band=0.02, final=0.4)
+    assert one == pytest.approx(2e-6 * np.log(100), rel=0.01)
+    assert two == pytest.approx(2e-6 * np.log(50), rel=0.01)
+    assert two < one * 0.98
+
+
 def test_startup_time_of_a_slower_start_moves(tmp_path, capsys):
     startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / (2 * TAU_START))))
     assert post.main(["startup", str(tmp_path)]) == 0
