@@ -104,6 +104,27 @@ def psrr_db(f, h, f0: float) -> float:
     return -_interp_log(f, 20 * np.log10(np.abs(h)), f0)
 
 
+def least_rejection(f, h, f_lo: float, f_hi: float) -> tuple[float, float]:
+    """The least supply rejection (dB) at the sweep's points from f_lo to f_hi, and its frequency (Hz)."""
+    f, h = _check_sweep(f, h)
+    if not (f[0] <= f_lo * (1 + 1e-9) and f_hi * (1 - 1e-9) <= f[-1]):
+        raise MeasureError(f"the band {f_lo:g}..{f_hi:g} Hz is not inside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    db = -20 * np.log10(np.abs(h[sel]))
+    i = int(np.argmin(db))
+    return float(db[i]), float(f[sel][i])
+
+
+def impedance_ohm(f, z, f0: float) -> float:
+    """|z(f0)| in ohm from an impedance sweep (V/A), interpolated on log axes."""
+    f, z = _check_sweep(f, z)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    if np.any(np.abs(z) == 0):
+        raise MeasureError("the impedance is zero at a point of the sweep")
+    return float(10 ** _interp_log(f, np.log10(np.abs(z)), f0))
+
+
 # ------------------------------------------------------------
 # Settling and start-up
 # ------------------------------------------------------------
@@ -187,6 +208,15 @@ def worst_abs(values) -> float:
     if len(v) == 0 or not np.all(np.isfinite(v)):
         raise MeasureError("no values, or NaN among them")
     return float(v[np.argmax(np.abs(v))])
+
+
+def nearest_code(values_by_code: dict, target: float) -> int:
+    """The code whose output lies nearest the target (the lower code on a tie): the one-point trim."""
+    codes = sorted(values_by_code)
+    v = np.array([values_by_code[c] for c in codes], dtype=float)
+    if len(v) == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no outputs, or NaN among them")
+    return int(codes[int(np.argmin(np.abs(v - target)))])
 
 
 def error_pct(values, target: float) -> np.ndarray:
