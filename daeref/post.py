@@ -150,11 +150,36 @@ def noise(d: Path) -> None:
     say("noise_uvrms", measure.noise_total(f, s, 10.0, 1e6) * 1e6)
 
 
+SPREAD_WINDOW = (25e-6, 30e-6)  # after the 10 us ramp, the start-up and ten tap time constants
+SPREAD_SETTLED_UV = 100.0       # largest move between the window's halves of a settled output
+
+
+def spread(d: Path) -> None:
+    p = raw.plot(d / "spread.raw", "tran")
+    t = p.scale
+    lo, hi = SPREAD_WINDOW
+    if t[-1] < hi * (1 - 1e-6):
+        raise measure.MeasureError(f"spread run ends at {t[-1]:.3g} s, before {hi:.3g} s")
+    sel = t >= lo
+    half = t >= (lo + hi) / 2
+    if np.count_nonzero(sel & ~half) < 3 or np.count_nonzero(half) < 3:
+        raise measure.MeasureError("fewer than three points in a half of the reading window")
+    vref = p["v(vref)"]
+    check_state({"va_mv": float(np.mean(p["v(xdut.va)"][sel])) * 1e3,
+                 "vtop_mv": float(np.mean(p["v(xdut.vtop)"][sel])) * 1e3,
+                 "vtap_mv": float(np.mean(p["v(xdut.vtap)"][sel])) * 1e3})
+    move = (np.mean(vref[half]) - np.mean(vref[sel & ~half])) * 1e6
+    say("vref_move_uv", move)
+    if not abs(move) <= SPREAD_SETTLED_UV:
+        raise measure.MeasureError(f"the output moves {move:.4g} uV across its reading window: not settled")
+    say("vref_mv", float(np.mean(vref[sel])) * 1e3)
+
+
 # ------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------
 BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step,
-           "noise": noise}
+           "noise": noise, "spread": spread}
 
 
 def main(argv: list[str], benches: dict = BENCHES, program: str = "daeref.post") -> int:
