@@ -21,13 +21,13 @@ F_HI      = 1e6
 # output over temperature
 # ------------------------------------------------------------
 
-def branch_current(vbe1, vbe2, vos_ota, r1, r0):
-    """Current of the core's node-B branch, I = (V_BE1 - V_os)/R1 + (dV_BE - V_os)/R0.
+def branch_current(vbe1, dvbe, vos_ota, r1, r0):
+    """Current of the core's node-B branch, I = (V_BE1 + V_os)/R1 + (dV_BE + V_os)/R0.
 
-    The OTA holds V_B = V_A - V_os with V_A = V_BE1, so R1 of branch B carries V_B/R1 and R0 carries
-    (V_B - V_BE2)/R0 = (dV_BE - V_os)/R0."""
-    vbe1, vbe2, vos_ota = np.asarray(vbe1), np.asarray(vbe2), np.asarray(vos_ota)
-    return (vbe1 - vos_ota) / r1 + (vbe1 - vbe2 - vos_ota) / r0
+    V_os = V_B - V_A is the OTA's input offset: node B drives the input that raises vo, so the loop holds
+    V_B = V_BE1 + V_os. R1 of branch B then carries V_B/R1 and R0 carries (V_B - V_BE2)/R0."""
+    vbe1, dvbe, vos_ota = np.asarray(vbe1), np.asarray(dvbe), np.asarray(vos_ota)
+    return (vbe1 + vos_ota) / r1 + (dvbe + vos_ota) / r0
 
 
 def output(i_branch, k_copy, r_tap, vos_buf):
@@ -48,6 +48,37 @@ def drift_pct(temps, values, v_nom: float) -> float:
     T = np.asarray(list(temps), dtype=float)
     ppm_per_k = measure.box_drift_ppm(T, values, v_nom)
     return ppm_per_k * (T.max() - T.min()) * 1e-4
+
+
+# ------------------------------------------------------------
+# mismatch budget
+# ------------------------------------------------------------
+
+def untrimmed_share_pct(shift_27: float, v_27: float) -> float:
+    """One device's 1-sigma shift of the output at 27 C, in % of the output."""
+    return float(shift_27) / float(v_27) * 100.0
+
+
+def trimmed_drift_share_pct(shift: dict, v_nom: dict) -> float:
+    """Change of vref(100 C) - vref(0 C) that one device's shift leaves after a one-point trim at 27 C, in %.
+
+    The trim scales the whole curve by v_nom(27)/(v_nom(27) + shift(27)); to first order that takes
+    shift(27) v_nom(T)/v_nom(27) off the shift at every temperature."""
+    v27 = float(v_nom[27])
+    left = {t: float(shift[t]) - float(shift[27]) * float(v_nom[t]) / v27 for t in (0, 100)}
+    return (left[100] - left[0]) / v27 * 100.0
+
+
+def array_share(share: float, count: int) -> float:
+    """A share of one instance of an array of identical, independently drawn instances, times sqrt(count)."""
+    if count < 1:
+        raise measure.MeasureError("an array needs one instance or more")
+    return abs(float(share)) * float(np.sqrt(count))
+
+
+def root_sum_square(values) -> float:
+    v = np.asarray(list(values), dtype=float)
+    return float(np.sqrt(np.sum(v ** 2)))
 
 
 # ------------------------------------------------------------
