@@ -1,4 +1,4 @@
-Daeref buffer noise: the buffer alone in unity gain with 10 pF, input through the tap's source resistance
+Daeref buffer noise: the buffer alone in unity gain with 10 pF, input held by the tap's resistance and 3 pF
 * ============================================================
 * buffer_noise.sp  buffer output noise, 10 Hz to 1 MHz
 * ============================================================
@@ -20,10 +20,12 @@ Rib   ibs  0    20Meg
 xbuf  inp  vref vref vdd 0 ib   daeref_buffer
 Cload vref 0    10p
 
-* input through the tap's resistance at code 16
+* input as the ladder holds it at code 16: its resistance, filter cap and wire estimate
 * .noise needs the AC value for its operating point.
 Vin   vs   0    dc 0.4 ac 1
 Rtap  vs   inp  212k
+XCf   inp  0    cap_cmim w=44.5u l=44.5u
+Cw    inp  0    20f
 
 .control
 * operating point

@@ -86,7 +86,7 @@ def plot_text(name: str, columns: dict, title: str) -> str:
     for p in range(npts):
         for i, c in enumerate(data):
             v = c[p]
-            s = f"{v.real:.15e},{v.imag:.15e}" if cplx else f"{float(v):.15e}"
+            s = f"{v.real:.12e},{v.imag:.12e}" if cplx else f"{float(v):.12e}"
             out.append(f" {p}\t{s}" if i == 0 else f"\t{s}")
     return "\n".join(out) + "\n"
 

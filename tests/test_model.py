@@ -442,7 +442,7 @@ def test_budget_needs_both_sweeps(tmp_path):
 def test_budget_refuses_a_false_state(tmp_path):
     folder = run_folder(BUDGET, tmp_path / "run")
     text = (folder / "budget_xma.raw").read_text()
-    (folder / "budget_xma.raw").write_text(text.replace("5.900000000000000e-01", "1.000000000000000e-02", 1))
+    (folder / "budget_xma.raw").write_text(text.replace("5.900000000000e-01", "1.000000000000e-02", 1))
     with pytest.raises(StateError):
         model_bench.budget(folder)
 
