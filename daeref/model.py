@@ -40,7 +40,7 @@ def trim_code(vref_by_code, target: float = TARGET_V) -> int:
     v = np.asarray(vref_by_code, dtype=float)
     if v.ndim != 1 or len(v) != 32 or not np.all(np.isfinite(v)):
         raise measure.MeasureError("the trim needs the output at each of the 32 codes")
-    return int(np.argmin(np.abs(v - target)))
+    return measure.nearest_code(dict(enumerate(v)), target)
 
 
 def drift_pct(temps, values, v_nom: float) -> float:
