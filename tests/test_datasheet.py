@@ -295,3 +295,35 @@ def test_trim_range_needs_every_sample(tmp_path):
         datasheet.spread_outputs(tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="too few"):
         datasheet.trim_range([("x", [400.0, 401.0])])
+
+
+# ------------------------------------------------------------
+# mismatch budget
+# ------------------------------------------------------------
+def budget_run(tmp_path, drop=None):
+    lines = ["vref_mv = 400.0", "budget_sigma_pct = 1.2", "budget_drift_pct = 0.28"]
+    for k, (g, _) in enumerate(datasheet.BUDGET_GROUPS):
+        lines += [f"budget_{g}_sigma_pct = {0.1 * (k + 1):.1f}", f"budget_{g}_drift_pct = {0.01 * (k + 1):.2f}"]
+    d = tmp_path / "spec/model/tt"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("\n".join(x for x in lines if not drop or not x.startswith(drop)) + "\n")
+    for k, v in enumerate([392.0, 400.0, 408.0]):
+        s = tmp_path / f"spec/spread/tt_sample_{k + 1}"
+        s.mkdir(parents=True)
+        (s / "post.log").write_text(f"vref_mv = {v}\n")
+
+
+def test_mismatch_budget_beside_the_spread(tmp_path):
+    budget_run(tmp_path)
+    table = datasheet.mismatch_budget(tmp_path)
+    assert "| Core mirror units (XMA, XMB) | 0.100 | 0.010 |" in table
+    assert "| Cascodes, tail, start-up and bias devices | 1.100 | 0.110 |" in table
+    assert "| Total, root sum of squares (model bench) | 1.200 | 0.280 |" in table
+    # sigma 8 mV of a 400 mV mean is 2%
+    assert "| Spread bench, 3 samples (sigma 8.00 mV of 400.0 mV) | 2.000 | |" in table
+
+
+def test_mismatch_budget_needs_every_group(tmp_path):
+    budget_run(tmp_path, drop="budget_q1_drift")
+    with pytest.raises(datasheet.DatasheetError, match="budget_q1_drift_pct"):
+        datasheet.mismatch_budget(tmp_path)

@@ -445,6 +445,34 @@ def budget_table(splits: list[TrimSplit], failed: list[str], model: str) -> str:
     return "\n".join(lines)
 
 
+# Groups of the model bench's mismatch budget, as it prints them
+BUDGET_GROUPS = (("mirror_units", "Core mirror units (XMA, XMB)"), ("output_copy", "Ladder copy (XMT)"),
+                 ("q1", "Q1 array (16 instances)"), ("q2", "Q2 array (128 instances)"),
+                 ("ota_pair", "OTA input pair (XM1, XM2)"), ("ota_loads", "OTA loads (XM3, XM4)"),
+                 ("r0", "R0 units"), ("r1b", "R1 units, branch B"), ("r1a", "R1 units, branch A"),
+                 ("ladder", "Ladder units"), ("other", "Cascodes, tail, start-up and bias devices"))
+
+
+def mismatch_budget(run: Path) -> str:
+    """The model bench's mismatch budget at tt by group, beside the spread bench's sigma of the same output."""
+    log = bench_figures(run, "model", "tt")
+    need = ["budget_sigma_pct", "budget_drift_pct", "vref_mv"] + [
+        f"budget_{g}_{k}_pct" for g, _ in BUDGET_GROUPS for k in ("sigma", "drift")]
+    missing = [n for n in need if n not in log]
+    if missing:
+        raise DatasheetError(f"{run}/spec/model/tt: no {', '.join(missing)}: the model bench printed no budget")
+    spread = np.array(spread_outputs(run))
+    sigma = float(spread.std(ddof=1))
+    lines = ["| Group | Untrimmed sigma at 27 C (%) | Trimmed drift, 1 sigma (%) |", "|---|---|---|"]
+    for g, label in BUDGET_GROUPS:
+        lines.append(f"| {label} | {log[f'budget_{g}_sigma_pct']:.3f} | {log[f'budget_{g}_drift_pct']:.3f} |")
+    lines.append(f"| Total, root sum of squares (model bench) | {log['budget_sigma_pct']:.3f} | "
+                 f"{log['budget_drift_pct']:.3f} |")
+    lines.append(f"| Spread bench, {len(spread)} samples (sigma {sigma:.2f} mV of {spread.mean():.1f} mV) | "
+                 f"{sigma / spread.mean() * 100:.3f} | |")
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------
 # Bench figures by corner, for the integrator's tables
 # ------------------------------------------------------------
@@ -686,6 +714,7 @@ def main(argv: list[str] | None = None) -> int:
         for c in CORNER_ORDER if any(x.corner == c for x in splits)]
     text = fill(text, "trim range", trim_range(untrimmed))
     text = fill(text, "error budget", budget_table(splits, failed, model_drift(macro)))
+    text = fill(text, "mismatch budget", mismatch_budget(args.macro))
     if args.area:
         drawn_area = buffer_report["figures"].get("daeref_buffer.area_um2")
         if drawn_area is None:
