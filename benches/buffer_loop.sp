@@ -10,6 +10,8 @@ Vsup  vsrc 0     dc {vdd}
 Rsup  vsrc vdd   10
 
 * input through the tap's source resistance
+* The tap's 3 pF filter cap is left off on purpose, as the stricter case. With 212 kohm alone the pair's Cgs and
+* the drawn inp-tail wiring let inp follow the tail, and the margin reads about 59 deg against 79 deg with the cap.
 Vin   vin  0     dc 0.4
 Rtap  vin  inp   212k
 
