@@ -8,8 +8,9 @@ Daeref design review record
 1. Scope
 --------
 
-The plan was reviewed twice by reviewers who took no part in it: once before any circuit (findings R1 to R10),
-and once after the first circuit (findings R11 to R15). The cases S1 to S4 were found in the project's own runs.
+The plan was reviewed three times by reviewers who took no part in it: before any circuit (findings R1 to R10),
+after the first circuit (R11 to R15) and for the second phase (R16 to R20). The first phase as built was reviewed
+once (B1 to B5 and the minor findings M1 to M5). The cases S1 to S4 were found in the project's own runs.
 Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the
 run or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
 wrongly, and minor where a budget or a report would be wrong with no row at stake.
@@ -205,3 +206,207 @@ The table holds every finding with its present state.
      - trim bench (codes_settle_uv, codes_from_reset); tests/test_trim.py
      - full run: 30 of 30 trim runs gave a figure; codes re-solved after a reset in 4 runs (ss_cold sample 10, ss_cold sample 2, ss_cold sample 6, ss_cold sample 9); vref moved at most 0.003 uV over the last 5 us of a code's hold (at most 5)
      - fixed
+   * - R16
+     - No tap-filter cap meets both the start-up row and the noise target
+     - With R_f bypassed C_f still charges through about 300 kohm at ss_cold: 10 pF gives tau of about 3 us and a start-up of 21 to 25 us against 20, and the largest C_f that fits (about 5 pF) leaves about 64 uVrms at tt
+     - serious
+     - A low-impedance charge path for C_f (a ladder at about three times the current, or a follower that drives C_f during the hold), then C_f 15 to 20 pF and R_f 10 to 13 Mohm, the area step chosen with the start-up row
+     - startup and startup_time_mismatch at ss_cold with the filter; the model's noise at the three corners
+     - not built: the quiet output's filter is not in the macro, and output_noise stays an unmet stretch row
+     - open
+   * - R17
+     - A larger C_f fails every trim run, and a 5 us hold cannot work
+     - The Gray walk jumps 16 codes; with tau of 2.4 to 2.8 us the move over the last 5 us of a 20 us hold is 24 to 63 uV against the bench's 5 uV
+     - serious
+     - Holds of at least ten source time constants plus the still window, in a successive-approximation search with the neighbours checked; codes read in fast mode
+     - trim bench (codes_settle_uv); tests/test_trim.py (test_hold_is_ten_tap_time_constants_and_the_still_window)
+     - the search is built for today's 3 pF tap and its holds follow the tap's time constant; the filter and its fast mode are not built
+     - open
+   * - R18
+     - Toggling quiet moves vref by I_g R_f, which a fast-mode trim never removes
+     - 9 pA through 20 Mohm is 0.18 mV (0.045%) at tt and 0.4 to 0.6 mV at ff_hot, so a 0.05% toggle row fails at ff_hot
+     - serious
+     - Fast-mode search, then the code and its two neighbours compared in quiet mode, nearest kept; a toggle row bounded at 0.15%
+     - a quiet-toggle row at the three corners; vref_trimmed in quiet mode
+     - not built: no quiet mode yet
+     - open
+   * - R19
+     - Power-down at 100 nA (ff_hot) is out of reach with today's logic
+     - An off 1u/1u NMOS at ff, 100 C passes about 12 nA, so the trim bits' ten inverters alone give at least 60 nA
+     - serious
+     - Logic long and narrow or behind a header opened by pd; the start-up held off by cutting XMPU's source; limits from a per-block leakage sum, at most 50 nA at tt and 1 uA at ff_hot
+     - pd supply-current rows at tt and ff_hot; startup_leakage with the pull-up
+     - not built: no pd pin yet
+     - open
+   * - R20
+     - With K = 32 the start-up never releases at ff_hot
+     - XQM carries one Q1 instance's current; the release needs f under 0.71 of nominal and f is 0.76 at ff_hot
+     - serious
+     - The sense scales with K (XQM as two instances or XMN2 doubled), and the release gets hysteresis before K changes
+     - startcross and startup at the three corners, 0 and 100 C, with samples
+     - not built: K is 16 today, where the start-up releases at every corner (startcross_release_margin)
+     - open
+   * - B1
+     - The untrimmed spread is wide against the trim span
+     - 30 runs give 390.7 to 416.0 mV at code 16, sigma about 1.5% at each corner, while the span corrects -3.6% to +4.2% (about 2.5 sigma each side)
+     - serious
+     - The core rebuilt for matching from the model's mismatch budget, with a row on the sigma of the untrimmed output
+     - spread bench (30 samples at tt) beside the model bench's mismatch budget at tt; the vref_spread stretch row
+     - spread run: sigma 5.78 mV (1.44%) against a budget of 1.20%; vref_spread unmet (at most 3.2 mV, stretch)
+     - open
+   * - B2
+     - Start-up is not monotonic
+     - At every corner vref rises to 130 to 240 mV, falls back to 20 to 50 mV within about 0.3 us while vtap rises smoothly, then rises again; at ff_hot vref also climbs to about 100 mV while vtap is at 3 mV
+     - serious
+     - Cause found in the waveforms and mended in the circuit (design notes, section on the start-up)
+     - startup_fall (at most 4 mV) and startup_lead (at most 20 mV) at the three corners, 0 and 100 C
+     - not yet run
+     - open
+   * - B3
+     - Signed-off figures pass through code that no test holds
+     - Single mutations of the model bench, the trim bench and the benches' post scripts left all 155 tests passing
+     - serious
+     - Known-answer tests on hand-written run folders in tests/cases/; one nearest-code pick (measure.nearest_code) for the trim bench and the model, one loop-gain extraction (post.loop_gain) for the macro's and the buffer's loop benches
+     - tests/test_mutations.py applies each patch of tests/mutations/ to a copy and runs its test (section 3)
+     - test run: 23 of 23 mutations fail their test
+     - fixed
+   * - B4
+     - The buffer-alone benches float the input
+     - buffer_loop and buffer_noise hold inp by 212 kohm alone, so the phase margin reads 59 deg against 79 with the tap's 3 pF; the step bench's comment gave 180 kohm against 212.5 (about 300 at ss_cold)
+     - minor
+     - buffer_noise and the model's buffer deck get the tap's 3 pF cap_cmim and its 20 fF; buffer_loop kept without the cap as the stricter case, said in its deck and the datasheet; the step source at 300 kohm
+     - buffer_noise_alone; the model bench's noise; step (settle_rise_ns, settle_fall_ns)
+     - model run: buffer noise 43.2 uVrms in the model at tt
+     - fixed
+   * - B5
+     - The datasheet lacks what an integrator needs
+     - No supply current beyond tt, no PSRR minimum, no noise densities, no load range or output impedance, no start-up section, no pin capacitance; the pending noise row quoted 250.4 uVrms (macro) while the row's own worst is 264.4 (model, ff_hot)
+     - minor
+     - Those sections generated from the run folders; the pending row quotes the row's own worst with its run
+     - tools/datasheet.py on the full run's folders; tests/test_datasheet.py
+     - not yet run
+     - open
+   * - M1
+     - startcross's 3 sigma bound is built from one device's sigma
+     - The OTA pair's offset is the difference of two devices, sqrt(2) times one device's sigma: 1.59 mV, not 1.13
+     - minor
+     - The bound is sqrt(2) times one device's sigma
+     - startcross_release_margin (5 samples, three corners, 0 and 100 C)
+     - not yet run
+     - open
+   * - M2
+     - The step bench's operating point converged only through ngspice's transient fallback
+     - signoff noted the fallback on the step bench
+     - minor
+     - The macro powers up from a supply ramp, with the tap's source at the worst corner's 300 kohm
+     - step (settle_rise_ns, settle_fall_ns) at the three corners
+     - not yet run
+     - open
+   * - M3
+     - Q1 runs below the kit's stated V_BE range
+     - Q1 carries 50 to 70 nA a device at V_BE 0.46 to 0.63 V, below the model card's 0.65 to 0.96 V
+     - minor
+     - A caveat in the datasheet (section 1); the rebuilt core's current density is chosen with it
+     - the datasheet's caveat
+     - caveat written; the circuit is unchanged
+     - open
+   * - M4
+     - No row holds the output's kick from a supply step
+     - A 50 mV supply step with a 10 ns edge kicks vref by 3.5 mV (0.9%) at tt
+     - minor
+     - A supply_step bench and row, at most 4 mV at the three corners
+     - supply_step
+     - not yet run
+     - open
+   * - M5
+     - The drawn buffer's wiring
+     - o1 carries 100 fF of wiring (MPU at the far end of its row, the o1, o2 and s14 trunks side by side), 13% of the block is empty, M14's source current runs about 200 um of narrow Metal2, every junction is a single via
+     - minor
+     - A redraw with MPU beside stage one, the trunks apart, a wide M14 source path and double vias
+     - buffer run (DRC, LVS, faults) and the macro on the re-extracted buffer
+     - not done: the layout is unchanged
+     - open
+
+3. Mutations
+------------
+
+Each mutation below is a patch in tests/mutations/ that says in its first line that it is a deliberate test bug.
+tests/test_mutations.py applies it to a copy of the project and runs the named test file there; it counts as
+caught only when that run ends with failed tests and the named test is among them. None is listed as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Mutation
+     - What it breaks
+     - Test that fails
+   * - loop_gain_doubled
+     - The loop-gain extraction shared by the macro's loop bench and the drawn buffer's loop bench returns twice the loop gain.
+     - tests/test_post.py::test_loop_known_three_pole_margins
+   * - loop_gain_sign_swapped
+     - The loop-gain extraction shared by the macro's loop bench and the drawn buffer's loop bench returns out/inn instead of -out/inn.
+     - tests/test_post.py::test_loop_positive_feedback_is_refused
+   * - model_buffer_noise_doubled
+     - The buffer's own input-referred noise density is doubled before it is added to the tap's noise.
+     - tests/test_model.py::test_known_noise
+   * - model_drift_from_macro
+     - The model's drift is taken from the macro's curve instead of the model's own, so the drift agreement row always reads zero.
+     - tests/test_model.py::test_known_drift
+   * - model_h_buf_sign
+     - The buffer's own supply transfer H_buf is read with its sign flipped, so the model adds the two supply paths with the wrong relative phase.
+     - tests/test_model.py::test_known_psrr_error
+   * - model_r0_tempco_dropped
+     - The model's equation holds R0 at its value of the grid's 28th point (27 C) at every temperature, dropping R0's temperature coefficient; the output at 27 C is unchanged and the curve's shape moves.
+     - tests/test_model.py::test_known_drift
+   * - model_r1_from_branch_a
+     - The model's equation takes R1 of branch A (node A's resistor) where it needs R1 of branch B, so R1/R0 is wrong and the output curve moves.
+     - tests/test_model.py::test_known_output_at_27c
+   * - model_r_tap_inverted
+     - The ladder's tap resistance R_tap is taken as I/V instead of V/I.
+     - tests/test_model.py::test_known_output_at_27c
+   * - model_transfer_from_macro
+     - The model bench's supply transfer is the macro's own transfer instead of H_tap G_cl + H_buf, so the model's PSRR always agrees with the macro's.
+     - tests/test_model.py::test_known_psrr_error
+   * - offset_doubled
+     - The offset bench's figure is twice v(vref) - v(vtap).
+     - tests/test_post.py::test_offset_value_and_sign
+   * - offset_sign_flipped
+     - The offset bench's figure is v(vtap) - v(vref) instead of v(vref) - v(vtap).
+     - tests/test_post.py::test_offset_value_and_sign
+   * - psrr_transfer_doubled
+     - The psrr bench's supply transfer is doubled, so every rejection figure reads 6.02 dB low.
+     - tests/test_post.py::test_psrr_known_transfer
+   * - psrr_transfer_inverted
+     - The psrr bench's supply transfer is inverted, v(vdd)/v(vref), so every rejection figure changes sign.
+     - tests/test_post.py::test_psrr_known_transfer
+   * - startup_band_2pct
+     - The start-up bench's time is read into a 2% band of the final value instead of 1%.
+     - tests/test_post.py::test_startup_time_of_a_known_exponential
+   * - trim_deck_farthest_code
+     - The search transient's control section keeps the code read farthest from the target, so the deck holds the wrong neighbours.
+     - tests/test_trim.py::test_search_deck_holds_what_search_asks_for
+   * - trim_error_twice_target
+     - The trim bench's trimmed error is taken against twice the 400 mV target.
+     - tests/test_trim.py::test_worst_at_the_high_supply
+   * - trim_fallback_false_state_off
+     - The working-state check of each DC solve of the fallback search is removed, so a code solved in a false state is read as an output.
+     - tests/test_trim.py::test_a_false_state_in_a_dc_solve_fails
+   * - trim_farthest_code
+     - The one-point trim (measure.nearest_code) picks the code read farthest from the target instead of the nearest.
+     - tests/test_trim.py::test_nearest_of_unequal_near_misses
+   * - trim_hold_false_state_off
+     - The working-state check of each hold of the search transient is removed.
+     - tests/test_trim.py::test_holds_of_a_false_state_fail
+   * - trim_monotonic_check_off
+     - The trim bench's check that the output rises with the code is removed.
+     - tests/test_trim.py::test_steps_of_a_falling_code_fail
+   * - trim_signed_pick
+     - The one-point trim (measure.nearest_code) picks the code with the smallest signed error, the lowest output, instead of the smallest absolute error.
+     - tests/test_trim.py::test_nearest_of_unequal_near_misses
+   * - trim_walk_false_state_off
+     - The working-state check of the temperature walks is removed, so a walk point in a false state is read as an output.
+     - tests/test_trim.py::test_walk_point_in_a_false_state_fails
+   * - trim_worst_first
+     - measure.worst_abs returns the first value instead of the one of largest magnitude, so the trim bench's worst error is its first grid point's.
+     - tests/test_trim.py::test_worst_at_the_low_supply
