@@ -125,6 +125,17 @@ def impedance_ohm(f, z, f0: float) -> float:
     return float(10 ** _interp_log(f, np.log10(np.abs(z)), f0))
 
 
+def capacitance_f(f, y, f0: float) -> float:
+    """C in F from an admittance sweep (A/V): Im(y)/(2 pi f), interpolated on a log frequency axis."""
+    f, y = _check_sweep(f, y)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"{f0:g} Hz is outside the sweep {f[0]:.3g}..{f[-1]:.3g} Hz")
+    c = np.imag(y) / (2 * np.pi * f)
+    if np.any(c <= 0):
+        raise MeasureError("the admittance is not capacitive over the sweep")
+    return float(10 ** _interp_log(f, np.log10(c), f0))
+
+
 # ------------------------------------------------------------
 # Settling and start-up
 # ------------------------------------------------------------

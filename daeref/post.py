@@ -85,6 +85,8 @@ PSRR_POINTS = (("psrr_100_db", 100.0), ("psrr_1k_db", 1e3), ("psrr_10k_db", 1e4)
                ("psrr_1meg_db", 1e6), ("psrr_10meg_db", 1e7))
 PSRR_BAND   = (1.0, 100e6)
 ZOUT_POINTS = (("zout_1k_ohm", 1e3), ("zout_1meg_ohm", 1e6))
+PIN_POINTS  = (("trim0_pin_ff", "trim0", "vcin0"), ("trim4_pin_ff", "trim4", "vcin4"))
+PIN_HZ      = 1e6
 
 
 def psrr(d: Path) -> None:
@@ -104,6 +106,11 @@ def psrr(d: Path) -> None:
     z = p["v(vref)"] / p["i(vzout)"]
     for name, f0 in ZOUT_POINTS:
         say(name, measure.impedance_ohm(p.scale, z, f0))
+
+    # trim pins, one at a time: a test current into the pin, read back through its 0 V source
+    for name, pin, meter in PIN_POINTS:
+        p = raw.plot(d / f"psrr_{pin}.raw", "ac")
+        say(name, measure.capacitance_f(p.scale, p[f"i({meter})"] / p[f"v({pin})"], PIN_HZ) * 1e15)
 
 
 def offset(d: Path) -> None:

@@ -178,6 +178,20 @@ def psrr_case(tmp_path, scale=1.0, va=0.587):
     current = np.ones_like(f, dtype=complex)
     write_ascii_raw(tmp_path / "psrr_zout.raw", ["frequency", "v(vref)", "i(vzout)"],
                     [f.astype(complex), 2.0 / (1 + 1j * f / 1e5) * current, current], plotname="AC Analysis")
+    pin_case(tmp_path)
+
+
+PIN_F = {"trim0": 5.0e-15, "trim4": 3.0e-15}
+
+
+def pin_case(tmp_path, scale=1.0):
+    """Each trim pin: 1 kohm to its rail beside a known capacitance, driven by a 1 A test current."""
+    f = np.logspace(5, 7, 21)
+    for pin, c in PIN_F.items():
+        current = scale * np.ones_like(f, dtype=complex)
+        write_ascii_raw(tmp_path / f"psrr_{pin}.raw", ["frequency", f"v({pin})", f"i(vcin{pin[-1]})"],
+                        [f.astype(complex), 1 / (1e-3 + 2j * np.pi * f * c) * np.ones_like(f), current],
+                        plotname="AC Analysis")
 
 
 def test_psrr_known_transfer(tmp_path, capsys):
@@ -229,6 +243,7 @@ def zout_case(tmp_path):
     # the cases hold ASCII raw files under another name, since raw files stay out of the repository
     for name in ("psrr_op", "psrr_ac", "psrr_zout"):
         shutil.copy(CASES / "post_psrr_zout" / f"{name}_raw.txt", tmp_path / f"{name}.raw")
+    pin_case(tmp_path)
 
 
 def test_zout_known_impedance(tmp_path, capsys):
@@ -249,6 +264,29 @@ def test_zout_follows_the_test_current(tmp_path, capsys):
     assert post.main(["psrr", str(tmp_path)]) == 0
     figs = _figures(capsys.readouterr().out)
     assert figs["zout_1meg_ohm"] == pytest.approx(2 * 0.5 * np.sqrt(101), rel=1e-5)
+
+
+def test_trim_pin_known_capacitance(tmp_path, capsys):
+    zout_case(tmp_path)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["trim0_pin_ff"] == pytest.approx(5.0, rel=1e-6)
+    assert figs["trim4_pin_ff"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_trim_pin_follows_the_test_current(tmp_path, capsys):
+    # the same voltage from twice the current is twice the admittance
+    zout_case(tmp_path)
+    pin_case(tmp_path, scale=2.0)
+    assert post.main(["psrr", str(tmp_path)]) == 0
+    assert _figures(capsys.readouterr().out)["trim0_pin_ff"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_trim_pin_not_capacitive_fails(tmp_path, capsys):
+    zout_case(tmp_path)
+    pin_case(tmp_path, scale=-1.0)
+    assert post.main(["psrr", str(tmp_path)]) == 1
+    assert "trim0_pin_ff" not in capsys.readouterr().out
 
 
 def test_zout_pass_missing_fails(tmp_path, capsys):

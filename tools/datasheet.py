@@ -520,7 +520,9 @@ PSRR_POINTS = [("psrr_100_db", "Supply rejection at 100 Hz", "dB"),
                ("psrr_min_db", "Least rejection, 1 Hz to 100 MHz", "dB"),
                ("psrr_min_hz", "Frequency of the least rejection", "Hz"),
                ("zout_1k_ohm", "Output impedance at 1 kHz, 10 pF on vref", "ohm"),
-               ("zout_1meg_ohm", "Output impedance at 1 MHz, 10 pF on vref", "ohm")]
+               ("zout_1meg_ohm", "Output impedance at 1 MHz, 10 pF on vref", "ohm"),
+               ("trim0_pin_ff", "Trim pin capacitance at 1 MHz, pin held low (trim0)", "fF"),
+               ("trim4_pin_ff", "Trim pin capacitance at 1 MHz, pin held high (trim4)", "fF")]
 
 NOISE_POINTS = [(f"noise_{tag}_{src}_nv", f"Density at {label}, {what}", "nV/√Hz")
                 for tag, label in (("10", "10 Hz"), ("100", "100 Hz"), ("1k", "1 kHz"), ("10k", "10 kHz"),

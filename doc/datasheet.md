@@ -96,7 +96,8 @@ The macro has eight pins, listed in the order of the top-level subcircuit `daere
 | vref | analog output | 400 mV after trim, rated with 10 pF to vss |
 
 The trim pins drive CMOS inverters inside the ladder and have no pull-up or pull-down, so each must be driven.
-The testbenches drive them through 1 kohm.
+The testbenches drive them through 1 kohm. Each pin loads its driver with one inverter's gate, about 5 to 7 fF
+on the schematic ladder without its wiring (psrr bench, section 3.5).
 
 ## 3. Electrical characteristics
 
