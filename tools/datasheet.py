@@ -707,8 +707,7 @@ def main(argv: list[str] | None = None) -> int:
     text = fill(text, "supply rejection", figure_table(args.macro, "psrr", PSRR_POINTS, CORNER_ORDER))
     text = fill(text, "noise", figure_table(args.macro, "model", NOISE_POINTS, CORNER_ORDER))
     text = fill(text, "supply step", figure_table(args.macro, "supply_step", STEP_POINTS, CORNER_ORDER))
-    text = fill(text, "start-up", datasheet_table([r for r in macro if not r.row.locked
-                                                   and r.row.bench == "startup"], "M"))
+    text = fill(text, "start-up", datasheet_table([r for r in macro if r.row.bench == "startup"], "M"))
     text = fill(text, "curves", curves(DATASHEET.parent / "plots"))
     text = fill(text, "trim codes", trim_table(splits))
     untrimmed = [("spread bench, tt", spread_outputs(args.macro))] + [

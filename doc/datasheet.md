@@ -244,8 +244,8 @@ Each row that is not met in the runs above is listed here with the reason that s
 
 The macro starts from a supply ramp with no enable or reset. The start-up block forces a bounded core current
 until the Q1 diodes conduct, then lets go, and the buffer's output stage is held off until its bias is up. The
-output is valid once it stays within 1% of its final value. The following table gives the start-up rows (startup
-bench, supply ramp 0 to vdd in 10 us, 60 us run). The rise of vref is monotonic when its largest fall after it
+output is valid once it stays within 1% of its final value. The following table gives every row of the startup
+bench (supply ramp 0 to vdd in 10 us, 60 us run), the specification's start-up time among them. The rise of vref is monotonic when its largest fall after it
 first passes 10% of its final value is under 1% of that value, and vref never leads the ladder's tap by more
 than the lead row allows.
 
