@@ -1,7 +1,7 @@
 # ============================================================
 # measure.py  figures from simulated vectors
 # ============================================================
-"""Loop margins, supply rejection, settling, start-up, drift and noise from simulated vectors."""
+"""Loop margins, supply rejection, settling, supply steps, start-up, drift and noise from simulated vectors."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -197,6 +197,42 @@ def startup_time(t, y, t_start: float = 0.0, band: float = 0.01, final: float | 
     ts, ys = t[sel], y[sel]
     dev = ys - final
     return _last_exit(ts, np.abs(dev) <= half, dev, half) - t_start
+
+
+# ------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------
+def _window(t: np.ndarray, t_lo: float, t_hi: float) -> np.ndarray:
+    sel = (t >= t_lo) & (t <= t_hi)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError(f"fewer than three points from {t_lo:.4g} to {t_hi:.4g} s")
+    return sel
+
+
+def window_mean(t, y, t_lo: float, t_hi: float, flat: float | None = None) -> float:
+    """Mean of y from t_lo to t_hi. With flat, y must stay within a peak-to-peak of flat there (settled)."""
+    t, y = _check_wave(t, y)
+    ys = y[_window(t, t_lo, t_hi)]
+    if flat is not None and np.ptp(ys) > flat:
+        raise MeasureError(f"the waveform moves {np.ptp(ys):.4g} from {t_lo:.4g} to {t_hi:.4g} s: not settled")
+    return float(np.mean(ys))
+
+
+def excursion(t, y, t_edge: float, t_end: float, settled: float) -> float:
+    """The deviation of y from settled of largest magnitude, from t_edge to t_end, with its sign."""
+    t, y = _check_wave(t, y)
+    return worst_abs(y[_window(t, t_edge, t_end)] - settled)
+
+
+def recovery_time(t, y, t_edge: float, t_end: float, settled: float, band: float) -> float:
+    """Time from t_edge until y last enters settled +- band*|settled|; y must be inside the band at t_end."""
+    t, y = _check_wave(t, y)
+    if settled == 0:
+        raise MeasureError("settled value 0: no band")
+    sel = _window(t, t_edge, t_end)
+    half = band * abs(settled)
+    dev = y[sel] - settled
+    return _last_exit(t[sel], np.abs(dev) <= half, dev, half) - t_edge
 
 
 # ------------------------------------------------------------

@@ -168,6 +168,43 @@ def step(d: Path) -> None:
     say("settle_fall_ns", measure.settling_time(t, out, 35e-6, 0.5, 0.3, t_end=40e-6, min_window=2e-6) * 1e9)
 
 
+# steps (bench): +50 mV at 40 us, -50 mV at 50 us at the source, each held 10 us; the output's settled value
+# is read over the 2 us before each edge
+SUPPLY_STEPS   = (("up", 40e-6, 50e-6, 1), ("down", 50e-6, 60e-6, -1))
+SUPPLY_READ    = 2e-6
+SUPPLY_FLAT    = 40e-6         # a settled output moves less than a tenth of the band over its read
+SUPPLY_BAND    = 1e-3          # back inside 0.1% of the settled value
+SUPPLY_PIN_MV  = (40.0, 60.0)  # the step as it reaches the pin, behind 10 ohm and 1 nH
+
+
+def supply_step(d: Path) -> None:
+    p = raw.plot(d / "supply_step.raw", "tran")
+    t, v, vdd = p.scale, p["v(vref)"], p["v(vdd)"]
+    if t[-1] < SUPPLY_STEPS[-1][2] * (1 - 1e-9):
+        raise measure.MeasureError(f"supply_step run ends at {t[-1]:.3g} s, before {SUPPLY_STEPS[-1][2]:.3g} s")
+    first = SUPPLY_STEPS[0][1]
+    check_state({name: measure.window_mean(t, p[vector], first - SUPPLY_READ, first) * 1e3
+                 for name, vector in (("va_mv", "v(xdut.va)"), ("vtop_mv", "v(xdut.vtop)"),
+                                      ("vtap_mv", "v(xdut.vtap)"), ("vref_mv", "v(vref)"))})
+
+    kicks, settles = [], []
+    for name, edge, end, sign in SUPPLY_STEPS:
+        pin = (measure.window_mean(t, vdd, end - SUPPLY_READ, end)
+               - measure.window_mean(t, vdd, edge - SUPPLY_READ, edge)) * 1e3
+        say(f"supply_step_{name}_pin_mv", pin)
+        lo, hi = SUPPLY_PIN_MV
+        if not lo <= sign * pin <= hi:
+            raise measure.MeasureError(f"the supply at the pin moved {pin:.4g} mV over the {name} step, "
+                                       f"not {sign * lo:g}..{sign * hi:g}")
+        settled = measure.window_mean(t, v, edge - SUPPLY_READ, edge, flat=SUPPLY_FLAT)
+        kicks.append(measure.excursion(t, v, edge, end, settled) * 1e3)
+        settles.append(measure.recovery_time(t, v, edge, end, settled, SUPPLY_BAND) * 1e6)
+        say(f"supply_step_{name}_mv", kicks[-1])
+        say(f"supply_step_{name}_settle_us", settles[-1])
+    say("supply_step_mv", max(abs(k) for k in kicks))
+    say("supply_step_settle_us", max(settles))
+
+
 NOISE_POINTS = (("noise_10_nv", 10.0), ("noise_100_nv", 100.0), ("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4),
                 ("noise_100k_nv", 1e5), ("noise_1meg_nv", 1e6))
 
@@ -211,7 +248,7 @@ def spread(d: Path) -> None:
 # Command line
 # ------------------------------------------------------------
 BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step,
-           "noise": noise, "spread": spread}
+           "supply_step": supply_step, "noise": noise, "spread": spread}
 
 
 def main(argv: list[str], benches: dict = BENCHES, program: str = "daeref.post") -> int:

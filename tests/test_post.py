@@ -369,3 +369,123 @@ def test_startup_time_of_a_slower_start_moves(tmp_path, capsys):
     assert post.main(["startup", str(tmp_path)]) == 0
     figs = _figures(capsys.readouterr().out)
     assert figs["t_start_us"] == pytest.approx(2 * TAU_START * np.log(100) * 1e6, rel=0.01)
+
+
+# ------------------------------------------------------------
+# Supply steps, hand-written run folder
+# ------------------------------------------------------------
+# The case's output sits at 401.2 mV, is kicked +3.2 mV (and -1.1 mV) by the step up at 40 us, settles at
+# 401.3 mV, then is kicked -2.4 mV (and +0.7 mV) by the step down at 50 us and settles at 401.2 mV again.
+SUPPLY_CASE = CASES / "post_supply_step" / "supply_step_raw.txt"
+
+
+def supply_step_case(tmp_path, vref=None, drop=()):
+    """The hand-written case in a run folder, its output remapped by vref and the named vectors left out."""
+    p = post.raw.plot(SUPPLY_CASE, "tran")
+    cols = {n: p[n] for n in p.names}
+    if vref is not None:
+        cols["v(vref)"] = vref(cols["v(vref)"])
+    names = [n for n in p.names if n not in drop]
+    write_ascii_raw(tmp_path / "supply_step.raw", names, [cols[n] for n in names])
+
+
+def test_supply_step_hand_written_kicks(tmp_path, capsys):
+    shutil.copy(SUPPLY_CASE, tmp_path / "supply_step.raw")
+    assert post.main(["supply_step", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["supply_step_up_mv"] == pytest.approx(3.2, abs=1e-9)
+    assert figs["supply_step_down_mv"] == pytest.approx(-2.4, abs=1e-9)
+    assert figs["supply_step_mv"] == pytest.approx(3.2, abs=1e-9)
+    assert figs["supply_step_up_pin_mv"] == pytest.approx(50.0, abs=1e-9)
+    assert figs["supply_step_down_pin_mv"] == pytest.approx(-50.0, abs=1e-9)
+
+    # back inside 0.1% between the case's points, each side of the band's edge
+    up = 0.5 + 0.5 * (1.1 - 0.4012) / (1.1 - 0.1)
+    down = 0.4 + 0.3 * (0.7 - 0.4013) / (0.7 - 0.2)
+    assert figs["supply_step_up_settle_us"] == pytest.approx(up, abs=1e-9)
+    assert figs["supply_step_down_settle_us"] == pytest.approx(down, abs=1e-9)
+    assert figs["supply_step_settle_us"] == pytest.approx(up, abs=1e-9)
+
+
+def test_supply_step_doubled_kicks_double_the_figures(tmp_path, capsys):
+    supply_step_case(tmp_path, vref=lambda v: 0.4012 + 2 * (v - 0.4012))
+    assert post.main(["supply_step", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["supply_step_up_mv"] == pytest.approx(6.4, abs=1e-9)
+    assert figs["supply_step_down_mv"] == pytest.approx(-4.8, abs=1e-9)
+    assert figs["supply_step_mv"] == pytest.approx(6.4, abs=1e-9)
+
+
+def test_supply_step_mirrored_kicks_flip_the_signs(tmp_path, capsys):
+    supply_step_case(tmp_path, vref=lambda v: 0.8024 - v)
+    assert post.main(["supply_step", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["supply_step_up_mv"] == pytest.approx(-3.2, abs=1e-9)
+    assert figs["supply_step_down_mv"] == pytest.approx(2.4, abs=1e-9)
+    assert figs["supply_step_mv"] == pytest.approx(3.2, abs=1e-9)
+
+
+def test_supply_step_larger_kick_down_sets_the_figure(tmp_path, capsys):
+    # the step down's kick tripled to -7.2 mV, past the step up's 3.2 mV
+    def vref(v):
+        t = post.raw.plot(SUPPLY_CASE, "tran").scale
+        return np.where(t > 50e-6, 0.4013 + 3 * (v - 0.4013), v)
+    supply_step_case(tmp_path, vref=vref)
+    assert post.main(["supply_step", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["supply_step_down_mv"] == pytest.approx(-7.2, abs=1e-9)
+    assert figs["supply_step_mv"] == pytest.approx(7.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("vector", ["v(vref)", "v(vdd)", "v(xdut.va)", "v(xdut.vtap)"])
+def test_supply_step_missing_vector_fails(tmp_path, vector, capsys):
+    supply_step_case(tmp_path, drop=(vector,))
+    assert post.main(["supply_step", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "error: supply_step:" in out
+    assert "supply_step_mv" not in out
+
+
+def test_supply_step_garbled_raw_fails(tmp_path, capsys):
+    text = SUPPLY_CASE.read_text().replace("\t0.4044\n", "\t0.40x4\n")
+    assert "0.40x4" in text
+    (tmp_path / "supply_step.raw").write_text(text)
+    assert post.main(["supply_step", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "error: supply_step:" in out and "garbled" in out
+    assert "supply_step_mv" not in out
+
+
+def test_supply_step_output_not_back_in_band_fails(tmp_path, capsys):
+    # after the step down the output stays 1 mV low, outside the 0.1% band at the run's end
+    def vref(v):
+        t = post.raw.plot(SUPPLY_CASE, "tran").scale
+        return np.where(t > 50.7e-6, v - 1e-3, v)
+    supply_step_case(tmp_path, vref=vref)
+    assert post.main(["supply_step", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "never settles" in out
+    assert "supply_step_mv" not in out
+
+
+def test_supply_step_without_a_step_at_the_pin_fails(tmp_path, capsys):
+    p = post.raw.plot(SUPPLY_CASE, "tran")
+    names = list(p.names)
+    cols = [np.where(p.scale >= 10e-6, 1.1992, 0.0) if n == "v(vdd)" else p[n] for n in names]
+    write_ascii_raw(tmp_path / "supply_step.raw", names, cols)
+    assert post.main(["supply_step", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "supply at the pin moved" in out
+    assert "supply_step_mv" not in out
+
+
+def test_supply_step_unsettled_before_the_step_fails(tmp_path, capsys):
+    # the output still rises 0.1 mV over the 2 us read before the step up
+    def vref(v):
+        t = post.raw.plot(SUPPLY_CASE, "tran").scale
+        return np.where((t >= 38e-6) & (t <= 40e-6), v + (t - 40e-6) * 50.0, v)
+    supply_step_case(tmp_path, vref=vref)
+    assert post.main(["supply_step", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "not settled" in out
+    assert "supply_step_mv" not in out
