@@ -30,6 +30,8 @@ Cload vref 0    10p
 
 .control
 save v(vref) v(xdut.vtap) v(xdut.va) v(xdut.vtop) i(vb4) i(vb0) v(vdd)
+* KLU: at ff, 100 C the default sparse solver stopped with 'timestep too small' at the first code edge
+option klu
 tran 10n 70u
 write codestep.raw v(vref) v(xdut.vtap) v(xdut.va) v(xdut.vtop) i(vb4) i(vb0) v(vdd)
 .endc
