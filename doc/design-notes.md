@@ -415,6 +415,17 @@ every node at 0 V. In the runs of 2026-12-25 (`signoff sim signoff/daeref.toml s
 no transient operating point at tt, ss_cold or ff_hot (one dynamic gmin stepping at ff_hot, which completed),
 and settling read 589.5/422.9 ns at tt, 605.2/454.8 ns at ss_cold and 584.0/409.3 ns at ff_hot (rise/fall).
 
+**The code change bench stopped with "timestep too small" at ff_hot.**
+Symptom: `make codestep` on 2a73c4c ran at tt and ss_cold, and stopped at ff_hot 37 ns into the first code edge
+(30.037 us, timestep 1.25e-20 s, trouble at the start-up's sense transistor XQM). Up to that point the waveform
+was calm: vdd had moved 0.5 mV and va 0.02 mV, and the pins' currents were about 0.1 uA.
+Cause: not the bench's edge or source. The same deck with `option klu` ran through, so the default sparse
+solver's failure is numerical at that point. It was not traced further. A copy with 2 ns largest steps and the
+default solver ran too slowly to finish and was stopped.
+Fix: the code change deck selects KLU for its transient, as the step deck does. `make codestep` on a60dd58 then
+ran at the three corners (extracted buffer). At tt and ss_cold its figures agree with the default solver's run
+within 0.3% (the tt glitch, 0.2578 against 0.2572 mV) and mostly to the last digit printed.
+
 ## 8. Start-up crossing bench (startcross)
 
 **Mismatch samples at ss_cold, 0 C stalled for many minutes, or gave false figures.**
