@@ -8,7 +8,7 @@
 PY         := .venv/bin/python
 SIGNOFF    := signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := idle psrr loop coreloop step startup startcross offset noise buffer_noise model
+TT_BENCHES := idle psrr loop coreloop step supply_step startup startcross offset noise buffer_noise model
 
 .PHONY: all typical check test signoff venv gmid layout crossings loadrange codestep clean
 

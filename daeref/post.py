@@ -168,8 +168,8 @@ def step(d: Path) -> None:
     say("settle_fall_ns", measure.settling_time(t, out, 35e-6, 0.5, 0.3, t_end=40e-6, min_window=2e-6) * 1e9)
 
 
-# steps (bench): +50 mV at 40 us, -50 mV at 50 us at the source, each held 10 us; the output's settled value
-# is read over the 2 us before each edge
+# steps (bench): +50 mV at 40 us and -50 mV at 50 us at the source, each held 10 us. The settled output is
+# read over the 2 us before each edge.
 SUPPLY_STEPS   = (("up", 40e-6, 50e-6, 1), ("down", 50e-6, 60e-6, -1))
 SUPPLY_READ    = 2e-6
 SUPPLY_FLAT    = 40e-6         # a settled output moves less than a tenth of the band over its read
