@@ -96,8 +96,9 @@ The macro has eight pins, listed in the order of the top-level subcircuit `daere
 | vref | analog output | 400 mV after trim, rated with 10 pF to vss |
 
 The trim pins drive CMOS inverters inside the ladder and have no pull-up or pull-down, so each must be driven.
-The testbenches drive them through 1 kohm. Each pin loads its driver with one inverter's gate, about 5 to 7 fF
-on the schematic ladder without its wiring (psrr bench, section 3.5).
+The testbenches drive them through 1 kohm. Each pin loads its driver with one inverter's gate and no wiring (schematic
+ladder). Held at a level, a pin is about 5 to 7 fF (psrr bench, section 3.5), and over a full swing its driver
+delivers the charge of about 7 to 11 fF (section 6.1).
 
 ## 3. Electrical characteristics
 
