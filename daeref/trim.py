@@ -373,6 +373,11 @@ def run() -> int:
     try:
         ngspice.run(d, "trim_search.sp", search_deck(root, header, netlist))
         transient = _table(d / "search.txt")
+        # ngspice can stop a transient on 'timestep too small' and still exit 0 with what it wrote
+        if transient["time"][-1] * 1e6 < hold_end_us(HOLDS - 1) - 1e-3:
+            end = transient["time"][-1] * 1e6
+            transient = None
+            raise raw.RawError(f"the search transient stopped at {end:.2f} us, before its last hold ended")
     except (RuntimeError, FileNotFoundError, raw.RawError) as e:
         (d / "trim_search_failed.txt").write_text(f"{e}\n")
     if transient is not None:

@@ -292,7 +292,7 @@ def test_code_deck_is_one_dc_point_with_its_pins():
 # bench, with ngspice replaced by the cases' tables
 # ------------------------------------------------------------
 def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_supply", search_fails=False,
-           **transient):
+           stop_us=None, **transient):
     """trim.main with ngspice replaced: the search transient comes from the code table, the walks from a case."""
     calls = []
 
@@ -303,6 +303,8 @@ def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_
             if search_fails:
                 raise RuntimeError("ngspice exited 1 on trim_search.sp")
             t = search_transient(codes, **transient)
+            if stop_us is not None:
+                t = {k: v[t["time"] < stop_us * 1e-6] for k, v in t.items()}
             cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)]
             np.savetxt(d / "search.txt", np.column_stack([t[c] for c in cols]), header=" ".join(cols), comments="")
         elif name.startswith("trim_code"):
@@ -377,6 +379,16 @@ def test_a_failed_transient_goes_to_the_dc_search(tmp_path, monkeypatch, capsys)
     assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
     assert f["codes_from_reset"] == 6 and f["code"] == 12
     assert "exited 1" in (tmp_path / "trim_search_failed.txt").read_text()
+
+
+def test_a_transient_stopped_early_goes_to_the_dc_search(tmp_path, monkeypatch, capsys):
+    # ngspice stopped on 'timestep too small' inside hold 2 and still exited 0
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_below.txt"), stop_us=55.53)
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
+    assert f["codes_from_reset"] == 6 and f["code"] == 12
+    assert "stopped at 55.5" in (tmp_path / "trim_search_failed.txt").read_text()
 
 
 def test_a_false_state_in_a_dc_solve_fails(tmp_path, monkeypatch, capsys):
