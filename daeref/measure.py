@@ -253,6 +253,29 @@ def peak_over_final_pct(t, y, t_start: float, final: float, t_end: float | None 
     return float((np.max(y[sel]) / final - 1.0) * 100.0)
 
 
+def largest_fall(t, y, level: float, t_start: float = 0.0) -> float:
+    """Largest drop of y below its own running maximum, counted from the first sample at or above level
+    (after t_start). A rise that never turns back gives 0."""
+    t, y = _check_wave(t, y)
+    sel = t >= t_start
+    above = np.nonzero(y[sel] >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"the waveform never reaches {level:.4g}")
+    ys = y[sel][above[0]:]
+    return float(np.max(np.maximum.accumulate(ys) - ys))
+
+
+def largest_lead(t, y, ref, t_start: float = 0.0, t_end: float | None = None) -> float:
+    """Largest excess of y over ref from t_start to t_end (default: the last sample), with its sign."""
+    t, y = _check_wave(t, y)
+    _, ref = _check_wave(t, ref)
+    t_end = t[-1] if t_end is None else t_end
+    sel = (t >= t_start) & (t <= t_end)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError("fewer than three points between the start and the end")
+    return float(np.max(y[sel] - ref[sel]))
+
+
 # ------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------

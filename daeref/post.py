@@ -153,6 +153,9 @@ def startup(d: Path) -> None:
     final = _tail_mean(t, v, 5e-6)
     say("t_start_us", measure.startup_time(t, v, t_start=0.0, band=0.01, final=final, min_window=40e-6) * 1e6)
     say("startup_peak_pct", measure.peak_over_final_pct(t, v, t_start=0.0, final=final, t_end=t[-1] - 5e-6))
+    # monotonic rise: no fall once past 10% of final, and the output never ahead of its input
+    say("startup_fall_mv", measure.largest_fall(t, v, level=0.1 * final) * 1e3)
+    say("startup_lead_mv", measure.largest_lead(t, v, tap, t_start=0.0) * 1e3)
     # the ladder's tap: the core's own share of the peak, without the buffer's
     say("vtap_peak_pct", measure.peak_over_final_pct(t, tap, t_start=0.0, final=_tail_mean(t, tap, 5e-6),
                                                      t_end=t[-1] - 5e-6))

@@ -354,6 +354,40 @@ def test_startup_time_of_a_hand_written_exponential(tmp_path, capsys):
     assert figs["vtap_peak_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_startup_fall_and_lead_of_a_hand_written_case(tmp_path, capsys):
+    # a 39 mV dip before vref first passes 40 mV (10% of final) is not counted; the 30 mV fall after it is
+    shutil.copy(CASES / "post_startup_fall_lead" / "startup_raw.txt", tmp_path / "startup.raw")
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["startup_fall_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figs["startup_lead_mv"] == pytest.approx(47.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau", [3e-6, 6e-6])
+def test_startup_fall_and_lead_zero_for_an_output_on_or_behind_its_tap(tmp_path, capsys, tau):
+    # the case's tap rises with 3 us, so vref follows it exactly or lags it
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / tau)))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["startup_fall_mv"] == pytest.approx(0, abs=1e-6)
+    assert figs["startup_lead_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_fall_of_a_known_notch(tmp_path, capsys):
+    # a 25 mV notch at 200 mV on a rise that otherwise never turns back
+    startup_case(tmp_path, lambda t: 0.4 * (1 - np.exp(-t / 3e-6)) - 0.025 * (np.abs(t - 2.08e-6) < 0.05e-6))
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figs = _figures(capsys.readouterr().out)
+    assert figs["startup_fall_mv"] == pytest.approx(25.0, abs=1.0)
+
+
+def test_startup_fall_undecided_when_the_output_never_rises(tmp_path, capsys):
+    t = np.linspace(0, 60e-6, 601)
+    assert post.measure.largest_lead(t, np.zeros_like(t), np.zeros_like(t)) == 0
+    with pytest.raises(post.measure.MeasureError):
+        post.measure.largest_fall(t, np.full_like(t, 0.02), level=0.04)
+
+
 def test_startup_case_tells_a_1_from_a_2_percent_band():
     p = post.raw.plot(CASES / "post_startup_exponential" / "startup_raw.txt", "tran")
     t, v = p.scale, p["v(vref)"]
