@@ -44,6 +44,13 @@ DEVICES = {
     "M10": ("nmos", 5.4,  4.0,  1, "d9",   "d9",   "vss"),
     "M11": ("nmos", 5.4,  4.0,  1, "o2",   "d9",   "vss"),
     "M13": ("nmos", 8.6,  3.0,  3, "out",  "o2",   "vss"),
+    "MPX": ("pmos", 0.18, 6.0,  1, "x",    "vss",  "vdd"),
+    "MCX": ("pmos", 5.0,  5.0,  2, "vdd",  "x",    "vdd"),
+    "MDX": ("nmos", 1.75, 11.0, 2, "x",    "vbn",  "vss"),
+    "MCL": ("nmos", 4.0,  0.5,  4, "out",  "x",    "vss"),
+    "MIP": ("pmos", 0.5,  0.5,  1, "xb",   "x",    "vdd"),
+    "MIN": ("nmos", 0.5,  0.5,  1, "xb",   "x",    "vss"),
+    "MHO": ("pmos", 2.0,  0.13, 1, "o1",   "xb",   "vdd"),
 }
 
 # rppd segments, each straight (b=0): width, length, ends
@@ -64,10 +71,10 @@ CAP_COLUMNS = [["CA", "CM"], ["CBC"]]
 # (region, tie PCell, tie net, rows)
 REGIONS = [
     ("nmos", "ptap1", "vss", [
-        "-M13 M13 M13 M13 -M13 -M10 M10 M11 -M11",
+        "-M13 M13 M13 M13 -M13 -M10 M10 M11 -M11 MCL MCL MCL MCL MIN",
         "-M5 M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5 -M5",
         "-M3 M3 M4 M4 M3 M3 M4 M21 M21 M4 M3 M3 M4 M4 M3"
-        " M3 M4 M4 M3 M3 M4 M21 M21 M4 M3 M3 M4 M4 M3 -M3",
+        " M3 M4 M4 M3 M3 M4 M21 M21 M4 M3 M3 M4 M4 M3 -M3 MDX MDX",
     ]),
     # six fingers a side: ABBAAB over BAABBA is exactly common-centroid in x and y
     ("pair", "ntap1", "tail", [
@@ -78,7 +85,7 @@ REGIONS = [
         "-M7 M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7 -M7"
         " -MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW -MSW -MPU MPU -MPU",
         "-M9 M9 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 -M14"
-        " -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12",
+        " -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12 MPX MCX MCX MIP MHO",
     ]),
 ]
 PMOS_REGIONS = {"pair", "load"}

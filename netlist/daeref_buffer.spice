@@ -68,6 +68,22 @@ XMSW s14  d5   vdd  vdd  sg13_lv_pmos w=48u    l=0.13u ng=12 $ triode at M7's V_
 XMPU o1   o1   d5   vdd  sg13_lv_pmos w=4u     l=1u   ng=1  $ diode from d5; at 1u/2u vref rose 7% over final hot
 
 * ------------------------------------------------------------
+* Output hold during power-up
+* ------------------------------------------------------------
+* Until vbn is up the folding sinks carry nothing, so the tail current lifts f2 and Cm lifts the floating
+* output with it. When the sinks come on, f2 falls and drags vref down (199 to 43 mV at tt, 0 C). x stays at
+* vdd until two sink fingers conduct. Meanwhile XMCL holds out at vss and XMHO holds o1 at vdd, so M14 is off,
+* o2 comes up and M13 is biased when the output is let go. XMCX ties x to vdd during the ramp, where XMPX
+* alone is too weak, and slows its fall.
+XMPX x    vss  vdd  vdd  sg13_lv_pmos w=0.18u  l=6u   ng=1  $ about 1 uA at tt, always on
+XMDX x    vbn  vss  vss  sg13_lv_nmos w=3.5u   l=11u  ng=2  $ two sink fingers, 2.5 uA at the working vbn: x 40 to 72 mV
+XMCX vdd  x    vdd  vdd  sg13_lv_pmos w=10u    l=5u   ng=2  $ gate capacitance, 50 um2
+XMIP xb   x    vdd  vdd  sg13_lv_pmos w=0.5u   l=0.5u ng=1  $ inverter, no static current with x low
+XMIN xb   x    vss  vss  sg13_lv_nmos w=0.5u   l=0.5u ng=1
+XMCL out  x    vss  vss  sg13_lv_nmos w=16u    l=0.5u ng=4  $ sinks M14's leakage at ff, 100 C with x near 0.3 V
+XMHO o1   xb   vdd  vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 $ beats M6's 6 Ib; off in operation
+
+* ------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------
 * Cm returns the output current into f2, the source of M6. Ra-Ca lowers o2's impedance at high frequency only.

@@ -180,6 +180,29 @@ and temperature points and 0.22% at ff_hot, 100 C, and 0.00% in five samples at 
 `signoff sim signoff/daeref.toml startup`, 04:40 to 04:56 UTC). Loop margins, settling, PSRR at 1 kHz and the
 supply current did not move; the offset sigma at tt went from 0.820 to 0.766 mV with the same seeds.
 
+**vref rose, fell back and rose again during start-up.**
+Symptom: in the startup bench vref first rose to 130 to 240 mV, fell back to 20 to 50 mV within about 0.3 us
+and then rose to its final value, at every corner (extracted buffer, tt, 0 C: 198 mV at 9.03 us, 33 mV at
+9.35 us, while vtap rose smoothly from 258 to 294 mV). At ff_hot, 100 C vref also climbed to 93 mV between 3 and
+7 us with vtap at 3 mV. The largest fall after vref first passed 10% of final was 80 to 214 mV, and vref led
+vtap by up to 90.5 mV (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100
+--samples 0`, extracted buffer, before the fix).
+Cause: vbn trails the tail current by about 0.5 us, because MBC charges Cbc and the sinks' gates. Meanwhile the
+tail current lifts f2 by up to 500 mV with nothing to sink it. M13 is off (o2 near ground) and M14 is off (o1
+near vdd), so the output is held only by Cm and follows f2 up. When the sinks come on, f2 falls and vref falls
+with it. The early climb at 100 C has another source: o1 lags vdd by up to 220 mV, so M14 and MSW pass 0.2 to
+0.75 uA of leakage at ff, while M13 at ground gate leaks 0.2 uA.
+Fix: an output hold in the buffer. Node x follows vdd (a weak PMOS and a MOS capacitor to vdd) until two
+fingers of the folding sink, gated by vbn, pull it down. While x is high, an NMOS holds out at vss and a PMOS,
+driven through an inverter, holds o1 at vdd, so M14 is off, o2 comes up and M13 is biased before the output
+is let go. x falls slowly through its gate capacitance, and the buffer then takes vref from 0 to vtap without
+a dip. Two attempts came first, on the schematic buffer with a deck of the startup bench. The output clamp
+alone left a fall of 8.9 mV at ff_hot, 100 C and 5.7 mV at tt, 100 C, as the output overran when released
+with o2 still at ground, and vref led vtap by 31.9 mV at ff_hot, 100 C while x lagged vdd. With the MOS
+capacitor on x added, the schematic met both rows (at most 2.3 mV and 6.9 mV), but the extracted buffer fell
+10.9 mV at ss_cold, 0 C, because o1 had collapsed and o2 sat at ground during the hold. The o1 hold closed
+that. The hold adds about 1 uA of supply current.
+
 ## 4. Buffer layout (layout/daeref_buffer.py)
 
 These notes come from `make layout`, `signoff extract signoff/daeref_buffer.toml daeref_buffer` and
