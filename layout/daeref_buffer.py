@@ -44,7 +44,7 @@ DEVICES = {
     "M10": ("nmos", 5.4,  4.0,  1, "d9",   "d9",   "vss"),
     "M11": ("nmos", 5.4,  4.0,  1, "o2",   "d9",   "vss"),
     "M13": ("nmos", 8.6,  3.0,  3, "out",  "o2",   "vss"),
-    "MPX": ("pmos", 0.18, 6.0,  1, "x",    "vss",  "vdd"),
+    "MPX": ("pmos", 0.3,  10.0, 1, "x",    "vss",  "vdd"),
     "MCX": ("pmos", 5.0,  5.0,  2, "vdd",  "x",    "vdd"),
     "MDX": ("nmos", 1.75, 11.0, 2, "x",    "vbn",  "vss"),
     "MCL": ("nmos", 4.0,  0.5,  4, "out",  "x",    "vss"),

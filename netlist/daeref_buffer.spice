@@ -75,7 +75,7 @@ XMPU o1   o1   d5   vdd  sg13_lv_pmos w=4u     l=1u   ng=1  $ diode from d5; at 
 * vdd until two sink fingers conduct. Meanwhile XMCL holds out at vss and XMHO holds o1 at vdd, so M14 is off,
 * o2 comes up and M13 is biased when the output is let go. XMCX ties x to vdd during the ramp, where XMPX
 * alone is too weak, and slows its fall.
-XMPX x    vss  vdd  vdd  sg13_lv_pmos w=0.18u  l=6u   ng=1  $ about 1 uA at tt, always on
+XMPX x    vss  vdd  vdd  sg13_lv_pmos w=0.3u   l=10u  ng=1  $ about 1 uA at tt, always on
 XMDX x    vbn  vss  vss  sg13_lv_nmos w=3.5u   l=11u  ng=2  $ two sink fingers, 2.5 uA at the working vbn: x 40 to 72 mV
 XMCX vdd  x    vdd  vdd  sg13_lv_pmos w=10u    l=5u   ng=2  $ gate capacitance, 50 um2
 XMIP xb   x    vdd  vdd  sg13_lv_pmos w=0.5u   l=0.5u ng=1  $ inverter, no static current with x low

@@ -78,7 +78,9 @@ widths tapered against the gate tunnelling of the on switches. Two CMOS inverter
 polarities at the block's own rails. A 3 pF cap_cmim on vtap filters the supply ripple above a few hundred kHz.
 
 **Bias generator and buffer.** The bias generator copies the core current from vbp and sinks 2.5 uA out of the
-buffer's ib. The buffer's out is tied to inn at the top level, which is also the pin vref.
+buffer's ib. The buffer's out is tied to inn at the top level, which is also the pin vref. During power-up the
+buffer holds out at vss and its first-stage output at vdd until its folding sinks conduct, so vref rises once,
+behind the ladder's tap.
 
 ## 2. Pins
 
