@@ -196,12 +196,27 @@ Fix: an output hold in the buffer. Node x follows vdd (a weak PMOS and a MOS cap
 fingers of the folding sink, gated by vbn, pull it down. While x is high, an NMOS holds out at vss and a PMOS,
 driven through an inverter, holds o1 at vdd, so M14 is off, o2 comes up and M13 is biased before the output
 is let go. x falls slowly through its gate capacitance, and the buffer then takes vref from 0 to vtap without
-a dip. Two attempts came first, on the schematic buffer with a deck of the startup bench. The output clamp
-alone left a fall of 8.9 mV at ff_hot, 100 C and 5.7 mV at tt, 100 C, as the output overran when released
-with o2 still at ground, and vref led vtap by 31.9 mV at ff_hot, 100 C while x lagged vdd. With the MOS
-capacitor on x added, the schematic met both rows (at most 2.3 mV and 6.9 mV), but the extracted buffer fell
-10.9 mV at ss_cold, 0 C, because o1 had collapsed and o2 sat at ground during the hold. The o1 hold closed
-that. The hold adds about 1 uA of supply current.
+a dip. Two attempts came first, on the schematic buffer in copies of the startup bench's deck. An output
+clamp of 4u/0.5u alone left a fall of 8.9 mV at ff_hot, 100 C and 5.7 mV at tt, 100 C, as the output overran
+when released with o2 still at ground, and vref led vtap by 31.9 mV at ff_hot, 100 C while x lagged vdd. With
+the MOS capacitor on x and the clamp at 16u/0.5u, the schematic met both rows (at most 2.3 mV and 6.9 mV), but
+the extracted buffer fell 10.9 mV at ss_cold, 0 C, because o1 had collapsed and o2 sat at ground during the
+hold. The o1 hold closed that. The hold adds about 1 uA of supply current.
+
+The table below gives the rows before and after the hold, from `signoff sim signoff/daeref.toml startup
+--corner tt,ss_cold,ff_hot --at temp=0,100 --samples 0` on 2026-12-25 (extracted buffer, the other blocks as
+schematics; before at 21:02 UTC on c7eb6e3, after at 21:47 UTC on 04c643a).
+
+| Corner, temperature | Fall before | Fall after | Lead before | Lead after | Start-up time after |
+|---|---|---|---|---|---|
+| tt, 0 C | 168.7 mV | 0.00 mV | 6.25 mV | 0.06 mV | 11.64 us |
+| tt, 100 C | 144.4 mV | 0.00 mV | 69.5 mV | 2.10 mV | 11.04 us |
+| ss_cold, 0 C | 213.5 mV | 0.00 mV | 15.4 mV | 1.77 mV | 13.60 us |
+| ss_cold, 100 C | 148.4 mV | 0.00 mV | 15.9 mV | 1.10 mV | 13.00 us |
+| ff_hot, 0 C | 139.2 mV | 0.08 mV | 7.20 mV | 2.02 mV | 9.54 us |
+| ff_hot, 100 C | 79.8 mV | 0.98 mV | 90.5 mV | 4.54 mV | 8.93 us |
+
+The fall of 0.98 mV at ff_hot, 100 C is the settling after the output's 0.25% overshoot.
 
 ## 4. Buffer layout (layout/daeref_buffer.py)
 
