@@ -71,7 +71,7 @@ XMPU o1   o1   d5   vdd  sg13_lv_pmos w=4u     l=1u   ng=1  $ diode from d5; at 
 * Output hold during power-up
 * ------------------------------------------------------------
 * Until vbn is up the folding sinks carry nothing, so the tail current lifts f2 and Cm lifts the floating
-* output with it. When the sinks come on, f2 falls and drags vref down (199 to 43 mV at tt, 0 C). x stays at
+* output with it. When the sinks come on, f2 falls and drags vref down (198 to 33 mV at tt, 0 C). x stays at
 * vdd until two sink fingers conduct. Meanwhile XMCL holds out at vss and XMHO holds o1 at vdd, so M14 is off,
 * o2 comes up and M13 is biased when the output is let go. XMCX ties x to vdd during the ramp, where XMPX
 * alone is too weak, and slows its fall.
