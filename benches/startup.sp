@@ -2,7 +2,9 @@ Daeref startup: supply ramp 0 -> vdd in 10 us; time from the ramp's start to vre
 * ============================================================
 * startup.sp  start-up from a 10 us supply ramp
 * ============================================================
-* The run lasts 60 us, three times the 20 us limit. The final value is the mean of its last 5 us.
+* The run lasts 60 us, three times the 20 us limit. The final value is the mean of its last 5 us. Steps are
+* held to 20 ns: against 10 ns steps the nominal runs at the three corners, 0 and 100 C read the start-up time
+* within 2 ns and the lead within 0.15 mV, in about half the time.
 .include netlist/daeref.spice
 
 * supply, ramp 0 to vdd in 10 us
@@ -17,7 +19,7 @@ Cload vref 0    10p
 
 .control
 save v(vref) v(xdut.va) v(xdut.vtop) v(xdut.vtap)
-tran 10n 60u
+tran 10n 60u 0 20n
 write startup.raw v(vref) v(xdut.va) v(xdut.vtop) v(xdut.vtap)
 .endc
 .end
