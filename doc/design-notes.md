@@ -432,6 +432,15 @@ core, start-up and bias nodes taken from the nearest working code's solution. Th
 that solution is the same at every code. Code 30 of sample 9 then solves to vref 422.93 mV, the transient's
 value. The bench prints seed_code and codes_seeded.
 
+**The trim bench's search transient stopped early and the sample gave no figure.**
+Symptom: in the CI run of 2026-12-25 21:04 UTC ss_cold sample 3 ended with "the transient ended at 55.53 us,
+before hold 2 ended", so vref_trimmed and trim_code_inside had 29 of 30 values.
+Cause: ngspice stopped the search transient with "timestep too small" at Q2 (its thermal node at NaN), wrote
+what it had and exited 0, so the bench took the short table as a finished transient.
+Fix: a search transient that ends before its last hold goes to the DC search, as one that ngspice fails does.
+`signoff sim signoff/daeref.toml trim --corner ss_cold --samples 3` then gave sample 3 a figure (DC search,
+5 codes solved, code 11, 0.062%).
+
 **The step bench ran 20 minutes at ff_hot on the extracted buffer.**
 Symptom: in the same CI run the step bench took 1160 s at ff_hot against under a minute at tt, and 32 s at
 ff_hot on the schematic buffer.
@@ -504,6 +513,15 @@ Cause: the forced-current start-up lets go abruptly (the diode and the resistor 
 source forces vbp.
 Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree within 0.0001 uA. The bench
 takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
+
+**startcross took 67 CPU-minutes of a 170 CPU-minute CI run.**
+Symptom: in the clean-clone CI run of 2026-12-25 21:04 UTC (commit 898bd81's parent, 6 cores) the 30
+startcross runs took about 2.2 minutes each, and the whole CI 170 CPU-minutes against the 110 it aims at.
+Cause: the 16.6 ms ramp at steps of at most 2 us (above), with ngspice's default sparse solver.
+Fix: the deck selects KLU and steps of at most 10 us. In copies of tt sample 1's run at 0 C (and the same deck
+at ss_cold, 0 C and ff_hot, 100 C) the nominal 2 us run took 120 s (tt) and 224 s (ss_cold); KLU alone 91 and
+97 s; KLU with 10 us steps 23, 29 and 27 s (ff_hot), and release_margin_ua moved by at most 0.0002 uA (tt
+0.26686 to 0.26700, ss_cold 0.14703 to 0.14714, ff_hot 0.85194 to 0.85198 uA).
 
 **The 3 sigma bound on the OTA's offset was one device's sigma, not the pair's.**
 Symptom: the bench took 3 x 0.376 mV (1.13 mV) as the OTA's input offset bound when it judged where V_A - V_B
