@@ -365,18 +365,18 @@ unchanged, so gm/ID, V_SG and the headroom hold, and the flicker density falls b
 not move, so the total falls only 11%. It is not in the macro: the trim bench's DC sweeps did not finish at
 1.32 V in several mismatch samples with it (section 5), and no full run has passed on it.
 
-Attempt 1 cost the core loop some phase margin: 60.3, 59.0 and 64.8 degrees at tt, ss_cold and ff_hot in its
-first full run (signoff run in a separate working tree, 2026-12-25 09:40 UTC, stopped before the faults), against
-66.1 and 64.7 at tt and ss_cold before. The mirror units' gate capacitance on vo is four times larger, which moves
-the dominant pole down and the loads' pole at d1 nearer the crossover. The row (at least 50) keeps 9 degrees. The
-same run gave a trimmed error of at most 0.588% in 29 of 30 trim runs (ss_cold sample 3 hung; 0.636% before), a release margin of at
-least 0.184 uA (0.151 before) and start-up with samples at most 13.70 us.
+Attempt 1 cost the core loop some phase margin: 60.3, 59.0 and 64.8 degrees at tt, ss_cold and ff_hot in its first
+full run (signoff run in a separate working tree, 2026-12-25 09:40 UTC, stopped before the faults), against 66.1
+and 64.7 at tt and ss_cold before. The mirror units' gate capacitance on vo is four times larger, which moves the
+dominant pole down and the loads' pole at d1 nearer the crossover. The row (at least 50) keeps 9 degrees. The same
+run gave a trimmed error of at most 0.588% in 29 of 30 trim runs (ss_cold sample 3 hung; 0.636% before), a release
+margin of at least 0.184 uA (0.151 before) and start-up with samples at most 13.70 us.
 
-Attempt 2 was worked out and not simulated. The floor of about 0.35 uV/rtHz at vtap is the units' channel
-noise: a unit at gm/ID 12 and 1.88 uA gives about 0.5 pA/rtHz, 0.1 uV/rtHz through the tap's 212 kohm, and
-the loop adds the branch units' difference. The least white noise a current I can carry across a drop V is
-4kT I/V (a resistor), only 1.3 times less in amplitude than the unit's at the 0.22 V of V_SD that the 1.14 V supply leaves above the
-branches. Degeneration or a lower gm/ID needs headroom the core does not have.
+Attempt 2 was worked out and not simulated. The floor of about 0.35 uV/rtHz at vtap is the units' channel noise: a
+unit at gm/ID 12 and 1.88 uA gives about 0.5 pA/rtHz, 0.1 uV/rtHz through the tap's 212 kohm, and the loop adds the
+branch units' difference. The least white noise a current I can carry across a drop V is 4kT I/V (a resistor), only
+1.3 times less in amplitude than the unit's at the 0.22 V of V_SD that the 1.14 V supply leaves above the branches.
+Degeneration or a lower gm/ID needs headroom the core does not have.
 
 Attempt 3 puts ten rhigh units (w=0.5u l=340u, 10 Mohm) between the tree and vtap, with the 3 pF on vtap
 (corner about 5.3 kHz), and an NMOS bypass across them closed by a new start-up output held about 13 us past
@@ -433,8 +433,8 @@ that solution is the same at every code. Code 30 of sample 9 then solves to vref
 value. The bench prints seed_code and codes_seeded.
 
 **The trim bench's search transient stopped early and the sample gave no figure.**
-Symptom: in the CI run of 2026-12-25 21:04 UTC ss_cold sample 3 ended with "the transient ended at 55.53 us,
-before hold 2 ended", so vref_trimmed and trim_code_inside had 29 of 30 values.
+Symptom: in the CI run of 2026-12-25 21:21 UTC (commit 2fede0d) ss_cold sample 3 ended with "the transient ended at
+55.53 us, before hold 2 ended", so vref_trimmed and trim_code_inside had 29 of 30 values.
 Cause: ngspice stopped the search transient with "timestep too small" at Q2 (its thermal node at NaN), wrote
 what it had and exited 0, so the bench took the short table as a finished transient.
 Fix: a search transient that ends before its last hold goes to the DC search, as one that ngspice fails does.
@@ -515,7 +515,7 @@ Fix: the largest step is 2 us. Where 5 us and 2 us both ran, the figures agree w
 takes about 2.5 times as long. A softer release (slower switch gates) was not tried.
 
 **startcross took 67 CPU-minutes of a 170 CPU-minute CI run.**
-Symptom: in the clean-clone CI run of 2026-12-25 21:04 UTC (commit 898bd81's parent, 6 cores) the 30
+Symptom: in the clean-clone CI run of 2026-12-25 21:21 UTC (commit 2fede0d, 6 cores) the 30
 startcross runs took about 2.2 minutes each, and the whole CI 170 CPU-minutes against the 110 it aims at.
 Cause: the 16.6 ms ramp at steps of at most 2 us (above), with ngspice's default sparse solver.
 Fix: the deck selects KLU and steps of at most 10 us. In copies of tt sample 1's run at 0 C (and the same deck
