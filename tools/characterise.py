@@ -14,12 +14,14 @@ import importlib.util
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC  = ROOT / "doc/datasheet.md"
+WRAP = 110
 
 _spec = importlib.util.spec_from_file_location("crossings", ROOT / "tools/crossings.py")
 crossings = importlib.util.module_from_spec(_spec)
@@ -163,9 +165,9 @@ def main() -> int:
     config.write_text(config_text(listed))
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results = run_all(out, [(name, c) for name, _, _ in listed for c in CORNERS], config, a.j)
-    body = (f"Written by `make {a.part}` on {started} from commit {crossings.commit()}: the schematic start-up, "
-            "core, bias and ladder with the buffer extracted from its layout, one nominal sample a run.\n\n"
-            + section(results))
+    head = (f"Written by `make {a.part}` on {started} from commit {crossings.commit()}: the schematic start-up, "
+            "core, bias and ladder with the buffer extracted from its layout, one nominal sample a run.")
+    body = "\n".join(textwrap.wrap(head, width=WRAP, break_on_hyphens=False)) + "\n\n" + section(results)
     DOC.write_text(fill(DOC.read_text(), a.part, body))
     failed = [job for job, (figs, err) in results.items() if err]
     for job, (figs, err) in results.items():

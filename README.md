@@ -103,17 +103,19 @@ each title (generated files).
     make layout     # the drawn buffer's GDS, build/gds/daeref_buffer.gds
     make crossings  # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
 
-The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, Magic, Netgen,
-KLayout and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's
-PCells. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
-listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs
-`make test`, builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints
-`signoff/pending`. On this machine `.ci/run` took 56 min 27 s on a clean clone with an empty HOME (2026-12-25 15:35 UTC, commit 009aeba), above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and sweeping 0 to 100 C at three supplies.
+The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, Magic, Netgen, KLayout
+and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's PCells.
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is listed in
+`signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs `make test`,
+builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On this
+machine `.ci/run` took 56 min 27 s on a clean clone with an empty HOME (2026-12-25 15:35 UTC, commit 009aeba),
+above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and
+sweeping 0 to 100 C at three supplies.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
-signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's
-figures and the whole macro's .ac and .noise beside them. The core's and the ladder's netlists are written by `tools/gen_core.py` and
-`tools/gen_trim.py` (generated files: edit the generator).
+signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's figures
+and the whole macro's .ac and .noise beside them. The core's and the ladder's netlists are written by
+`tools/gen_core.py` and `tools/gen_trim.py` (generated files: edit the generator).
 
 ## Layout of the repository
 
