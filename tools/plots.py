@@ -110,9 +110,11 @@ def startup() -> None:
     fig, ax = plt.subplots(figsize=SIZE)
     for d in ("tt_temp_0", "tt_temp_100", "ss_cold_temp_0", "ff_hot_temp_100"):
         p = raw.plot(SPEC / "startup" / d / "startup.raw", "tran")
-        ax.plot(p.scale * 1e6, p["v(vref)"] * 1e3, label=d.replace("_temp_", ", ") + " C")
+        line, = ax.plot(p.scale * 1e6, p["v(vref)"] * 1e3, label=d.replace("_temp_", ", ") + " C")
+        # the ladder's tap, the buffer's input, dashed in the same colour
+        ax.plot(p.scale * 1e6, p["v(xdut.vtap)"] * 1e3, linestyle="--", linewidth=0.8, color=line.get_color())
     ax.set_xlabel("time (us)")
-    ax.set_ylabel("vref (mV)")
+    ax.set_ylabel("vref, vtap dashed (mV)")
     ax.legend(fontsize=8)
     title(ax, "Start-up from a 10 us supply ramp", MACRO)
     finish(fig, "startup.png")
