@@ -30,7 +30,7 @@ DEVICES = {
     "M12": ("pmos", 8.05, 6.0,  2, "o2",   "ib",   "vdd"),
     "M9":  ("pmos", 0.81, 0.5,  1, "d9",   "o1",   "vdd"),
     "M14": ("pmos", 0.81, 0.5, 12, "out",  "o1",   "s14"),
-    "MSW": ("pmos", 4.0,  0.13, 12, "s14", "d5",   "vdd"),
+    "MSW": ("pmos", 4.0,  0.13, 12, "vdd", "d5",   "s14"),   # drawn with s14 as source, on M14's rail
     "MPU": ("pmos", 4.0,  1.0,  1, "o1",   "o1",   "d5"),
     "M7":  ("pmos", 6.0,  6.0,  6, "d5",   "d5",   "vdd"),
     "M8":  ("pmos", 6.0,  6.0,  6, "o1",   "d5",   "vdd"),
@@ -81,14 +81,18 @@ REGIONS = [
         "-M1 M1 M2 M2 M1 M1 M2 -M2",
         "-M2 M2 M1 M1 M2 M2 M1 -M1",
     ]),
+    # mirror load, then MPU, M9 and M14 on o1 and MSW on M14's source rail
     ("load", "ntap1", "vdd", [
-        "-M7 M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7 -M7"
-        " -MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW -MSW -MPU MPU -MPU",
-        "-M9 M9 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 -M14"
-        " -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12 MPX MCX MCX MIP MHO",
+        "-M7 M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7 -M7",
+        "MPU -M9 M9 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 M14 -M14"
+        " MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW",
+    ]),
+    ("bias", "ntap1", "vdd", [
+        "MPX MCX MCX MIP MHO -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12",
     ]),
 ]
-PMOS_REGIONS = {"pair", "load"}
+PMOS_REGIONS = {"pair", "load", "bias"}
+LEFT_REGIONS = 3   # stacked left of the capacitors; the rest go above them
 
 # ------------------------------------------------------------
 # Rules used in placement, um
@@ -109,7 +113,10 @@ CAP_GAP     = 8.00   # between Ca and Cm, where Ra lies
 TRUNK_W     = 0.50
 TRUNK_PITCH = 1.20
 SUPPLIES    = {"vdd", "vss"}
+WIDE        = SUPPLIES | {"s14"}   # s14 carries the whole output current of M14
+LOCAL       = {"s14"}              # one rail within its row, no trunk
 QUIET       = {"vdd", "vss", "ib", "tail", "vcas", "vbn"}   # placed between signal wires
+EXPOSED     = ["o1", "o2", "f2"]   # first among the signal trunks, so each has quiet neighbours
 PORTS       = ["inp", "inn", "out", "vdd", "vss", "ib"]
 
 LAYERS = {
@@ -212,15 +219,17 @@ class Block:
             (x1, y1), (x2, y2) = cell.bounding_box()
             self.footprint += (x2 - x1) * (y2 - y1)
 
-    def via(self, x, y, bottom: str, top: str):
-        cell = self.pcells.get("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1,
-                               vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    def via(self, x, y, bottom: str, top: str, columns=2, rows=1):
+        """A via stack, two cuts side by side unless told otherwise."""
+        cell = self.pcells.get("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
+                               vt1_columns=columns, vt1_rows=rows, vt2_columns=1, vt2_rows=1)
         self.place(cell, x, y, device=False)
 
         # the stack's own landing pads on the metals in between are under the minimum area
         i, j = METALS.index(bottom) if bottom in METALS else -1, METALS.index(top)
+        dx, dy = 0.25 + 0.1 * (columns - 1), 0.25 + 0.1 * (rows - 1)
         for layer in METALS[i + 1:j]:
-            self.rect(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            self.rect(layer, x - dx, y - dy, x + dx, y + dy)
 
     def reach(self, net: str, x, y, layer="Metal2"):
         self.points.setdefault(net, []).append((snap(x), snap(y), layer))
@@ -233,7 +242,7 @@ def mos_finger(block: Block, kind: str, w: float, l: float, x0: float, y0: float
     xg = x0 - GATE_PAD_DX
     yg = y0 + 0.34 + min(l, 0.5) / 2
     block.rect("GatPoly", xg - 0.15, y0 + 0.34, x0 - 0.1, y0 + 0.34 + min(l, 0.5))
-    block.via(xg, yg, "GatPoly", "Metal1")
+    block.via(xg, yg, "GatPoly", "Metal1", columns=1)
     return {"a": (x0 + w / 2, y0 + 0.15), "b": (x0 + w / 2, y0 + l + 0.53), "g": (xg, yg)}
 
 
@@ -288,16 +297,16 @@ def rail_stack(nets, y_start):
     """Rail centres upwards from y_start (the first rail's lower edge)."""
     ys, y = {}, y_start
     for net in nets:
-        width = SUPPLY_W if net in SUPPLIES else RAIL_W
+        width = SUPPLY_W if net in WIDE else RAIL_W
         ys[net] = (y + width / 2, width)
         y += width + RAIL_SPACE
     return ys, y - RAIL_SPACE
 
 
 def draw_row(block: Block, fingers, x0, y_base, dummy_net, rails_below, rails_above, counts):
-    """Fingers left to right; returns how far right each rail must run, by (side, net)."""
+    """Fingers left to right; returns where each rail must start and end, by (side, net)."""
     x = x0
-    ends = {}
+    starts, ends = {}, {}
     for name, kind, w, l, drain, gate, source in fingers:
         t = mos_finger(block, kind, w, l, x, y_base)
         if name is None:
@@ -307,7 +316,8 @@ def draw_row(block: Block, fingers, x0, y_base, dummy_net, rails_below, rails_ab
             block.rect("Metal1", xg - STUB_W / 2, rails_below[dummy_net][0], xg + STUB_W / 2, top + 0.08)
             block.rect("Metal1", xg - STUB_W / 2, t["a"][1] - 0.08, x + 0.2, top + 0.08)
             block.via(xg, rails_below[dummy_net][0], "Metal1", "Metal2")
-            ends[("below", dummy_net)] = xg
+            ends[("below", dummy_net)] = max(ends.get(("below", dummy_net), xg), xg)
+            starts[("below", dummy_net)] = min(starts.get(("below", dummy_net), xg), xg)
         else:
             counts[name] = counts.get(name, 0) + 1
             for key, net, side in (("a", source, "below"), ("g", gate, "below"), ("b", drain, "above")):
@@ -316,8 +326,9 @@ def draw_row(block: Block, fingers, x0, y_base, dummy_net, rails_below, rails_ab
                 stub(block, px, py, ry)
                 block.via(px, ry, "Metal1", "Metal2")
                 ends[(side, net)] = max(ends.get((side, net), px), px)
+                starts[(side, net)] = min(starts.get((side, net), px), px)
         x += w + FINGER_GAP
-    return ends
+    return starts, ends
 
 
 def draw_region(block: Block, region, x_left, y_bottom):
@@ -337,10 +348,14 @@ def draw_region(block: Block, region, x_left, y_bottom):
         y_base = y + ROW_CLEAR
         height = max(f[3] for f in fingers) + 0.68
         ys_above, y = rail_stack(above, y_base + height + ROW_CLEAR - RAIL_W / 2)
-        ends = draw_row(block, fingers, x_dev, y_base, tie_net, ys_below, ys_above, counts)
+        starts, ends = draw_row(block, fingers, x_dev, y_base, tie_net, ys_below, ys_above, counts)
         for side, ys in (("below", ys_below), ("above", ys_above)):
             for net, (ry, width) in ys.items():
-                rails_all.append((net, snap(ry), width, ends[(side, net)] + 0.3))
+                x1, x2 = starts[(side, net)] - 0.4, ends[(side, net)] + 0.4
+                if net in LOCAL:
+                    block.rect("Metal2", x1, ry - width / 2, x2, ry + width / 2)
+                else:
+                    rails_all.append((net, snap(ry), width, x2))
         y += TIE_CLEAR
         rungs.append(y)
         y += TIE_W + TIE_CLEAR
@@ -353,7 +368,7 @@ def draw_region(block: Block, region, x_left, y_bottom):
         for xs in (x_left, x_right):
             tie_strip(block, tie, xs, y1 + TIE_W + TIE_BREAK, xs + TIE_W, y2 - TIE_BREAK)
             block.rect("Metal1", xs + 0.1, y1 + 0.5, xs + TIE_W - 0.1, y2 + 0.5)
-    block.via(x_left + TIE_W / 2, y_bottom + TIE_W / 2, "Metal1", "Metal2")
+    block.via(x_left + TIE_W / 2, y_bottom + TIE_W / 2, "Metal1", "Metal2", rows=2)
     block.reach(tie_net, x_left + TIE_W / 2, y_bottom + TIE_W / 2)
     if name in PMOS_REGIONS:
         block.rect("NWell", x_left - 0.24, y_bottom - 0.24, x_right + TIE_W + 0.24, y_top + 0.24)
@@ -377,8 +392,8 @@ def draw_cap(block: Block, w, l, top_net, bottom_net, x, y, tab_y_top, tab_y_bot
     # top plate: TopMetal1 tab past the bottom plate
     if top_net is not None:
         block.rect("TopMetal1", x - 5.5, tab_y_top - 1.0, x + 2.0, tab_y_top + 1.0)
-        block.via(x - 4.5, tab_y_top, "Metal4", "TopMetal1")
-        block.reach(top_net, x - 4.5, tab_y_top, "Metal4")
+        block.via(x - 4.3, tab_y_top, "Metal4", "TopMetal1")
+        block.reach(top_net, x - 4.3, tab_y_top, "Metal4")
 
 
 def draw_ra(block: Block, x, y, y_plate):
@@ -387,11 +402,11 @@ def draw_ra(block: Block, x, y, y_plate):
     block.place(block.pcells.get("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), x + l, y, rotate=True)
     block.rect("EXTBlock", x - 0.61, y - 0.2, x + l + 0.61, y + w + 0.2)
     yc = y + w / 2
-    block.via(x - 0.28, yc, "Metal1", "Metal4")
+    block.via(x - 0.28, yc, "Metal1", "Metal4", columns=1, rows=2)
     block.reach(left, x - 0.28, yc, "Metal4")
-    block.via(x + l + 0.28, yc, "Metal1", "Metal3")
-    block.rect("Metal3", x + l, yc - 0.3, x + l + 2.8, yc + 0.3)
-    block.via(x + l + 2.5, yc, "Metal3", "TopMetal1")
+    block.via(x + l + 0.28, yc, "Metal1", "Metal3", columns=1, rows=2)
+    block.rect("Metal3", x + l, yc - 0.4, x + l + 2.8, yc + 0.4)
+    block.via(x + l + 2.5, yc, "Metal3", "TopMetal1", columns=1, rows=2)
     block.rect("TopMetal1", x + l + 1.6, y_plate - 2.0, x + l + 3.4, yc)
 
 
@@ -417,7 +432,7 @@ def draw_rb(block: Block, x, y):
             block.rect("Metal1", x1 - 0.15, y1, x2 + 0.15, y2)
         else:
             ex, ey = where[0]
-            block.via(ex, ey, "Metal1", "Metal2")
+            block.via(ex, ey, "Metal1", "Metal2", columns=1, rows=2)
             block.reach(net, ex, ey)
     return y + pitch * len(RB_SEGMENTS)
 
@@ -427,7 +442,8 @@ def draw_rb(block: Block, x, y):
 # ------------------------------------------------------------
 def wire(block: Block, x_channel):
     nets = [n for n in block.points if not n.startswith("_")]
-    order = interleave(sorted(nets, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n)))
+    order = interleave(sorted(nets, key=lambda n: (n not in EXPOSED, n not in PORTS,
+                                                  PORTS.index(n) if n in PORTS else 0, n)))
     columns = {net: x_channel + i * TRUNK_PITCH for i, net in enumerate(n for n in order if n in nets)}
     rails = {}
     for net, ry, width, x_end in block.points.get("_rails", []):
@@ -439,10 +455,10 @@ def wire(block: Block, x_channel):
             ys.append(y)
             if layer == "Metal2":
                 width, x_end = rails.get((net, y), (RAIL_W, x))
-                block.rect("Metal2", min(xc, x) - 0.3, y - width / 2, max(x_end, x + 0.3, xc + 0.3), y + width / 2)
-                block.via(xc, y, "Metal2", "Metal3")
+                block.rect("Metal2", min(xc, x) - 0.4, y - width / 2, max(x_end, x + 0.4, xc + 0.4), y + width / 2)
+                block.via(xc, y, "Metal2", "Metal3", rows=2 if width >= SUPPLY_W else 1)
             else:
-                block.rect("Metal4", min(xc, x) - 0.3, y - 0.25, max(xc, x) + 0.3, y + 0.25)
+                block.rect("Metal4", min(xc, x) - 0.4, y - 0.25, max(xc, x) + 0.4, y + 0.25)
                 block.via(xc, y, "Metal3", "Metal4")
         block.rect("Metal3", xc - TRUNK_W / 2, min(ys) - 0.3, xc + TRUNK_W / 2, max(ys) + 0.3)
         if net in PORTS:
@@ -459,23 +475,24 @@ def build(out: Path) -> gdstk.Library:
     top = library.new_cell("daeref_buffer")
     with tempfile.TemporaryDirectory() as folder:
         block = Block(PCells(library, Path(folder)), top)
-        trunks = {n for d in DEVICES.values() for n in d[4:]} | {RB_SEGMENTS[0][2], RB_SEGMENTS[-1][3], RA_SEGMENT[2]}
+        trunks = {n for d in DEVICES.values() for n in d[4:]} - LOCAL
+        trunks |= {RB_SEGMENTS[0][2], RB_SEGMENTS[-1][3], RA_SEGMENT[2]}
         trunks |= {n for name, (_, _, top_net, bottom_net) in CAPS.items() for n in (top_net, bottom_net) if name != "CA"}
         trunks.add(CAPS["CA"][3])
         x_channel = 1.0
         x_left = x_channel + len(trunks) * TRUNK_PITCH + 0.5
 
-        # Rb along the bottom, under the channel; the nmos and pair regions above it
+        # Rb along the bottom, under the channel; the nmos, pair and load regions above it
         y = draw_rb(block, x_channel + 0.5, 1.0) + REGION_GAP
         counts, boxes = {}, {}
-        for region in REGIONS[:2]:
+        for region in REGIONS[:LEFT_REGIONS]:
             c, box = draw_region(block, region, x_left, y)
             counts.update(c)
             boxes[region[0]] = box
             y = box[3] + REGION_GAP
 
         # caps in columns right of them; Ra in the gap above Ca, whose top plate it alone reaches
-        x_caps = max(boxes["nmos"][2], boxes["pair"][2]) + 3.0
+        x_caps = max(box[2] for box in boxes.values()) + 3.0
         y_caps = 0.0
         for column in CAP_COLUMNS:
             y_cap = 1.6
@@ -491,11 +508,13 @@ def build(out: Path) -> gdstk.Library:
             y_caps = max(y_caps, y_cap)
             x_caps += max(CAPS[name][0] for name in column) + 7.0
 
-        # sources and loads above all
+        # bias sources and the hold above all
         y = max(y, y_caps + REGION_GAP)
-        c, box = draw_region(block, REGIONS[2], x_left, y)
-        counts.update(c)
-        boxes[REGIONS[2][0]] = box
+        for region in REGIONS[LEFT_REGIONS:]:
+            c, box = draw_region(block, region, x_left, y)
+            counts.update(c)
+            boxes[region[0]] = box
+            y = box[3] + REGION_GAP
 
         for name, spec in DEVICES.items():
             if counts.get(name, 0) != spec[3]:
