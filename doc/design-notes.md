@@ -264,6 +264,61 @@ deg once the final schematic was drawn.
 Cause: the drawn block has its own wiring, so the estimates are extra capacitors.
 Fix: the estimates left the buffer's schematic when it was drawn.
 
+**o1 carried 138 fF of wiring once the output hold was drawn.**
+Symptom: the coupling capacitors on o1 in the extracted netlist added up to 137.9 fF (52.1 fF to vdd, 18.7 fF to
+s14, 18.1 fF to d5, 15.0 fF to xb, 8.7 fF to o2). The buffer alone had 58.6 deg of phase margin at tt, and the
+block was 227.8 x 196.8 um with a 106 x 54 um gap between the pair and the source rows.
+Cause: MPU sat at the far end of the mirror-load row and MHO at the far end of the source row, so three of
+o1's four rails ran nearly the whole 200 um of the rows. s14 ran from MSW in one row through a trunk to M14 at the other end of
+the next row, on minimum Metal2. The o1, o2 and s14 trunks lay side by side, since there were more signal
+trunks than quiet ones to put between them.
+Fix: the mirror load and a row of MPU, M9, M14 and MSW now form one region left of the capacitors, in the gap.
+MSW is drawn with s14 as its source beside M14, so one 1 um Metal2 rail of 88 um joins the two and s14 has no
+trunk. The
+bias sources and the hold share one row above the capacitors, with MHO at its start. The o1, o2 and f2 trunks
+come first and each lies between quiet ones. Every junction between metal layers has two cuts, and four where a
+supply rail meets its trunk. The mirrors and the input pair keep their finger orders.
+
+The layout figures below come from `make layout`, `signoff extract signoff/daeref_buffer.toml daeref_buffer`
+and `signoff run signoff/daeref_buffer.toml`, which ended SIGNOFF PASS after the change. The o1 figure is the
+sum of the Cw capacitors on o1 in the extracted netlist, and the gain margin comes from `signoff sim
+signoff/daeref_buffer.toml buffer_loop --corner tt`.
+
+| Figure | Before | After | Unit |
+|---|---|---|---|
+| o1 wiring capacitance, extracted | 137.9 | 76.5 | fF |
+| All wiring capacitance (daeref_buffer.wiring_fF) | 1196 | 1022 | fF |
+| Block | 227.8 x 196.8 | 223.5 x 175.6 | um |
+| Block area | 44,838 | 39,238 | um2 |
+| Buffer alone, phase margin, tt / ss_cold / ff_hot | 58.6 / 59.5 / 60.0 | 59.2 / 60.0 / 60.6 | deg |
+| Buffer alone, gain margin, tt | 26.4 | 29.0 | dB |
+
+The macro rows were run with the extracted buffer and the other blocks as schematics, using `signoff sim
+signoff/daeref.toml loop psrr startup step --corner tt` and `signoff sim signoff/daeref.toml startup --corner
+ff_hot --at temp=100`. Every row was met before and after, with the following figures.
+
+| Row | Corner | Before | After | Unit |
+|---|---|---|---|---|
+| buffer_phase_margin | tt | 78.98 | 79.57 | deg |
+| buffer_gain_margin | tt | 15.41 | 16.52 | dB |
+| psrr_1k | tt | 71.69 | 71.69 | dB |
+| psrr_1meg | tt | 31.03 | 31.36 | dB |
+| settling_rise | tt | 591.5 | 588.8 | ns |
+| settling_fall | tt | 422.3 | 422.2 | ns |
+| startup_time (worst of 0 and 100 C) | tt | 11.64 | 11.65 | us |
+| startup_time_mismatch (worst of 5 samples) | tt | 11.60 | 11.60 | us |
+| startup_peak | tt | 0.00 | 0.00 | % |
+| startup_fall | tt | 0.00 | 0.00 | mV |
+| startup_lead | tt | 2.16 | 2.56 | mV |
+| startup_time | ff_hot, 100 C | 8.93 | 8.93 | us |
+| startup_time_mismatch | ff_hot, 100 C | 8.97 | 8.97 | us |
+| startup_peak | ff_hot, 100 C | 0.247 | 0.243 | % |
+| startup_fall | ff_hot, 100 C | 0.98 | 0.97 | mV |
+| startup_lead | ff_hot, 100 C | 4.64 | 4.94 | mV |
+
+The row lines of these runs say "on the schematic", as every row of the models configuration does. The cells
+file of each run folder shows that the buffer was the extracted one.
+
 ## 5. Trim ladder (daeref_trim)
 
 **Gate tunnelling in the on switches shifted vtap by +1.5 mV (+0.42%) at ff, 100 C.**
