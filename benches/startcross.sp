@@ -6,9 +6,9 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 * in false states (an npn13G2 sourcing current, the model's thermal node at NaN) in mismatch samples at
 * ss_cold, 0 C. At 4x the rate i_ambiguous_ua read 0.02 to 0.03 uA low, and at half the rate the figures
 * moved by under 0.003 uA. The release is abrupt, and with ngspice's default solver the nominal run at
-* ss_cold, 0 C stopped with "timestep too small" at 5 us and 10 us steps, so it needed 2 us. With KLU a 10 us
-* step runs through at tt 0 C, ss_cold 0 C and ff_hot 100 C and reads release_margin_ua within 0.0002 uA of
-* the 2 us run, in a fifth of its time or less.
+* ss_cold, 0 C stopped with "timestep too small" at 5 us and 10 us steps, so it needed 2 us. With KLU, 10 us
+* steps still stopped at three crossings at 1.14 V, and 4 us steps ran through there, reading
+* release_margin_ua within 0.00002 uA of a 2 us run in about half its time.
 
 * core and start-up, tie opened, start-up sink through a 0 V meter
 * vo is left on the core's own cap and feeds nothing measured here.
@@ -36,7 +36,7 @@ Cload vref 0     10p
 .option method=gear reltol=1e-4 klu
 
 .control
-tran 20u 16.6m 0 10u
+tran 20u 16.6m 0 4u
 
 * rising ramp on a 20 us grid, from point 70 (1.4 ms)
 linearize i(vmt) i(vmsu) v(va) v(xcore.vb) v(vtop)

@@ -576,7 +576,10 @@ Cause: the 16.6 ms ramp at steps of at most 2 us (above), with ngspice's default
 Fix: the deck selects KLU and steps of at most 10 us. In copies of tt sample 1's run at 0 C (and the same deck
 at ss_cold, 0 C and ff_hot, 100 C) the nominal 2 us run took 120 s (tt) and 224 s (ss_cold); KLU alone 91 and
 97 s; KLU with 10 us steps 23, 29 and 27 s (ff_hot), and release_margin_ua moved by at most 0.0002 uA (tt
-0.26686 to 0.26700, ss_cold 0.14703 to 0.14714, ff_hot 0.85194 to 0.85198 uA).
+0.26686 to 0.26700, ss_cold 0.14703 to 0.14714, ff_hot 0.85194 to 0.85198 uA). The crossings run of 22:43 UTC
+then stopped with "timestep too small" near the release at the three crossings at 1.14 V (ss_cold, ff MOS at
+100 C, and ss MOS with bcs passives), so the steps are held to 4 us with KLU. In copies of those runs 4 us ran
+through in 36 to 41 s (the nominal ss_cold at 1.14 V read 0.216239 uA, against 0.216228 at 2 us in 75 s).
 
 **The 3 sigma bound on the OTA's offset was one device's sigma, not the pair's.**
 Symptom: the bench took 3 x 0.376 mV (1.13 mV) as the OTA's input offset bound when it judged where V_A - V_B
