@@ -106,12 +106,13 @@ def test_result_met_without_values_fails(tmp_path):
 # ------------------------------------------------------------
 def trim_run(folder: Path, curve, log_error: float | None = None) -> Path:
     """A finished trim run whose vref (V) at each supply and temperature is curve(vdd, T)."""
-    for part, temps in (("up", range(27, 101)), ("down", range(27, -1, -1))):
+    for part, temps in (("up", range(30, 101, 5)), ("down", range(25, -1, -5))):
         for vdd in (1.14, 1.2, 1.32):
             rows = [f" {T:.8e}  {curve(vdd, T):.8e}  5.8e-01  4.2e-01" for T in temps]
             head = " temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
             write(folder / f"{part}_{vdd}.txt", head + "\n".join(rows) + "\n")
     write(folder / "command.log", f"code = 17\nvref_code16_mv = 398.0\nstep_min_pct = 0.249\nstep_max_pct = 0.251\n"
+                                  f"vref_trim27_mv = {curve(1.2, 27) * 1e3:.6f}\n"
                                   + (f"vref_error_pct = {log_error}\n" if log_error is not None else ""))
     return folder
 
@@ -128,6 +129,14 @@ def test_split_known_curve(tmp_path):
     assert s.line == pytest.approx(0.1, abs=1e-5)
     assert s.total == pytest.approx(0.4, abs=1e-5)
     assert (s.corner, s.code, s.run) == ("tt", 17, "tt sample 1")
+
+
+def test_split_needs_the_trimmed_point(tmp_path):
+    folder = trim_run(tmp_path / "tt_sample_1", shaped)
+    log = folder / "command.log"
+    log.write_text("".join(x for x in log.read_text().splitlines(keepends=True) if "trim27" not in x))
+    with pytest.raises(datasheet.DatasheetError, match="vref_trim27_mv"):
+        datasheet.trim_split(folder)
 
 
 def test_split_sign_of_drift_does_not_matter(tmp_path):

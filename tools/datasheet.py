@@ -328,7 +328,7 @@ class TrimSplit:
     code: int
     total: float       # largest |error| over the grid at the three supplies, %
     residual: float    # trimmed point against 400 mV, 27 C, 1.2 V, %
-    drift: float       # largest |v(T) - v(27 C)| at 1.2 V, % of 400 mV
+    drift: float       # largest |v(T) - v(27 C)| at 1.2 V over the 5 C grid, % of 400 mV
     line: float        # largest |v(1.14 or 1.32 V) - v(1.2 V)| at one temperature, % of 400 mV
     corner: str = ""
     log: dict = field(default_factory=dict, repr=False)
@@ -339,14 +339,18 @@ def trim_split(folder: Path) -> TrimSplit:
     curves = {vdd: sweep(folder, vdd) for vdd in trim.SUPPLIES}
     nominal = curves[1.2]
     scale = 100 / trim.TARGET_V
+    # the trimmed point at 27 C, 1.2 V is the search's own read; the walks cover the 5 C grid only
+    if "vref_trim27_mv" not in log:
+        raise DatasheetError(f"{folder}/command.log has no vref_trim27_mv")
+    trimmed = log["vref_trim27_mv"] / 1e3
     errors = [e for c in curves.values() for e in measure.error_pct([c[T] for T in trim.GRID], trim.TARGET_V)]
     total = abs(measure.worst_abs(errors))
     if "vref_error_pct" in log and abs(total - log["vref_error_pct"]) > 5e-4:
         raise DatasheetError(f"{folder}: {total:.4f}% from the sweeps, {log['vref_error_pct']}% in its log")
     return TrimSplit(
         run=folder.name.replace("_sample_", " sample "), code=int(log["code"]), total=total,
-        residual=abs(nominal[trim.T_TRIM] - trim.TARGET_V) * scale,
-        drift=max(abs(nominal[T] - nominal[trim.T_TRIM]) for T in trim.GRID) * scale,
+        residual=abs(trimmed - trim.TARGET_V) * scale,
+        drift=max(abs(nominal[T] - trimmed) for T in trim.GRID) * scale,
         line=max(abs(curves[v][T] - nominal[T]) for v in trim.SUPPLIES for T in trim.GRID) * scale,
         corner=folder.name.split("_sample_")[0], log=log)
 
