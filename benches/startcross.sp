@@ -5,10 +5,9 @@ Core start-up crossings: V_A - V_B against core current with the vo-vbp tie open
 * vbp is driven by a slow ramp read as a quasi-static sweep, because a DC sweep from VBP = 0 stalled or settled
 * in false states (an npn13G2 sourcing current, the model's thermal node at NaN) in mismatch samples at
 * ss_cold, 0 C. At 4x the rate i_ambiguous_ua read 0.02 to 0.03 uA low, and at half the rate the figures
-* moved by under 0.003 uA. The release is abrupt, and with ngspice's default solver the nominal run at
-* ss_cold, 0 C stopped with "timestep too small" at 5 us and 10 us steps, so it needed 2 us. With KLU, 10 us
-* steps still stopped at three crossings at 1.14 V, and 4 us steps ran through there, reading
-* release_margin_ua within 0.00002 uA of a 2 us run in about half its time.
+* moved by under 0.003 uA. The step is held to 2 us because the release is abrupt: at 5 us and 10 us the
+* nominal run at ss_cold, 0 C stopped with "timestep too small". KLU with longer steps is faster, but each
+* setting tried stopped at one crossing or another (design notes, section 8).
 
 * core and start-up, tie opened, start-up sink through a 0 V meter
 * vo is left on the core's own cap and feeds nothing measured here.
@@ -33,10 +32,10 @@ xtrim vdd 0 vtopl vtap trim0 trim1 trim2 trim3 trim4 daeref_trim
 xbias vdd 0 vbp ib              daeref_bias
 xbuf  vtap vref vref vdd 0 ib   daeref_buffer
 Cload vref 0     10p
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 .control
-tran 20u 16.6m 0 4u
+tran 20u 16.6m 0 2u
 
 * rising ramp on a 20 us grid, from point 70 (1.4 ms)
 linearize i(vmt) i(vmsu) v(va) v(xcore.vb) v(vtop)

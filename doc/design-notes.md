@@ -578,8 +578,13 @@ at ss_cold, 0 C and ff_hot, 100 C) the nominal 2 us run took 120 s (tt) and 224 
 97 s; KLU with 10 us steps 23, 29 and 27 s (ff_hot), and release_margin_ua moved by at most 0.0002 uA (tt
 0.26686 to 0.26700, ss_cold 0.14703 to 0.14714, ff_hot 0.85194 to 0.85198 uA). The crossings run of 22:43 UTC
 then stopped with "timestep too small" near the release at the three crossings at 1.14 V (ss_cold, ff MOS at
-100 C, and ss MOS with bcs passives), so the steps are held to 4 us with KLU. In copies of those runs 4 us ran
-through in 36 to 41 s (the nominal ss_cold at 1.14 V read 0.216239 uA, against 0.216228 at 2 us in 75 s).
+100 C, and ss MOS with bcs passives). In copies of those runs KLU at 4 us ran through in 36 to 41 s (the
+nominal ss_cold at 1.14 V read 0.216239 uA, against 0.216228 at 2 us in 75 s), but the crossings run of
+22:56 UTC (commit 743ff85) stopped at 4 us at the ff MOS, wcs passives, 1.32 V, 100 C crossing, and in a copy
+of that run KLU at 2 us met a singular matrix at a Q2 base node while KLU at 3 us and the default solver at
+3 us ran through and the default solver at 4 us stopped.
+Fix: none kept. The bench is back on the default solver at 2 us, the one setting that has run through every
+sign-off sample and every crossing, and its CPU time stands (section 11).
 
 **The 3 sigma bound on the OTA's offset was one device's sigma, not the pair's.**
 Symptom: the bench took 3 x 0.376 mV (1.13 mV) as the OTA's input offset bound when it judged where V_A - V_B
