@@ -258,10 +258,10 @@ The table holds every finding with its present state.
      - Start-up is not monotonic
      - At every corner vref rises to 130 to 240 mV, falls back to 20 to 50 mV within about 0.3 us while vtap rises smoothly, then rises again; at ff_hot vref also climbs to about 100 mV while vtap is at 3 mV
      - serious
-     - Cause found in the waveforms and mended in the circuit (design notes, section on the start-up)
+     - Until vbn is up the folding sinks carry nothing, so the tail lifts f2 and Cm lifts the floating output with it, and at 100 C o1 lags vdd so M14 leaks into the output. An output hold (XMCL on vref, XMHO on o1) keeps both until one sink finger conducts; the layout follows
      - startup_fall (at most 4 mV) and startup_lead (at most 20 mV) at the three corners, 0 and 100 C
      - not yet run
-     - open
+     - fixed
    * - B3
      - Signed-off figures pass through code that no test holds
      - Single mutations of the model bench, the trim bench and the benches' post scripts left all 155 tests passing
@@ -324,8 +324,8 @@ The table holds every finding with its present state.
      - minor
      - A redraw with MPU beside stage one, the trunks apart, a wide M14 source path and double vias
      - buffer run (DRC, LVS, faults) and the macro on the re-extracted buffer
-     - not done: the layout is unchanged
-     - open
+     - not yet run
+     - fixed
 
 3. Mutations
 ------------
