@@ -45,7 +45,7 @@ DEVICES = {
     "M11": ("nmos", 5.4,  4.0,  1, "o2",   "d9",   "vss"),
     "M13": ("nmos", 8.6,  3.0,  3, "out",  "o2",   "vss"),
     "MPX": ("pmos", 0.3,  10.0, 1, "x",    "vss",  "vdd"),
-    "MCX": ("pmos", 5.0,  5.0,  2, "vdd",  "x",    "vdd"),
+    "MCX": ("pmos", 5.0,  5.0,  3, "vdd",  "x",    "vdd"),
     "MDX": ("nmos", 1.75, 11.0, 2, "x",    "vbn",  "vss"),
     "MCL": ("nmos", 4.0,  0.5,  4, "out",  "x",    "vss"),
     "MIP": ("pmos", 0.5,  0.5,  1, "xb",   "x",    "vdd"),
@@ -88,7 +88,7 @@ REGIONS = [
         " MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW MSW",
     ]),
     ("bias", "ntap1", "vdd", [
-        "MPX MCX MCX MIP MHO -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12",
+        "MPX MCX MCX MCX MIP MHO -MB MB MB MT MT MT MBC MBC MBC MBC MT MT MT M12 M12 -M12",
     ]),
 ]
 PMOS_REGIONS = {"pair", "load", "bias"}

@@ -74,10 +74,11 @@ XMPU o1   o1   d5   vdd  sg13_lv_pmos w=4u     l=1u   ng=1  $ diode from d5; at 
 * output with it. When the sinks come on, f2 falls and drags vref down (198 to 33 mV at tt, 0 C). x stays at
 * vdd until two sink fingers conduct. Meanwhile XMCL holds out at vss and XMHO holds o1 at vdd, so M14 is off,
 * o2 comes up and M13 is biased when the output is let go. XMCX ties x to vdd during the ramp, where XMPX
-* alone is too weak, and slows its fall.
+* alone is too weak, and slows its fall. Keep XMCX at three fingers or more. With two, x let go at ss with bcs
+* passives, 1.14 V, 0 C while d5 was still falling, so o1 collapsed and vref fell 7.5 mV after overshooting.
 XMPX x    vss  vdd  vdd  sg13_lv_pmos w=0.3u   l=10u  ng=1  $ about 1 uA at tt, always on
 XMDX x    vbn  vss  vss  sg13_lv_nmos w=3.5u   l=11u  ng=2  $ two sink fingers, 2.5 uA at the working vbn: x 40 to 72 mV
-XMCX vdd  x    vdd  vdd  sg13_lv_pmos w=10u    l=5u   ng=2  $ gate capacitance, 50 um2
+XMCX vdd  x    vdd  vdd  sg13_lv_pmos w=15u    l=5u   ng=3  $ gate capacitance, 75 um2
 XMIP xb   x    vdd  vdd  sg13_lv_pmos w=0.5u   l=0.5u ng=1  $ inverter, no static current with x low
 XMIN xb   x    vss  vss  sg13_lv_nmos w=0.5u   l=0.5u ng=1
 XMCL out  x    vss  vss  sg13_lv_nmos w=16u    l=0.5u ng=4  $ sinks M14's leakage at ff, 100 C with x near 0.3 V
