@@ -218,6 +218,48 @@ schematics; before at 21:02 UTC on c7eb6e3, after at 21:47 UTC on 04c643a).
 
 The fall of 0.98 mV at ff_hot, 100 C is the settling after the output's 0.25% overshoot.
 
+**At ss with bcs passives, 1.14 V, 0 C the hold let go too early and vref fell 7.5 mV.**
+Symptom: in the startup bench at that crossing vref fell 7.47 mV after passing 10% of final (row: at most 4)
+and led vtap by 9.79 mV. The hold let go at 10.8 us with vtap at 313 mV, vref slewed about 350 mV in 0.15 us,
+overshot vtap and fell back (`signoff sim crossings/daeref_crossings.toml startup --corner ss_bcs --at
+vdd=1.14 --at temp=0 --samples 0 -j 1`, extracted buffer, 22:57 UTC on 743ff85).
+Cause: x follows vbn, but d5 trails vbn because it carries the mirror load's gates. At this crossing x let go
+at 10.82 us with d5 still at 831 mV (530 mV in operation), so MSW was half closed and M8 was not yet carrying
+its current. Stage one then pulled o1 from 1.12 V to 130 mV within 0.07 us, o2 fell from 364 to 29 mV through
+M9, M10 and M11, and M13 was off while M14 drove the load. vref ran 9.8 mV past vtap and fell back until o2 had
+climbed again at Ib/Ca. These internal figures come from a copy of the crossing's deck, with the extracted
+buffer and more nodes saved.
+Fix: XMCX at three fingers (15u/5u) in place of two, in the schematic and the layout. The larger gate
+capacitance slows x, so the hold lets go at 10.89 us with d5 at 706 mV, and o1 no longer collapses. The
+layout's area stays at 39238 um2 and `signoff run signoff/daeref_buffer.toml` ends SIGNOFF PASS.
+Other sizes were tried in copies of the crossing's deck with the extracted buffer edited. An earlier
+release made it worse: XMCX at one finger gave 10.3 mV of fall, XMDX at four fingers 41.7 mV, and an
+inverter that flips at a higher x (XMIP at 2u) 11.3 mV. XMCX at four fingers gave 1.45 mV. XMDX at one
+finger let go at 11.35 us with d5 at 569 mV and gave 0.00 mV of fall there. With that size drawn, x never
+fell in the startup bench at ff_hot, 0 C, because XMPX outran the one sink finger, and vref stayed at 0 V.
+
+The table below gives the start-up rows before and after the fix, all on the extracted buffer with the other
+blocks as schematics. The sign-off points come from `signoff sim signoff/daeref.toml startup --corner
+tt,ss_cold,ff_hot --at temp=0,100 --samples 0 -j 4` (before at 23:10 UTC on 743ff85, after at 23:04 UTC on
+c9b38c7), and the two crossings from `signoff sim crossings/daeref_crossings.toml startup --corner ss_bcs
+--at vdd=1.14 --at temp=0` and `--corner ff_wcs`, each with `--samples 0`.
+
+| Corner, temperature | Fall before | Fall after | Lead before | Lead after | Start-up time after |
+|---|---|---|---|---|---|
+| tt, 0 C | 0.00 mV | 0.00 mV | 1.40 mV | 0.04 mV | 11.60 us |
+| tt, 100 C | 0.00 mV | 0.00 mV | 2.56 mV | 1.65 mV | 11.02 us |
+| ss_cold, 0 C | 0.08 mV | 0.00 mV | 1.81 mV | 0.89 mV | 13.58 us |
+| ss_cold, 100 C | 0.00 mV | 0.00 mV | 0.76 mV | 0.68 mV | 12.98 us |
+| ff_hot, 0 C | 0.07 mV | 0.09 mV | 3.77 mV | 1.65 mV | 9.51 us |
+| ff_hot, 100 C | 0.97 mV | 1.01 mV | 4.94 mV | 4.11 mV | 8.91 us |
+| ss_bcs, 1.14 V, 0 C | 7.47 mV | 0.87 mV | 9.79 mV | 4.70 mV | 12.68 us |
+| ff_wcs | 0.01 mV | 0.01 mV | 3.16 mV | 1.88 mV | 9.83 us |
+
+At tt the working state did not move (`signoff sim signoff/daeref.toml loop psrr step idle --corner tt`):
+phase margin 79.6 degrees, gain margin 16.5 dB, settling 588.8 / 422.2 ns, PSRR at 1 kHz 71.69 dB and
+supply current 82.22 uA, before and after. Four mismatch samples at the ss_bcs crossing (`--samples 4`,
+after the fix) gave 0.24 to 1.32 mV of fall and 3.46 to 5.36 mV of lead. The other crossings were not run.
+
 ## 4. Buffer layout (layout/daeref_buffer.py)
 
 These notes come from `make layout`, `signoff extract signoff/daeref_buffer.toml daeref_buffer` and
