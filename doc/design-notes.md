@@ -310,9 +310,9 @@ Fix: the estimates left the buffer's schematic when it was drawn.
 Symptom: the coupling capacitors on o1 in the extracted netlist added up to 137.9 fF (52.1 fF to vdd, 18.7 fF to
 s14, 18.1 fF to d5, 15.0 fF to xb, 8.7 fF to o2). The buffer alone had 58.6 deg of phase margin at tt, and the
 block was 227.8 x 196.8 um with a 106 x 54 um gap between the pair and the source rows.
-Cause: MPU sat at the far end of the mirror-load row and MHO at the far end of the source row, so three of
-o1's four rails ran nearly the whole 200 um of the rows. s14 ran from MSW in one row through a trunk to M14 at the other end of
-the next row, on minimum Metal2. The o1, o2 and s14 trunks lay side by side, since there were more signal
+Cause: MPU sat at the far end of the mirror-load row and MHO at the far end of the source row, so three of o1's
+four rails ran nearly the whole 200 um of the rows. s14 ran from MSW in one row through a trunk to M14 at the other
+end of the next row, on minimum Metal2. The o1, o2 and s14 trunks lay side by side, since there were more signal
 trunks than quiet ones to put between them.
 Fix: the mirror load and a row of MPU, M9, M14 and MSW now form one region left of the capacitors, in the gap.
 MSW is drawn with s14 as its source beside M14, so one 1 um Metal2 rail of 88 um joins the two and s14 has no
