@@ -102,6 +102,8 @@ each title (generated files).
     make check      # the tests, the buffer's GDS, then `signoff run` on each configuration in signoff/
     make layout     # the drawn buffer's GDS, build/gds/daeref_buffer.gds
     make crossings  # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
+    make loadrange  # the loop's margins at 5, 10, 22 and 47 pF at the three corners, into the datasheet
+    make codestep   # a trim code change in operation at the three corners, into the datasheet
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, Magic, Netgen, KLayout
 and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $PYTHON_EXE for the kit's PCells.
