@@ -25,13 +25,15 @@ VS    vsrc 0     {vdd}
 RS    vsrc vs1   10
 LS    vs1  vdd   1n
 
-* rest of the macro as loads, vtop copy (the core current) through a 0 V meter
+* the ladder and the bias generator as the core's loads, vtop copy (the core current) through a 0 V meter
+* The buffer is left out: it loads only vtap and ib, never the core, and its output hold switching near the
+* release stopped two ff_hot, 100 C samples with "timestep too small". 200 kohm takes the bias generator's
+* 2.5 uA at about 0.5 V, so its output stays in saturation as with the buffer's diode-connected input.
 VMT   vtop vtopl 0
 .include benches/inc/trim16.inc
 xtrim vdd 0 vtopl vtap trim0 trim1 trim2 trim3 trim4 daeref_trim
 xbias vdd 0 vbp ib              daeref_bias
-xbuf  vtap vref vref vdd 0 ib   daeref_buffer
-Cload vref 0     10p
+Rib   ib   0     200k
 .option method=gear reltol=1e-4
 
 .control

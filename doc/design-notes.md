@@ -628,6 +628,19 @@ of that run KLU at 2 us met a singular matrix at a Q2 base node while KLU at 3 u
 Fix: none kept. The bench is back on the default solver at 2 us, the one setting that has run through every
 sign-off sample and every crossing, and its CPU time stands (section 11).
 
+**Two startcross samples stopped with "timestep too small" once the buffer had its output hold.**
+Symptom: in the clean-clone CI run of 2026-12-25 23:15 UTC (commit 03286ef) ff_hot, 100 C samples 2 and 4
+stopped near the release at 2 us steps, which had run through every sample before the hold was drawn. In copies
+of the two runs KLU at 2 or 3 us or 1 us steps ran one sample and not the other, and ngspice reported a singular
+matrix at a noise node of a buffer device.
+Cause: the buffer hangs on vtap and ib only, and its output hold switches as the bias generator's current
+rises with the ramp, close to the core's abrupt release.
+Fix: the bench leaves the buffer out and takes the bias generator's output through 200 kohm. Both samples then
+ran at 2 us with the default solver and read release_margin_ua within 0.00002 uA of the runs that finished
+(1.0705 and 0.99741 uA), in half the time. `signoff sim signoff/daeref.toml startcross --corner
+tt,ss_cold,ff_hot --at temp=0,100` (5 samples each) then met every row in all 30 runs: one crossing above the
+release, release margin at least 0.147036 uA (ss_cold, 0 C, sample 1), leakage -0.032 to 0.0017 nA.
+
 **The 3 sigma bound on the OTA's offset was one device's sigma, not the pair's.**
 Symptom: the bench took 3 x 0.376 mV (1.13 mV) as the OTA's input offset bound when it judged where V_A - V_B
 is ambiguous.
