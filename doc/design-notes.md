@@ -631,8 +631,8 @@ sign-off sample and every crossing, and its CPU time stands (section 11).
 **Two startcross samples stopped with "timestep too small" once the buffer had its output hold.**
 Symptom: in the clean-clone CI run of 2026-12-25 23:15 UTC (commit 03286ef) ff_hot, 100 C samples 2 and 4
 stopped near the release at 2 us steps, which had run through every sample before the hold was drawn. In copies
-of the two runs KLU at 2 or 3 us or 1 us steps ran one sample and not the other, and ngspice reported a singular
-matrix at a noise node of a buffer device.
+of the two runs KLU at 2 or 3 us ran one sample and not the other, with a singular matrix reported at a noise
+node of a buffer device, and the default solver at 1 us ran both in about 210 s each.
 Cause: the buffer hangs on vtap and ib only, and its output hold switches as the bias generator's current
 rises with the ramp, close to the core's abrupt release.
 Fix: the bench leaves the buffer out and takes the bias generator's output through 200 kohm. Both samples then
