@@ -15,7 +15,8 @@ Each finding is listed with the case that fails, its severity, the fix taken int
 run or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
 wrongly, and minor where a budget or a report would be wrong with no row at stake.
 
-The last results come from the runs below. In the macro's runs every block is a schematic except the buffer,
+The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which
+preceded the start-up's repair; the later findings cite the final run. In the macro's runs every block is a schematic except the buffer,
 which is simulated from its extracted layout (capacitance only).
 
 .. list-table::
@@ -24,6 +25,14 @@ which is simulated from its extracted layout (capacitance only).
 
    * - Run
      - What it is
+   * - final run
+     - ``signoff run signoff/daeref.toml`` and ``signoff run signoff/daeref_buffer.toml`` by the project's CI script
+       on a clean clone with an empty HOME, of 2026-12-25 23:57 UTC on commit a1613ea (19 min 2 s on 8 cores,
+       116 CPU-minutes); the macro ended SIGNOFF OPEN (trim_code_inside pending), the buffer SIGNOFF PASS
+   * - test run
+     - ``.venv/bin/python -m pytest -q tests`` in the final run: 367 passed, the mutation tests among them
+   * - spread run
+     - ``signoff sim signoff/daeref.toml spread --corner tt --samples 30`` of 2026-12-25 20:57 UTC on commit c7eb6e3
    * - full run
      - ``signoff run signoff/daeref.toml`` by the project's CI script on a clean clone with an empty HOME, of
        2026-12-25 15:35 UTC on commit 009aeba (56 min 27 s for the whole CI script)
@@ -252,7 +261,7 @@ The table holds every finding with its present state.
      - serious
      - The core rebuilt for matching from the model's mismatch budget, with a row on the sigma of the untrimmed output
      - spread bench (30 samples at tt) beside the model bench's mismatch budget at tt; the vref_spread stretch row
-     - spread run: sigma 5.78 mV (1.44%) against a budget of 1.20%; vref_spread unmet (at most 3.2 mV, stretch)
+     - final run: sigma 6.04 mV (1.51%) of 30 samples at tt against a budget of 1.20%; vref_spread unmet (at most 3.2 mV, stretch); ss_cold sample 1 trims to code 0 (trim_code_inside, pending)
      - open
    * - B2
      - Start-up is not monotonic
@@ -260,7 +269,7 @@ The table holds every finding with its present state.
      - serious
      - Until vbn is up the folding sinks carry nothing, so the tail lifts f2 and Cm lifts the floating output with it, and at 100 C o1 lags vdd so M14 leaks into the output. An output hold (XMCL on vref, XMHO on o1) keeps both until one sink finger conducts; the layout follows
      - startup_fall (at most 4 mV) and startup_lead (at most 20 mV) at the three corners, 0 and 100 C
-     - not yet run
+     - final run: startup_fall at most 1.008 mV (ff_hot, 100 C; at most 4) and startup_lead at most 4.108 mV (ff_hot, 100 C; at most 20) over the three corners at 0 and 100 C; startup_time at most 13.585 us, with samples 13.669 us (at most 20); startup_peak at most 0.253% (at most 5)
      - fixed
    * - B3
      - Signed-off figures pass through code that no test holds
@@ -268,7 +277,7 @@ The table holds every finding with its present state.
      - serious
      - Known-answer tests on hand-written run folders in tests/cases/; one nearest-code pick (measure.nearest_code) for the trim bench and the model, one loop-gain extraction (post.loop_gain) for the macro's and the buffer's loop benches
      - tests/test_mutations.py applies each patch of tests/mutations/ to a copy and runs its test (section 3)
-     - test run: 23 of 23 mutations fail their test
+     - test run: 23 of 23 mutations fail their named test
      - fixed
    * - B4
      - The buffer-alone benches float the input
@@ -276,7 +285,7 @@ The table holds every finding with its present state.
      - minor
      - buffer_noise and the model's buffer deck get the tap's 3 pF cap_cmim and its 20 fF; buffer_loop kept without the cap as the stricter case, said in its deck and the datasheet; the step source at 300 kohm
      - buffer_noise_alone; the model bench's noise; step (settle_rise_ns, settle_fall_ns)
-     - model run: buffer noise 43.2 uVrms in the model at tt
+     - final run: buffer_noise_alone 43.12 uVrms at tt (at most 45); the model's buffer noise 43.14 uVrms at tt; settling 604.2 and 453.8 ns at worst (ss_cold, at most 1000)
      - fixed
    * - B5
      - The datasheet lacks what an integrator needs
@@ -284,24 +293,24 @@ The table holds every finding with its present state.
      - minor
      - Those sections generated from the run folders; the pending row quotes the row's own worst with its run
      - tools/datasheet.py on the full run's folders; tests/test_datasheet.py
-     - not yet run
-     - open
+     - final run: the datasheet's sections written by tools/datasheet.py from the final run's folders; the pending noise row quotes the model's 264.3 uVrms at ff_hot with its run
+     - fixed
    * - M1
      - startcross's 3 sigma bound is built from one device's sigma
      - The OTA pair's offset is the difference of two devices, sqrt(2) times one device's sigma: 1.59 mV, not 1.13
      - minor
      - The bound is sqrt(2) times one device's sigma
      - startcross_release_margin (5 samples, three corners, 0 and 100 C)
-     - not yet run
-     - open
+     - final run: startcross_release_margin at least 0.147 uA (ss_cold, 0 C, sample 1) with one crossing in all 30 runs
+     - fixed
    * - M2
      - The step bench's operating point converged only through ngspice's transient fallback
      - signoff noted the fallback on the step bench
      - minor
      - The macro powers up from a supply ramp, with the tap's source at the worst corner's 300 kohm
      - step (settle_rise_ns, settle_fall_ns) at the three corners
-     - not yet run
-     - open
+     - final run: the step bench at the three corners with no transient operating point; settling at most 604.2 ns
+     - fixed
    * - M3
      - Q1 runs below the kit's stated V_BE range
      - Q1 carries 50 to 70 nA a device at V_BE 0.46 to 0.63 V, below the model card's 0.65 to 0.96 V
@@ -316,15 +325,15 @@ The table holds every finding with its present state.
      - minor
      - A supply_step bench and row, at most 4 mV at the three corners
      - supply_step
-     - not yet run
-     - open
+     - final run: supply_step 3.806 mV at tt, 3.792 at ss_cold and 3.382 at ff_hot (at most 4); 3.5 mV at tt before the output hold
+     - fixed
    * - M5
      - The drawn buffer's wiring
      - o1 carries 100 fF of wiring (MPU at the far end of its row, the o1, o2 and s14 trunks side by side), 13% of the block is empty, M14's source current runs about 200 um of narrow Metal2, every junction is a single via
      - minor
      - A redraw with MPU beside stage one, the trunks apart, a wide M14 source path and double vias
      - buffer run (DRC, LVS, faults) and the macro on the re-extracted buffer
-     - not yet run
+     - final run: the buffer 39,238 um2 (44,838 before the redraw), o1's wiring 76.5 fF (137.9 before, extracted); DRC and LVS clean, both faults caught; buffer-alone phase margin 59.17 deg at tt
      - fixed
 
 3. Mutations

@@ -11,6 +11,7 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -275,6 +276,11 @@ def readme_table(res: list[Result]) -> str:
     return "\n".join(lines)
 
 
+def bullet(text: str, width: int = 115) -> str:
+    """One list item of the datasheet, wrapped to its text width."""
+    return "\n".join(textwrap.wrap(f"- {text}", width=width, subsequent_indent="  ", break_on_hyphens=False))
+
+
 def notes(res: list[Result], extra: dict[str, str] | None = None) -> str:
     extra = extra or {}
     out = []
@@ -282,7 +288,7 @@ def notes(res: list[Result], extra: dict[str, str] | None = None) -> str:
         if r.status.startswith("met"):
             continue
         text = r.text if r.text.endswith(".") else r.text + "."
-        out.append(f"- {r.row.name}: {text}" + (f" {extra[r.row.name]}" if r.row.name in extra else ""))
+        out.append(bullet(f"{r.row.name}: {text}" + (f" {extra[r.row.name]}" if r.row.name in extra else "")))
     return "\n".join(out) if out else "- none"
 
 
@@ -691,8 +697,8 @@ def main(argv: list[str] | None = None) -> int:
     splits, failed = trim_splits(args.macro)
 
     text = DATASHEET.read_text()
-    text = fill(text, "runs", f"- M: {args.run}, `signoff run signoff/daeref.toml`\n"
-                              f"- B: {args.buffer_run or args.run}, `signoff run signoff/daeref_buffer.toml`")
+    text = fill(text, "runs", bullet(f"M: {args.run}, `signoff run signoff/daeref.toml`") + "\n"
+                + bullet(f"B: {args.buffer_run or args.run}, `signoff run signoff/daeref_buffer.toml`"))
     text = fill(text, "corners", corner_table(macro_cfg))
     text = fill(text, "specification rows", datasheet_table([r for r in macro if r.row.locked], "M"))
     text = fill(text, "project rows", datasheet_table([r for r in macro if not r.row.locked

@@ -37,51 +37,59 @@ layout (capacitance only); the model rows come from the Python model (daeref/mod
 same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
-The macro's run below ended SIGNOFF PASS; its one unmet row is the output noise stretch row, which signoff
-notes without failing and signoff/pending lists. In its trim runs (schematic blocks, extracted buffer) ss_cold
-sample 1 chose code 1, one step inside the end of the span (416.0 mV at code 16, +4.0% untrimmed), so the trim
-range has a single step of margin there.
-The drawn buffer's run ended SIGNOFF PASS.
+The macro's run below ended SIGNOFF OPEN: every specification row is met, and the one project row it fails,
+trim_code_inside, is on the pending list. In its trim runs (schematic blocks, extracted buffer) ss_cold sample 1
+reads 416.4 mV at code 16 (+4.1% untrimmed, inside the span) and trims to code 0, the end of the span, with its
+trimmed error still inside the limit. The untrimmed spread (sigma about 1.5%) is wide against the span, as the
+design review found, and the core's rebuild for matching is its fix. The stretch rows on output noise and on the
+untrimmed spread are unmet, which signoff notes without failing and signoff/pending lists. The drawn buffer's run
+ended SIGNOFF PASS.
 
 <!-- begin results -->
-Macro (.ci/run on a clean clone of commit 009aeba, 2026-12-25 15:35 UTC):
+Macro (`.ci/run` on a clean clone of commit a1613ea with an empty HOME, 2026-12-25 23:57 UTC, 8 cores):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | Output at mid trim code, 27 C, 1.2 V, no trim | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | schematic blocks, extracted buffer |
-| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 | 0.6361 | % | ss_cold sample 9 | 0.0559 | 0.6361 | met | schematic blocks, extracted buffer |
-| Buffer input offset, sigma before trim | at most 2 | 0.76608 | mV | tt, sigma of 30 samples | 0.76608 | 0.76608 | met | schematic blocks, extracted buffer |
-| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.341 | dB | ff_hot | 62.341 | 74.757 | met | schematic blocks, extracted buffer |
-| Buffer loop phase margin with 10 pF | at least 50 | 78.524 | deg | ff_hot | 78.524 | 80.499 | met | schematic blocks, extracted buffer |
-| Buffer loop gain margin with 10 pF | at least 6 | 16.003 | dB | ss_cold | 16.003 | 16.148 | met | schematic blocks, extracted buffer |
-| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 513.32 | ns | ff_hot | 444.15 | 513.32 | met | schematic blocks, extracted buffer |
-| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 421.37 | ns | ss_cold | 385.94 | 421.37 | met | schematic blocks, extracted buffer |
-| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 13.671 | us | ss_cold temp=0 | 8.9883 | 13.671 | met | schematic blocks, extracted buffer |
-| Supply current of the macro | at most 100 | 81.135 | uA | tt | 81.135 | 81.135 | met | schematic blocks, extracted buffer |
-| Bandgap core loop phase margin | at least 50 | 64.676 | deg | ss_cold | 64.676 | 70.69 | met | schematic blocks, extracted buffer |
-| Model's PSRR at 1 kHz against the transistors' | at most 3 | 0.021044 | dB | tt | 0.021044 | 0.021044 | met | model |
-| Supply rejection at 1 MHz | at least 25 | 30.738 | dB | ss_cold | 30.738 | 31.544 | met (stretch) | schematic blocks, extracted buffer |
-| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 | 264.36 | uVrms | ff_hot | 234.78 | 264.36 | unmet (stretch) | model |
-| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 | 1 |  | ss_cold sample 1 | 1 | 26 | met | schematic blocks, extracted buffer |
-| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic blocks, extracted buffer |
-| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.15149 | uA | ss_cold temp=0 sample 1 | 0.15149 | 1.3864 | met | schematic blocks, extracted buffer |
-| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.748 | us | ss_cold sample 3 | 13.655 | 13.748 | met | schematic blocks, extracted buffer |
-| Highest output after the supply ramp starts, over its final value | at most 5 | 0.21762 | % | ff_hot temp=100 | 1.4e-08 | 0.21762 | met | schematic blocks, extracted buffer |
-| Start-up's current out of vbp once released, at the core's working point, 0 and 100 C, mismatch | at least -0.5, at most 0.5 | -0.032433 | nA | ss_cold temp=100 sample 2 | -0.032433 | 0.0017215 | met | schematic blocks, extracted buffer |
-| Output noise of the buffer's own devices, 10 Hz to 1 MHz, unity gain, 10 pF, input through 212 kohm | at most 45 | 43.815 | uVrms | tt | 43.815 | 43.815 | met | extracted buffer alone |
+| Output error over 0 to 100 C and 1.14 to 1.32 V after a one-point trim at 27 C and 1.2 V, each mismatch sample | at most 1 | 0.6421 | % | ss_cold sample 9 | 0.0633 | 0.6421 | met | schematic blocks, extracted buffer |
+| Buffer input offset, sigma before trim | at most 2 | 0.71381 | mV | tt, sigma of 30 samples | 0.71381 | 0.71381 | met | schematic blocks, extracted buffer |
+| Supply rejection at 1 kHz, from the macro's supply pin to its output | at least 40 | 62.412 | dB | ff_hot | 62.412 | 74.743 | met | schematic blocks, extracted buffer |
+| Buffer loop phase margin with 10 pF | at least 50 | 78.773 | deg | ff_hot | 78.773 | 80.728 | met | schematic blocks, extracted buffer |
+| Buffer loop gain margin with 10 pF | at least 6 | 16.439 | dB | ss_cold | 16.439 | 16.619 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 300 to 500 mV step at the buffer input | at most 1000 | 604.21 | ns | ss_cold | 583.79 | 604.21 | met | schematic blocks, extracted buffer |
+| Settling to 1% after a 500 to 300 mV step at the buffer input | at most 1000 | 453.76 | ns | ss_cold | 409.08 | 453.76 | met | schematic blocks, extracted buffer |
+| From the start of a 10 us supply ramp to the output within 1% of final | at most 20 | 13.585 | us | ss_cold temp=0 | 8.9083 | 13.585 | met | schematic blocks, extracted buffer |
+| Supply current of the macro | at most 100 | 82.219 | uA | tt | 82.219 | 82.219 | met | schematic blocks, extracted buffer |
+| Bandgap core loop phase margin | at least 50 | 64.674 | deg | ss_cold | 64.674 | 70.685 | met | schematic blocks, extracted buffer |
+| Model's PSRR at 1 kHz against the transistors' | at most 3 | 0.020872 | dB | tt | 0.020872 | 0.020872 | met | model |
+| Supply rejection at 1 MHz | at least 25 | 30.706 | dB | ss_cold | 30.706 | 31.501 | met (stretch) | schematic blocks, extracted buffer |
+| Output noise from 10 Hz to 1 MHz, model estimated from .noise | at most 60 | 264.25 | uVrms | ff_hot | 234.61 | 264.25 | unmet (stretch) | model |
+| Trimmed code of every sample stays inside 1..30, off both ends of the span | at least 1, at most 30 | 0 |  | ss_cold sample 1 | 0 | 27 | unmet, on the pending list | schematic blocks, extracted buffer |
+| V_A - V_B crosses zero once above the start-up's release current, vo-vbp tie open, 0 and 100 C, mismatch | at least 1, at most 1 | 1 |  | tt temp=0 sample 1 | 1 | 1 | met | schematic |
+| The start-up releases above the ambiguous current (where V_A - V_B is under the OTA's +3 sigma offset) | at least 0 | 0.14704 | uA | ss_cold temp=0 sample 1 | 0.14704 | 1.1904 | met | schematic |
+| Start-up time with mismatch samples at the slow, cold, low-supply corner | at most 20 | 13.669 | us | ss_cold sample 3 | 13.563 | 13.669 | met | schematic blocks, extracted buffer |
+| Highest output after the supply ramp starts, over its final value | at most 5 | 0.25261 | % | ff_hot temp=100 | 3.2e-08 | 0.25261 | met | schematic blocks, extracted buffer |
+| Largest fall of the output after it first passes 10% of its final value | at most 4 | 1.0078 | mV | ff_hot temp=100 | 4.8e-07 | 1.0078 | met | schematic blocks, extracted buffer |
+| Largest excess of the output over the ladder's tap from the ramp's start to the end of the run | at most 20 | 4.108 | mV | ff_hot temp=100 | 0.039885 | 4.108 | met | schematic blocks, extracted buffer |
+| Start-up's current out of vbp once released, at the core's working point, 0 and 100 C, mismatch | at least -0.5, at most 0.5 | -0.032431 | nA | ss_cold temp=100 sample 2 | -0.032431 | 0.0017253 | met | schematic |
+| Supply current of the macro at the slow and fast corners | at most 100 | 91.595 | uA | ff_hot | 73.85 | 91.595 | met | schematic blocks, extracted buffer |
+| Largest kick of the settled output at code 16 from 50 mV supply steps up and down, 10 ns edges | at most 4 | 3.8055 | mV | tt | 3.3823 | 3.8055 | met | schematic blocks, extracted buffer |
+| Output noise of the buffer's own devices, 10 Hz to 1 MHz, unity gain, 10 pF, input through 212 kohm | at most 45 | 43.119 | uVrms | tt | 43.119 | 43.119 | met | extracted buffer alone |
 | Model's output at mid trim code, 27 C, 1.2 V, from the block simulations | at least 396, at most 404 | 400.55 | mV | tt | 400.55 | 400.55 | met | model |
-| Model's box-method drift over 0 to 100 C at mid trim code, 1.2 V | at most 0.25 | 0.044215 | % | tt | 0.044215 | 0.044215 | met | model |
+| Model's box-method drift over 0 to 100 C at mid trim code, 1.2 V | at most 0.25 | 0.043959 | % | tt | 0.043959 | 0.043959 | met | model |
+| Model's box-method drift against the transistors' over 0 to 100 C at mid trim code, 1.2 V | at most 0.01 | 0.00058 | % | tt | 0.00058 | 0.00058 | met | model |
+| Untrimmed output at mid trim code from a supply ramp, sigma of 30 mismatch samples | at most 3.2 | 6.0431 | mV | tt, sigma of 30 samples | 6.0431 | 6.0431 | unmet (stretch) | schematic blocks, extracted buffer |
 
-Drawn buffer (.ci/run on a clean clone of commit 009aeba, 2026-12-25 15:35 UTC):
+Drawn buffer (`.ci/run` on a clean clone of commit a1613ea with an empty HOME, 2026-12-25 23:57 UTC, 8 cores):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Drawn buffer alone in unity gain with 10 pF: loop phase margin | at least 50 | 58.972 | deg | tt | 58.972 | 60.392 | met | extracted buffer alone |
-| Largest distance from N+ outside an n-well to the nearest substrate tie (LU.b) | at most 20 | 10.11 | um | tt | 10.11 | 10.11 | met | drawn layout (GDS) |
-| Metal1 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
-| Smallest Metal1 space found beside a wide line | at least 0.22 | 1.9 | um | tt | 1.9 | 1.9 | met | drawn layout (GDS) |
-| Metal2 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | tt | 0 | 0 | met | drawn layout (GDS) |
-| Smallest Metal2 space found beside a wide line | at least 0.24 | 0.62 | um | tt | 0.62 | 0.62 | met | drawn layout (GDS) |
+| Drawn buffer alone in unity gain with 10 pF: loop phase margin | at least 50 | 59.17 | deg | tt | 59.17 | 60.605 | met | extracted buffer alone |
+| Largest distance from N+ outside an n-well to the nearest substrate tie (LU.b) | at most 20 | 10.57 | um | layout | 10.57 | 10.57 | met | drawn layout (GDS) |
+| Metal1 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | layout | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal1 space found beside a wide line | at least 0.22 | 1.54 | um | layout | 1.54 | 1.54 | met | drawn layout (GDS) |
+| Metal2 spaces beside wide lines under the wide-line rule | at most 0 | 0 |  | layout | 0 | 0 | met | drawn layout (GDS) |
+| Smallest Metal2 space found beside a wide line | at least 0.24 | 0.62 | um | layout | 0.62 | 0.62 | met | drawn layout (GDS) |
 <!-- end results -->
 
 ![Trimmed output over temperature](doc/plots/trimmed_vref.png)
@@ -110,9 +118,10 @@ and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $P
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is listed in
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs `make test`,
 builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On this
-machine `.ci/run` took 56 min 27 s on a clean clone with an empty HOME (2026-12-25 15:35 UTC, commit 009aeba),
-above the 30 minutes it aims at: most of it is the 30 trim runs, each reading 32 codes in one transient and
-sweeping 0 to 100 C at three supplies.
+machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME (2026-12-25 23:57 UTC, commit a1613ea)
+took 19 min 2 s of wall time and 116 CPU-minutes (114.8 user and 1.2 system, from `time` around `.ci/run`),
+within the 30 minutes it aims at and above its 110 CPU-minutes (signoff/pending). About a third of the CPU time
+is the 30 trim runs and a third the 30 start-up crossing runs, each a 16.6 ms ramp.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's figures

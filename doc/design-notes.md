@@ -760,3 +760,12 @@ The first crossings run (2026-12-25 03:20 UTC, schematic buffer with MPU at 1u/2
 at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row. The run of 04:59 UTC on commit 7e40693 (extracted
 buffer, MPU at 4u/1u, doc/crossings.md; only the review table was uncommitted) reads 1.29% there and under 1e-6% at the other three crossings, with
 no failure in any bench. That remaining 1.3% comes from the buffer's own start, not from vtap.
+
+**CI takes 116 CPU-minutes against the 110 it aims at.**
+The clean-clone `.ci/run` of 2026-12-25 23:57 UTC (commit a1613ea, 8 cores, empty HOME) took 19 min 2 s and 116
+CPU-minutes, down from 170 in the run of 21:21 UTC on 2fede0d. The 30 trim runs take about 40 of them (a
+148.5 us search transient, then six temperature walks of 5 C points, each from a reset) and the 30 startcross
+runs about 40 (a 16.6 ms ramp at 2 us steps). The offset bench at 200 ns steps, the start-up bench at 20 ns
+steps and startcross without the buffer gave the rest of the saving with the same figures. KLU with longer
+steps on startcross would save about 25 more, but each setting tried stopped at one crossing or another
+(section 8).
