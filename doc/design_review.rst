@@ -10,14 +10,14 @@ Daeref design review record
 
 The plan was reviewed three times by reviewers who took no part in it: before any circuit (findings R1 to R10),
 after the first circuit (R11 to R15) and for the second phase (R16 to R20). The first phase as built was reviewed
-once (B1 to B5 and the minor findings M1 to M5). The cases S1 to S4 were found in the project's own runs.
-Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the
-run or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would fail or pass
-wrongly, and minor where a budget or a report would be wrong with no row at stake.
+once (B1 to B5 and the minor findings M1 to M5). The cases S1 to S6 were found in the project's own runs.
+Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the run
+or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would
+fail or pass wrongly, and minor where a budget or a report would be wrong with no row at stake.
 
-The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which
-preceded the start-up's repair; the later findings cite the final run. In the macro's runs every block is a schematic except the buffer,
-which is simulated from its extracted layout (capacitance only).
+The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which preceded the
+start-up's repair; the later findings cite the final run. In the macro's runs every block is a schematic except the
+buffer, which is simulated from its extracted layout (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,8 @@ which is simulated from its extracted layout (capacitance only).
      - ``signoff run signoff/daeref_buffer.toml`` in the same CI run (drawn buffer: DRC, LVS, extraction,
        its own loop bench at the three corners, layout rule figures, faults)
    * - crossings run
-     - ``make crossings`` (doc/crossings.md), of 2026-12-25 04:59 UTC on commit 7e40693, no failure
+     - ``make crossings`` (doc/crossings.md), of 2026-12-26 00:16 UTC on commit a1613ea, no failure; findings
+       R1 to R15 cite the earlier crossings run of 2026-12-25 04:59 UTC on commit 7e40693, also without failure
    * - first run
      - the CI run of 2026-12-25 00:04 UTC on commit 1be7d0a, the schematic macro before the buffer was drawn
 
@@ -269,7 +270,7 @@ The table holds every finding with its present state.
      - serious
      - Until vbn is up the folding sinks carry nothing, so the tail lifts f2 and Cm lifts the floating output with it, and at 100 C o1 lags vdd so M14 leaks into the output. An output hold (XMCL on vref, XMHO on o1) keeps both until one sink finger conducts; the layout follows
      - startup_fall (at most 4 mV) and startup_lead (at most 20 mV) at the three corners, 0 and 100 C
-     - final run: startup_fall at most 1.008 mV (ff_hot, 100 C; at most 4) and startup_lead at most 4.108 mV (ff_hot, 100 C; at most 20) over the three corners at 0 and 100 C; startup_time at most 13.585 us, with samples 13.669 us (at most 20); startup_peak at most 0.253% (at most 5)
+     - final run: startup_fall at most 1.008 mV (ff_hot, 100 C; at most 4) and startup_lead at most 4.108 mV (ff_hot, 100 C; at most 20) over the three corners at 0 and 100 C; startup_time at most 13.585 us, with samples 13.669 us (at most 20); startup_peak at most 0.253% (at most 5); crossings run: startup_fall at most 0.87 mV and startup_lead at most 4.70 mV (ss MOS, bcs passives, 1.14 V, 0 C)
      - fixed
    * - B3
      - Signed-off figures pass through code that no test holds
@@ -334,6 +335,22 @@ The table holds every finding with its present state.
      - A redraw with MPU beside stage one, the trunks apart, a wide M14 source path and double vias
      - buffer run (DRC, LVS, faults) and the macro on the re-extracted buffer
      - final run: the buffer 39,238 um2 (44,838 before the redraw), o1's wiring 76.5 fF (137.9 before, extracted); DRC and LVS clean, both faults caught; buffer-alone phase margin 59.17 deg at tt
+     - fixed
+   * - S5
+     - The trim bench's search transient stopped early and its sample gave no figure
+     - ss_cold sample 3: ngspice stopped the search transient with "timestep too small" at 55.5 us and exited 0, so the bench read a short table and failed
+     - serious
+     - A search transient that ends before its last hold goes to the DC search, as a failed one does
+     - trim bench; tests/test_trim.py (test_a_transient_stopped_early_goes_to_the_dc_search)
+     - final run: 30 of 30 trim runs gave a figure; vref_trimmed at most 0.642% (at most 1)
+     - fixed
+   * - S6
+     - Two startcross samples stopped once the buffer had its output hold
+     - ff_hot, 100 C samples 2 and 4 stopped with "timestep too small" near the release at 2 us steps
+     - serious
+     - The bench leaves out the buffer, which loads neither the core nor vbp, and takes the bias generator's output through 200 kohm
+     - startcross_one_crossing, startcross_release_margin and startup_leakage (5 samples, three corners, 0 and 100 C)
+     - final run: 30 of 30 startcross runs gave figures, release margin at least 0.147 uA
      - fixed
 
 3. Mutations

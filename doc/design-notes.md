@@ -757,9 +757,10 @@ cut that spread, but it needs a power-on set, because vbp sits at vdd while the 
 
 **The start-up peak at the crossings.**
 The first crossings run (2026-12-25 03:20 UTC, schematic buffer with MPU at 1u/2u) read startup_peak_pct 4.98%
-at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row. The run of 04:59 UTC on commit 7e40693 (extracted
-buffer, MPU at 4u/1u, doc/crossings.md; only the review table was uncommitted) reads 1.29% there and under 1e-6% at the other three crossings, with
-no failure in any bench. That remaining 1.3% comes from the buffer's own start, not from vtap.
+at ss MOS with bcs passives, 1.14 V, 0 C, against the 5% row, and the run of 04:59 UTC on commit 7e40693
+(extracted buffer, MPU at 4u/1u) 1.29% there. With the buffer's output hold, the run of 2026-12-26 00:16 UTC on
+commit a1613ea (doc/crossings.md) reads under 1e-6% at all four crossings, with startup_fall at most 0.87 mV
+and startup_lead at most 4.70 mV (both at that crossing), and no failure in any bench.
 
 **CI takes 116 CPU-minutes against the 110 it aims at.**
 The clean-clone `.ci/run` of 2026-12-25 23:57 UTC (commit a1613ea, 8 cores, empty HOME) took 19 min 2 s and 116
