@@ -4,7 +4,7 @@ Daeref startup: supply ramp 0 -> vdd in 10 us; time from the ramp's start to vre
 * ============================================================
 * The run lasts 60 us, three times the 20 us limit. The final value is the mean of its last 5 us. Steps are
 * held to 20 ns: against 10 ns steps the nominal runs at the three corners, 0 and 100 C read the start-up time
-* within 2 ns and the lead within 0.15 mV, in about half the time.
+* within 2 ns and startup_lead_mv within 0.4 mV, in about half the time.
 .include netlist/daeref.spice
 
 * supply, ramp 0 to vdd in 10 us
