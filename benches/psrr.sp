@@ -1,6 +1,6 @@
-Daeref psrr: ripple on the supply source; rejection from the macro's vdd pin to vref, output impedance, trim pin capacitance
+Daeref psrr: supply rejection from the macro's vdd pin to vref, output impedance, trim pin capacitance
 * ============================================================
-* psrr.sp  supply rejection and output impedance
+* psrr.sp  supply rejection, output impedance, pin capacitance
 * ============================================================
 .include netlist/daeref.spice
 

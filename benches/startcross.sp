@@ -28,7 +28,8 @@ LS    vs1  vdd   1n
 * the ladder and the bias generator as the core's loads, vtop copy (the core current) through a 0 V meter
 * The buffer is left out: it loads only vtap and ib, never the core, and its output hold switching near the
 * release stopped two ff_hot, 100 C samples with "timestep too small". 200 kohm takes the bias generator's
-* 2.5 uA at about 0.5 V, so its output stays in saturation as with the buffer's diode-connected input.
+* output current in its place. Both samples read the same release margin within 0.00002 uA with the buffer
+* (1 us steps) and without it (2 us steps).
 VMT   vtop vtopl 0
 .include benches/inc/trim16.inc
 xtrim vdd 0 vtopl vtap trim0 trim1 trim2 trim3 trim4 daeref_trim

@@ -278,7 +278,7 @@ The table holds every finding with its present state.
      - serious
      - Known-answer tests on hand-written run folders in tests/cases/; one nearest-code pick (measure.nearest_code) for the trim bench and the model, one loop-gain extraction (post.loop_gain) for the macro's and the buffer's loop benches
      - tests/test_mutations.py applies each patch of tests/mutations/ to a copy and runs its test (section 3)
-     - test run: 23 of 23 mutations fail their named test
+     - test run: 23 of 23 mutations fail their named test; with the four added since on the start-up, supply-step and pin paths, 27 of 27 in the last commit's tests
      - fixed
    * - B4
      - The buffer-alone benches float the input
@@ -409,6 +409,15 @@ caught only when that run ends with failed tests and the named test is among the
    * - startup_band_2pct
      - The start-up bench's time is read into a 2% band of the final value instead of 1%.
      - tests/test_post.py::test_startup_time_of_a_known_exponential
+   * - startup_fall_doubled
+     - The start-up bench's largest fall is printed at twice its size.
+     - tests/test_post.py::test_startup_fall_of_a_known_notch
+   * - startup_lead_sign_swapped
+     - The start-up bench's lead is read as the tap's excess over the output instead of the output's over the tap.
+     - tests/test_post.py::test_startup_fall_and_lead_of_a_hand_written_case
+   * - supply_step_doubled
+     - The supply-step bench's kicks are printed at twice their size.
+     - tests/test_post.py::test_supply_step_hand_written_kicks
    * - trim_deck_farthest_code
      - The search transient's control section keeps the code read farthest from the target, so the deck holds the wrong neighbours.
      - tests/test_trim.py::test_search_deck_holds_what_search_asks_for
@@ -427,6 +436,9 @@ caught only when that run ends with failed tests and the named test is among the
    * - trim_monotonic_check_off
      - The trim bench's check that the output rises with the code is removed.
      - tests/test_trim.py::test_steps_of_a_falling_code_fail
+   * - trim_pin_inverted
+     - The trim pin's admittance is read as its impedance, v/i instead of i/v.
+     - tests/test_post.py::test_trim_pin_known_capacitance
    * - trim_signed_pick
      - The one-point trim (measure.nearest_code) picks the code with the smallest signed error, the lowest output, instead of the smallest absolute error.
      - tests/test_trim.py::test_nearest_of_unequal_near_misses

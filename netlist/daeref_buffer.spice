@@ -80,7 +80,7 @@ XMPX x    vss  vdd  vdd  sg13_lv_pmos w=0.3u   l=10u  ng=1  $ about 1 uA at tt, 
 XMDX x    vbn  vss  vss  sg13_lv_nmos w=3.5u   l=11u  ng=2  $ two sink fingers, 2.5 uA at the working vbn: x 40 to 72 mV
 XMCX vdd  x    vdd  vdd  sg13_lv_pmos w=15u    l=5u   ng=3  $ gate capacitance, 75 um2
 XMIP xb   x    vdd  vdd  sg13_lv_pmos w=0.5u   l=0.5u ng=1  $ inverter, no static current with x low
-XMIN xb   x    vss  vss  sg13_lv_nmos w=0.5u   l=0.5u ng=1
+XMIN xb   x    vss  vss  sg13_lv_nmos w=0.5u   l=0.5u ng=1  $ pulls xb low while x holds, so XMHO holds o1
 XMCL out  x    vss  vss  sg13_lv_nmos w=16u    l=0.5u ng=4  $ sinks M14's leakage at ff, 100 C with x near 0.3 V
 XMHO o1   xb   vdd  vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 $ beats M6's 6 Ib; off in operation
 
