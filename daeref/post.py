@@ -28,6 +28,7 @@ WORKING = {
     "vtop_mv": (370.0, 460.0),   # ladder top, 103.75/100 of the code-16 tap
     "ib_ua":   (2.0,   3.0),     # buffer bias, 2.5 uA nominal
     "idd_ua":  (20.0,  150.0),   # whole-macro supply current
+    "i_core_ua": (1.4, 2.6),     # output copy of the core current, 1.9 uA nominal
 }
 
 
@@ -254,11 +255,60 @@ def spread(d: Path) -> None:
     say("vref_mv", float(np.mean(vref[sel])) * 1e3)
 
 
+DRIFT_UP   = list(range(30, 101, 5))   # the walks from beside 27 C, in the order the deck solves them
+DRIFT_DOWN = list(range(25, -1, -5))
+DRIFT_FLOW = "n.xdut.xtrim.xrb0.nr1#flow(b_re1)"   # the output copy's current, through the ladder's bottom unit
+
+
+def _drift_walk(path: Path, want: list[int]) -> dict:
+    """One DC walk: every point solved, in order, and in the working state."""
+    p = raw.plot(path, "dc")
+    flow = next((n for n in p.names if DRIFT_FLOW in n.lower()), None)
+    if flow is None:
+        raise raw.RawError(f"{path}: no vector {DRIFT_FLOW}")
+    got = [int(round(float(t))) for t in np.real(p.scale)]
+    if got != want:
+        raise measure.MeasureError(f"{path.name}: the walk solved {got}, not {want}")
+    walk = {"vref": np.real(p["v(vref)"]), "va": np.real(p["v(xdut.va)"]), "vtop": np.real(p["v(xdut.vtop)"]),
+            "i_core": np.real(p[flow])}
+    for k, T in enumerate(want):
+        state = {"va_mv": walk["va"][k] * 1e3, "vtop_mv": walk["vtop"][k] * 1e3, "vref_mv": walk["vref"][k] * 1e3,
+                 "i_core_ua": walk["i_core"][k] * 1e6}
+        bad = [f"{n} = {v:.4g}" for n, v in state.items()
+               if not (np.isfinite(v) and WORKING[n][0] <= v <= WORKING[n][1])]
+        if bad:
+            raise StateError(f"not the working state at {T} C: " + "; ".join(bad))
+    return walk
+
+
+def drift(d: Path) -> None:
+    trim = _drift_walk(d / "drift_27.raw", [27])
+    check_state({"va_mv": trim["va"][0] * 1e3, "vtop_mv": trim["vtop"][0] * 1e3,
+                 "vref_mv": trim["vref"][0] * 1e3, "i_core_ua": trim["i_core"][0] * 1e6})
+    up = _drift_walk(d / "drift_up.raw", DRIFT_UP)
+    down = _drift_walk(d / "drift_down.raw", DRIFT_DOWN)
+    temps = np.array(DRIFT_DOWN[::-1] + DRIFT_UP, dtype=float)
+    vref = np.concatenate([down["vref"][::-1], up["vref"]])
+    v27 = float(trim["vref"][0])
+
+    # shape for the tuning: a cubic in x = -1..1 over the range, in % of vref at 27 C; the bow is the height of
+    # its square term above the chord at mid-range (negative: it sags), R3's to cancel
+    x = (2 * temps - temps[0] - temps[-1]) / (temps[-1] - temps[0])
+    cubic, square, _, _ = np.polyfit(x, (vref / v27 - 1) * 100, 3)
+    say("vref_0c_mv", vref[0] * 1e3)
+    say("vref_100c_mv", vref[-1] * 1e3)
+    say("end_slope_ppm_k", (vref[-1] - vref[0]) / (v27 * (temps[-1] - temps[0])) * 1e6)
+    say("bow_pct", -square)
+    say("cubic_pct", cubic)
+    say("vref_max_c", temps[np.argmax(vref)])
+    say("drift_pct", measure.box_drift_ppm(temps, vref, v27) * (temps[-1] - temps[0]) * 1e-4)
+
+
 # ------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------
 BENCHES = {"idle": idle, "psrr": psrr, "offset": offset, "loop": loop, "startup": startup, "step": step,
-           "supply_step": supply_step, "noise": noise, "spread": spread}
+           "supply_step": supply_step, "noise": noise, "spread": spread, "drift": drift}
 
 
 def main(argv: list[str], benches: dict = BENCHES, program: str = "daeref.post") -> int:

@@ -561,3 +561,124 @@ def test_supply_step_unsettled_before_the_step_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "not settled" in out
     assert "supply_step_mv" not in out
+
+
+# ------------------------------------------------------------
+# Clean drift: three DC walks, hand-written run folders
+# ------------------------------------------------------------
+DRIFT_NAMES = ["temp-sweep", "v(vref)", "v(xdut.va)", "v(xdut.vtop)", "v(n.xdut.xtrim.xrb0.nr1#flow(b_re1))"]
+
+
+def drift_case(tmp_path, vref, va=lambda T: 0.587 - 1.6e-3 * (T - 27), i_core=lambda T: 1.88e-6 + 0 * T,
+               up=post.DRIFT_UP, down=post.DRIFT_DOWN):
+    """The deck's three files: the trim point, the walk up from 30 C and the walk down from 25 C."""
+    for name, temps in (("drift_27.raw", [27]), ("drift_up.raw", up), ("drift_down.raw", down)):
+        T = np.array(temps, dtype=float)
+        write_ascii_raw(tmp_path / name, DRIFT_NAMES, [T, vref(T), va(T), 1.0375 * vref(T), i_core(T)],
+                        plotname="DC transfer characteristic")
+
+
+def drift_figures(tmp_path, capsys):
+    assert post.main(["drift", str(tmp_path)]) == 0
+    return {k.strip(): float(v) for k, _, v in (ln.partition(" = ") for ln in capsys.readouterr().out.splitlines())}
+
+
+def test_drift_of_a_rising_line(tmp_path, capsys):
+    # 2 ppm/K through 400 mV at 27 C: 0.02% over 0 to 100 C
+    drift_case(tmp_path, lambda T: 0.4 * (1 + 2e-6 * (T - 27)))
+    got = drift_figures(tmp_path, capsys)
+    assert got["drift_pct"] == pytest.approx(0.02, rel=1e-5)
+    assert got["end_slope_ppm_k"] == pytest.approx(2.0, rel=1e-5)
+    assert got["vref_mv"] == pytest.approx(400.0, rel=1e-6)
+    assert got["vref_0c_mv"] == pytest.approx(400.0 * (1 - 54e-6), rel=1e-5)
+    assert got["bow_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert got["i_core_ua"] == pytest.approx(1.88, rel=1e-6)
+
+
+def test_drift_of_a_falling_line_is_positive(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 * (1 - 2e-6 * (T - 27)))
+    got = drift_figures(tmp_path, capsys)
+    assert got["drift_pct"] == pytest.approx(0.02, rel=1e-5)
+    assert got["end_slope_ppm_k"] == pytest.approx(-2.0, rel=1e-5)
+
+
+def test_drift_of_a_bow_about_the_trim_point(tmp_path, capsys):
+    # top at 50 C, ends 0.1 mV low; the figure is over the output at 27 C, not over the top
+    def vref(T):
+        return 0.4 - 0.1e-3 * ((T - 50) / 50) ** 2
+    drift_case(tmp_path, vref)
+    got = drift_figures(tmp_path, capsys)
+    v27 = float(vref(np.array(27.0)))
+    assert got["drift_pct"] == pytest.approx(0.1e-3 / v27 * 100, rel=1e-5)
+    assert got["bow_pct"] == pytest.approx(0.1e-3 / v27 * 100, rel=1e-5)   # above the line through the ends
+    assert got["vref_max_c"] == 50
+    assert got["end_slope_ppm_k"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_cubic_part(tmp_path, capsys):
+    # 0.05 mV x^3 with x from -1 at 0 C to 1 at 100 C: no bow, no end slope beyond its own
+    drift_case(tmp_path, lambda T: 0.4 + 0.05e-3 * ((T - 50) / 50) ** 3)
+    got = drift_figures(tmp_path, capsys)
+    v27 = 0.4 + 0.05e-3 * (-23 / 50) ** 3
+    assert got["cubic_pct"] == pytest.approx(0.05e-3 / v27 * 100, rel=1e-5)
+    assert got["bow_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert got["end_slope_ppm_k"] == pytest.approx(0.1e-3 / (v27 * 100) * 1e6, rel=1e-5)
+
+
+def test_drift_of_a_sag_reads_a_negative_bow(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 + 0.1e-3 * ((T - 50) / 50) ** 2)
+    got = drift_figures(tmp_path, capsys)
+    assert got["bow_pct"] < 0 and got["drift_pct"] > 0
+
+
+def test_drift_joins_both_walks(tmp_path, capsys):
+    # a step between the walks counts: the down walk 0.2 mV above the up walk
+    drift_case(tmp_path, lambda T: 0.4 + np.where(T < 27, 0.2e-3, 0.0))
+    got = drift_figures(tmp_path, capsys)
+    assert got["drift_pct"] == pytest.approx(0.2e-3 / 0.4 * 100, rel=1e-5)
+
+
+def test_drift_short_walk_fails(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T, up=post.DRIFT_UP[:-1])
+    assert post.main(["drift", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "the walk solved" in out and "drift_pct" not in out
+
+
+def test_drift_false_state_at_one_end_fails(tmp_path, capsys):
+    # node A near ground at 0 C alone: a walk that fell onto the dead branch
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T, va=lambda T: np.where(T == 0, 0.05, 0.6))
+    assert post.main(["drift", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "not the working state at 0 C" in out and "drift_pct" not in out
+
+
+def test_drift_core_current_out_of_range_fails(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T, i_core=lambda T: np.where(T == 100, 3.1e-6, 1.88e-6))
+    assert post.main(["drift", str(tmp_path)]) == 1
+    assert "i_core_ua" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("file", ["drift_27.raw", "drift_up.raw", "drift_down.raw"])
+def test_drift_missing_raw_fails(tmp_path, capsys, file):
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T)
+    (tmp_path / file).unlink()
+    assert post.main(["drift", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "error: drift: raw file missing" in out and "drift_pct" not in out
+
+
+def test_drift_garbled_raw_fails(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T)
+    text = (tmp_path / "drift_up.raw").read_text()
+    (tmp_path / "drift_up.raw").write_text(text[: len(text) // 2] + "garbled\n")
+    assert post.main(["drift", str(tmp_path)]) == 1
+    assert "drift_pct" not in capsys.readouterr().out
+
+
+def test_drift_without_the_core_current_fails(tmp_path, capsys):
+    drift_case(tmp_path, lambda T: 0.4 + 0 * T)
+    text = (tmp_path / "drift_down.raw").read_text()
+    (tmp_path / "drift_down.raw").write_text(text.replace("n.xdut.xtrim.xrb0.nr1#flow(b_re1)", "v(other)"))
+    assert post.main(["drift", str(tmp_path)]) == 1
+    assert "no vector" in capsys.readouterr().out

@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--out", default=str(ROOT / "netlist/daeref_core.spice"))
-parser.add_argument("--n1", type=int, default=261)      # R1 units
-parser.add_argument("--n0", type=int, default=31)       # R0 units in series
-parser.add_argument("--n0par", type=int, default=3)     # R0's fraction: this many units in parallel
+parser.add_argument("--n1", type=int, default=255)      # R1 units
+parser.add_argument("--n0", type=int, default=30)       # R0 units in series
+parser.add_argument("--n0par", type=int, default=6)     # R0's fraction: this many units in parallel
 parser.add_argument("--k", type=int, default=16)        # Q1 instances; Q2 has 8 K
 parser.add_argument("--cc", type=float, default=65.0)   # side of the square cap_cmim on vo, um; 0 leaves it out
 parser.add_argument("--unitw", type=float, default=9.0)
@@ -22,6 +22,12 @@ parser.add_argument("--mcdw", type=float, default=1.8)
 parser.add_argument("--mcdl", type=float, default=8.0)
 parser.add_argument("--pairw", type=float, default=24.0)
 parser.add_argument("--pairl", type=float, default=8.0)
+# curvature branch
+# Tuned on the drift bench at tt, in this order: --n3 until bow_pct is near 0 (fewer units correct more), then
+# --n1, --n0 and --n0par together for the least drift_pct with vref near 400 mV; the cubic left over puts the
+# least box drift at an end slope of about +0.6 ppm/K. The design notes, section 1, give the steps' sizes.
+parser.add_argument("--q3", type=int, default=8)        # Q3 instances; 0 leaves the curvature branch out
+parser.add_argument("--n3", type=int, default=268)      # R3 units in series, each of the two
 args = parser.parse_args()
 
 # ---- derived sizes
@@ -109,6 +115,24 @@ if args.n0par:
         put(f"XR0F_{i} r0_f q2 vss {UNIT_R}")
 else:
     string("R0", "vb", "q2", args.n0)
+
+# ---- curvature branch
+# Q3 carries a copy of the core's nearly flat current while Q1 carries a PTAT one, so V_BE1 - V_BE3 has the
+# V_T ln T shape of V_BE's bow. R3 from node A and from node B to Q3 adds (V_BE1 - V_BE3)/R3 to each branch.
+if args.q3:
+    r3 = args.n3 * UNIT_OHM
+    put("")
+    put(f"* ---- curvature branch: R3 = {args.n3} units ({r3 / 1e3:.1f} kohm), R3/R1 = {args.n3 / args.n1:.4f}, set on the drift bench")
+    put("* Q3 runs at about four times Q1's current density, so R3 takes about 65 nA out of each branch at 27 C.")
+    put(f"XMQ  dq   vbp  vdd  vdd  sg13_lv_pmos {unit} ng=1 $ fourth mirror unit: Q3 carries the core's flat current")
+    put("XMQC q3   vcas dq   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ as XMAC; q3 is 37 mV above va: V_SD 0.27 V at ss_cold, 0 C")
+    put("")
+    put(f"* ---- Q3: {args.q3} separate instances, each its own area draw; fewer raise V_BE3 and eat the cascode's V_SD")
+    for i in range(args.q3):
+        put(f"XQ3_{i} q3 q3 vss vss npn13G2 Nx=1")
+    string("R3A", "va", "q3", args.n3)
+    string("R3B", "vb", "q3", args.n3)
+    put("Cw_q3  q3  vss 20f $ wire-load estimate")
 
 # ---- wire loads
 put("""
