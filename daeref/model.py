@@ -21,13 +21,21 @@ F_HI      = 1e6
 # output over temperature
 # ------------------------------------------------------------
 
-def branch_current(vbe1, dvbe, vos_ota, r1, r0):
-    """Current of the core's node-B branch, I = (V_BE1 + V_os)/R1 + (dV_BE + V_os)/R0.
+def branch_current(vbe1, dvbe, vos_ota, r1, r0, vbe3, r3):
+    """Current of the core's node-B branch, I = (V_BE1 + V_os)/R1 + (dV_BE + V_os)/R0 + (V_BE1 - V_BE3 + V_os)/R3.
 
     V_os = V_B - V_A is the OTA's input offset: node B drives the input that raises vo, so the loop holds
-    V_B = V_BE1 + V_os. R1 of branch B then carries V_B/R1 and R0 carries (V_B - V_BE2)/R0."""
+    V_B = V_BE1 + V_os. R1 of branch B then carries V_B/R1, R0 carries (V_B - V_BE2)/R0 and R3 carries
+    (V_B - V_BE3)/R3 into Q3's node."""
     vbe1, dvbe, vos_ota = np.asarray(vbe1), np.asarray(dvbe), np.asarray(vos_ota)
-    return (vbe1 + vos_ota) / r1 + (dvbe + vos_ota) / r0
+    return (vbe1 + vos_ota) / r1 + (dvbe + vos_ota) / r0 + curvature_current(vbe1, vbe3, vos_ota, r3)
+
+
+def curvature_current(vbe1, vbe3, vos_ota, r3):
+    """R3's share of the node-B branch, (V_BE1 - V_BE3 + V_os)/R3: negative, since Q3 runs at the higher density.
+
+    Q1 carries a PTAT current and Q3 a nearly flat one, so V_BE1 - V_BE3 holds the V_T ln T term of the bow."""
+    return (np.asarray(vbe1) - np.asarray(vbe3) + np.asarray(vos_ota)) / r3
 
 
 def output(i_branch, k_copy, r_tap, vos_buf):

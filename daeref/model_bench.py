@@ -30,26 +30,31 @@ TAP_WIRE    = "20f"               # the ladder's wire estimate on vtap
 # Currents come from each resistor's own flow vector (r3_cmc), so R0 and R1 are V/I of the netlist as built.
 CORE_DC = ["v(va)", "v(xcore.vb)", "v(xcore.q2)", "v(vtop)", "v(vtap)", "v(vref)",
            "n.xcore.xr0_0.nr1#flow(b_re1)", "n.xcore.xr1b_0.nr1#flow(b_re1)",
-           "n.xcore.xr1a_0.nr1#flow(b_re1)", "n.xtrim.xrb0.nr1#flow(b_re1)"]
+           "n.xcore.xr1a_0.nr1#flow(b_re1)", "n.xtrim.xrb0.nr1#flow(b_re1)",
+           "v(xcore.q3)", "n.xcore.xr3a_0.nr1#flow(b_re1)", "n.xcore.xr3b_0.nr1#flow(b_re1)"]
 R0_FLOW  = "v(n.xcore.xr0_0.nr1#flow(b_re1))"
 R1B_FLOW = "v(n.xcore.xr1b_0.nr1#flow(b_re1))"
 R1A_FLOW = "v(n.xcore.xr1a_0.nr1#flow(b_re1))"
 TOP_FLOW = "v(n.xtrim.xrb0.nr1#flow(b_re1))"
+R3A_FLOW = "v(n.xcore.xr3a_0.nr1#flow(b_re1))"   # from node A to Q3: negative, Q3 sits above node A
+R3B_FLOW = "v(n.xcore.xr3b_0.nr1#flow(b_re1))"
 Q1_CURRENT = "i_q1"
+Q3_CURRENT = "i_q3"
 IB_PROBE = "@n.xbias.xmn2.nsg13_lv_nmos[ids]"
 
 # diode arrays and resistors alone: node voltages and the currents fed into them
-PARTS = ["v(d1)", "v(d2)", "v(ra)", "v(rb)", "v(rq2)", "i(vmq1)", "i(vmq2)", "i(vmra)", "i(vmrb)", "i(vmr0)"]
+PARTS = ["v(d1)", "v(d2)", "v(ra)", "v(rb)", "v(rq2)", "i(vmq1)", "i(vmq2)", "i(vmra)", "i(vmrb)", "i(vmr0)",
+         "v(d3)", "v(rq3a)", "v(rq3b)", "i(vmq3)", "i(vmr3a)", "i(vmr3b)"]
 
 # mismatch budget: groups of the core's and the ladder's devices
 BUDGET_TEMPS  = (0, 27, 100)
 BUDGET_PROBES = ["v(vtap)", "v(va)", "v(vtop)"]
-MOS_GROUPS = {"XMA": "mirror_units", "XMB": "mirror_units", "XMT": "output_copy", "XM1": "ota_pair",
-              "XM2": "ota_pair", "XM3": "ota_loads", "XM4": "ota_loads"}
-NPN_GROUPS = {"va": "q1", "q2": "q2"}
-RES_GROUPS = {"XR1A": "r1a", "XR1B": "r1b", "XR0": "r0", "XR0F": "r0"}
-GROUPS = ("mirror_units", "output_copy", "ota_pair", "ota_loads", "q1", "q2", "r1a", "r1b", "r0", "ladder",
-          "other")
+MOS_GROUPS = {"XMA": "mirror_units", "XMB": "mirror_units", "XMQ": "mirror_units", "XMT": "output_copy",
+              "XM1": "ota_pair", "XM2": "ota_pair", "XM3": "ota_loads", "XM4": "ota_loads"}
+NPN_GROUPS = {"va": "q1", "q2": "q2", "q3": "q3"}
+RES_GROUPS = {"XR1A": "r1a", "XR1B": "r1b", "XR0": "r0", "XR0F": "r0", "XR3A": "r3", "XR3B": "r3"}
+GROUPS = ("mirror_units", "output_copy", "ota_pair", "ota_loads", "q1", "q2", "q3", "r1a", "r1b", "r0", "r3",
+          "ladder", "other")
 RPPD_LOCAL = ("rsh", "w", "l")   # the r3_cmc local draws of an rppd unit
 
 
@@ -118,7 +123,7 @@ def spice_number(text: str) -> float:
 
 
 def diode_arrays(core: list[str]) -> dict[str, list[Element]]:
-    """The core's Q1 (on node A) and Q2 arrays, diode-connected npn13G2 instances by their collector node."""
+    """The core's Q1 (on node A), Q2 and Q3 arrays, diode-connected npn13G2 instances by their collector node."""
     arrays = {node: [] for node in NPN_GROUPS}
     for e in elements(core, ("npn13g2",)):
         if e.nodes[0] in arrays:
@@ -268,13 +273,12 @@ def _walk(name: str, vectors: list[str], lets: list[str] = ()) -> list[str]:
             "dc temp 27 0 -1", *lets, f"write {name}_down.raw {probes}"]
 
 
-def _q1_current(q1: list[Element]) -> list[str]:
-    """Q1's array current in the core: the sum of its instances' emitter currents."""
-    return [f"let {Q1_CURRENT} = 0"] + [f"let {Q1_CURRENT} = {Q1_CURRENT} - @q.xcore.{e.name.lower()}.qnpn13g2[ie]"
-                                        for e in q1]
+def _q1_current(q1: list[Element], name: str = Q1_CURRENT) -> list[str]:
+    """An array's current in the core (Q1's by default): the sum of its instances' emitter currents."""
+    return [f"let {name} = 0"] + [f"let {name} = {name} - @q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in q1]
 
 
-def core_deck(root: Path, header: str, netlist: str, vdd: float, q1: list[Element]) -> str:
+def core_deck(root: Path, header: str, netlist: str, vdd: float, q1: list[Element], q3: list[Element]) -> str:
     """Start-up, core, bias and ladder on the supply under test; the buffer, on its own clean supply, loads vtap."""
     lines = _head("Daeref model: core, start-up, bias and ladder; the buffer on a clean supply as vtap's load",
                   header, netlist)
@@ -288,8 +292,9 @@ def core_deck(root: Path, header: str, netlist: str, vdd: float, q1: list[Elemen
               "xtrim vdd  0 vtop vtap trim0 trim1 trim2 trim3 trim4 daeref_trim",
               "xbuf  vtap vref vref vddb 0 ib                  daeref_buffer",
               "Cload vref 0 10p"]
-    ie = " ".join(f"@q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in q1)
-    lines += ["", ".control", f"save all {ie}", "op"] + _walk("core", CORE_DC + [Q1_CURRENT], _q1_current(q1))
+    ie = " ".join(f"@q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in q1 + q3)
+    lets = _q1_current(q1) + _q1_current(q3, Q3_CURRENT)
+    lines += ["", ".control", f"save all {ie}", "op"] + _walk("core", CORE_DC + [Q1_CURRENT, Q3_CURRENT], lets)
     lines += ["op", f"let ib_a = {IB_PROBE}", "write core_op.raw " + " ".join(CORE_DC) + " ib_a",
               f"ac {AC_SWEEP}", "write core_ac.raw v(vtap) v(vdd)",
               f"noise v(vtap) vsup {NOISE_SWEEP}", "setplot previous", "write core_noise.raw onoise_spectrum"]
@@ -307,29 +312,44 @@ def parts_deck(header: str, core: list[str], core_sweep: dict) -> str:
     arrays = diode_arrays(core)
     resistors = elements(core, ("rppd",))
     T = core_sweep["temp"]
-    i_r0 = core_sweep[R0_FLOW]
-    currents = {"q1": core_sweep[Q1_CURRENT], "q2": i_r0, "ra": core_sweep[R1A_FLOW],
-                "rb": core_sweep[R1B_FLOW] + i_r0, "r0": i_r0}
+    i_r0, i_r3a, i_r3b = core_sweep[R0_FLOW], core_sweep[R3A_FLOW], core_sweep[R3B_FLOW]
+    currents = {"q1": core_sweep[Q1_CURRENT], "q2": i_r0, "ra": core_sweep[R1A_FLOW] + i_r3a,
+                "rb": core_sweep[R1B_FLOW] + i_r0 + i_r3b, "r0": i_r0, "q3": core_sweep[Q3_CURRENT],
+                "r3a": -i_r3a, "r3b": -i_r3b}
+    # each R3 gets a Q3 end of its own, so that its current is the one fed there
+    r3_ends = {"XR3A": "q3a", "XR3B": "q3b"}
+    for e in resistors:
+        prefix = re.sub(r"_\d+$", "", e.name.upper())
+        if prefix in r3_ends:
+            e.nodes = [r3_ends[prefix] if n == "q3" else n for n in e.nodes]
     lines = ["Daeref model: the core's diode arrays and resistors alone, at the currents they carry in the core",
              f".include {header}"]
-    lines += ["", "* Q1 and Q2 arrays of the core, as built", ".subckt model_diodes va q2 vss"]
-    lines += [e.line for e in arrays["va"] + arrays["q2"]] + [".ends"]
-    lines += ["", "* resistors of the core, as built", ".subckt model_resistors va vb q2 vss"]
+    lines += ["", "* Q1, Q2 and Q3 arrays of the core, as built", ".subckt model_diodes va q2 q3 vss"]
+    lines += [e.line for e in arrays["va"] + arrays["q2"] + arrays["q3"]] + [".ends"]
+    lines += ["", "* resistors of the core, as built, R3A and R3B with separate Q3 ends",
+              ".subckt model_resistors va vb q2 q3a q3b vss"]
     lines += [e.line for e in resistors] + [".ends"]
     lines += ["", "* diodes, each array fed its core current",
-              "xd    d1   d2  0      model_diodes",
+              "xd    d1   d2  d3 0   model_diodes",
               "Vmq1  fq1  d1  0",
               f"Bq1   0    fq1 i = {_pwl_temper(T, currents['q1'])}",
               "Vmq2  fq2  d2  0",
-              f"Bq2   0    fq2 i = {_pwl_temper(T, currents['q2'])}"]
-    lines += ["", "* resistors: R1a from node A; R1b and R0 from node B, R0's current drawn out of its Q2 end",
-              "xr    ra   rb  rq2 0  model_resistors",
+              f"Bq2   0    fq2 i = {_pwl_temper(T, currents['q2'])}",
+              "Vmq3  fq3  d3  0",
+              f"Bq3   0    fq3 i = {_pwl_temper(T, currents['q3'])}"]
+    lines += ["", "* resistors: R1a from node A; R1b and R0 from node B, R0's current drawn out of its Q2 end;",
+              "* each R3's current fed into its Q3 end, node A's and node B's feeds less it",
+              "xr    ra   rb  rq2 rq3a rq3b 0 model_resistors",
               "Vmra  fra  ra  0",
               f"Bra   0    fra i = {_pwl_temper(T, currents['ra'])}",
               "Vmrb  frb  rb  0",
               f"Brb   0    frb i = {_pwl_temper(T, currents['rb'])}",
               "Vmr0  rq2  fr0 0",
-              f"Br0   fr0  0   i = {_pwl_temper(T, currents['r0'])}"]
+              f"Br0   fr0  0   i = {_pwl_temper(T, currents['r0'])}",
+              "Vmr3a fr3a rq3a 0",
+              f"Br3a  0    fr3a i = {_pwl_temper(T, currents['r3a'])}",
+              "Vmr3b fr3b rq3b 0",
+              f"Br3b  0    fr3b i = {_pwl_temper(T, currents['r3b'])}"]
     lines += ["", ".control"] + _walk("parts", PARTS) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -517,12 +537,13 @@ def simulate(root: Path, d: Path, header: str, netlist: str, vdd: float) -> None
     """Every deck of the model, in order: the ladder takes the core's current, the buffer the ladder's tap, the
     diodes and resistors the currents of the core's own sweep."""
     core, _ = core_netlist(netlist)
-    q1 = diode_arrays(core)["va"]
-    ngspice.run(d, "model_core.sp", core_deck(root, header, netlist, vdd, q1))
+    arrays = diode_arrays(core)
+    ngspice.run(d, "model_core.sp", core_deck(root, header, netlist, vdd, arrays["va"], arrays["q3"]))
     op = read_plot(d / "core_op.raw", [TOP_FLOW, "v(vtap)"])
     i_top = _scalar(op, TOP_FLOW)
     ngspice.run(d, "model_parts.sp", parts_deck(header, core, _sweep(d, "core", [Q1_CURRENT, R0_FLOW, R1A_FLOW,
-                                                                                 R1B_FLOW])))
+                                                                                 R1B_FLOW, Q3_CURRENT, R3A_FLOW,
+                                                                                 R3B_FLOW])))
     ngspice.run(d, "model_ladder.sp", ladder_deck(header, netlist, vdd, i_top))
     tap = read_plot(d / f"ladder_code{CODE}.raw", ["v(vtap)"])
     r_tap = _scalar(tap, "v(vtap)") / i_top
@@ -555,10 +576,11 @@ def _sweep(d: Path, name: str, vectors: list[str]) -> dict:
 
 def check_blocks(d: Path) -> None:
     """State of every block at the corner's operating point."""
-    core_op = read_plot(d / "core_op.raw", ["v(va)", "v(vtop)", "v(vtap)", "v(vref)", "ib_a", R0_FLOW, R1B_FLOW])
+    core_op = read_plot(d / "core_op.raw", ["v(va)", "v(vtop)", "v(vtap)", "v(vref)", "ib_a", R0_FLOW, R1B_FLOW,
+                                            R3B_FLOW])
     buffer_op = read_plot(d / "buffer_op.raw", ["v(vref)", "i(vib)"])
     macro_op = read_plot(d / "macro_op.raw", ["v(vref)", "v(xdut.va)", "v(xdut.vtop)", "v(xdut.vtap)"])
-    say("core_i_ua", (_scalar(core_op, R0_FLOW) + _scalar(core_op, R1B_FLOW)) * 1e6)
+    say("core_i_ua", (_scalar(core_op, R0_FLOW) + _scalar(core_op, R1B_FLOW) + _scalar(core_op, R3B_FLOW)) * 1e6)
     check_state({"va_mv":   _scalar(core_op, "v(va)") * 1e3,
                  "vtop_mv": _scalar(core_op, "v(vtop)") * 1e3,
                  "vtap_mv": _scalar(core_op, "v(vtap)") * 1e3,
@@ -578,7 +600,7 @@ def check_blocks(d: Path) -> None:
 def parameters(d: Path) -> dict:
     """The model's parameters over temperature, each from the run of its own block."""
     core_vectors = ["v(va)", "v(xcore.vb)", "v(xcore.q2)", "v(vtop)", R0_FLOW, R1B_FLOW, R1A_FLOW, TOP_FLOW,
-                    Q1_CURRENT]
+                    Q1_CURRENT, "v(xcore.q3)", R3B_FLOW]
     core = _sweep(d, "core", core_vectors)
     bad = _bad_points(core, {"va_mv": "v(va)", "vtop_mv": "v(vtop)"})
     if bad:
@@ -588,27 +610,32 @@ def parameters(d: Path) -> dict:
 
     # the core's own loop: the OTA's offset and the mirror's copy ratio into the ladder
     p["vos_ota"] = core["v(xcore.vb)"] - core["v(va)"]
-    p["i_core"] = core[R0_FLOW] + core[R1B_FLOW]
+    p["i_core"] = core[R0_FLOW] + core[R1B_FLOW] + core[R3B_FLOW]
     p["k_copy"] = core[TOP_FLOW] / p["i_core"]
     p["i_top"] = core[TOP_FLOW]
     p["vbe1_core"] = core["v(va)"]
     p["dvbe_core"] = core["v(va)"] - core["v(xcore.q2)"]
     p["r0_core"] = (core["v(xcore.vb)"] - core["v(xcore.q2)"]) / core[R0_FLOW]
     p["r1_core"] = core["v(xcore.vb)"] / core[R1B_FLOW]
+    p["vbe3_core"] = core["v(xcore.q3)"]
+    p["r3_core"] = (core["v(xcore.vb)"] - core["v(xcore.q3)"]) / core[R3B_FLOW]
 
     # diode arrays and resistors alone, at the core's currents
     parts = _sweep(d, "parts", PARTS)
     if not np.array_equal(parts["temp"], T):
         raise measure.MeasureError("the parts sweep is not on the core's temperature grid")
-    for vec in ("i(vmq1)", "i(vmq2)", "i(vmra)", "i(vmrb)", "i(vmr0)"):
+    for vec in ("i(vmq1)", "i(vmq2)", "i(vmra)", "i(vmrb)", "i(vmr0)", "i(vmq3)", "i(vmr3a)", "i(vmr3b)"):
         if np.any(parts[vec] <= 0):
             raise measure.MeasureError(f"{vec} is not a current into its block at every temperature")
     p["vbe1"] = parts["v(d1)"]
     p["vbe2"] = parts["v(d2)"]
     p["dvbe"] = parts["v(d1)"] - parts["v(d2)"]
-    p["r1a"] = parts["v(ra)"] / parts["i(vmra)"]
-    p["r1"] = parts["v(rb)"] / (parts["i(vmrb)"] - parts["i(vmr0)"])
+    p["vbe3"] = parts["v(d3)"]
+    p["r1a"] = parts["v(ra)"] / (parts["i(vmra)"] + parts["i(vmr3a)"])
+    p["r1"] = parts["v(rb)"] / (parts["i(vmrb)"] + parts["i(vmr3b)"] - parts["i(vmr0)"])
     p["r0"] = (parts["v(rb)"] - parts["v(rq2)"]) / parts["i(vmr0)"]
+    p["r3a"] = (parts["v(rq3a)"] - parts["v(ra)"]) / parts["i(vmr3a)"]
+    p["r3"] = (parts["v(rq3b)"] - parts["v(rb)"]) / parts["i(vmr3b)"]
 
     # ladder: tap ratios at 27 C and R_tap over temperature
     ratios = []
@@ -645,7 +672,7 @@ def temperature_curve(d: Path) -> dict:
     """vref(T) from the model's equation, its one-point trim, and the macro's own curve beside it."""
     p = parameters(d)
     T = p["temp"]
-    i_branch = model.branch_current(p["vbe1"], p["dvbe"], p["vos_ota"], p["r1"], p["r0"])
+    i_branch = model.branch_current(p["vbe1"], p["dvbe"], p["vos_ota"], p["r1"], p["r0"], p["vbe3"], p["r3"])
     vref = model.output(i_branch, p["k_copy"], p["r_tap"], p["vos_buf"])
     i27 = int(np.nonzero(T == model.T_TRIM)[0][0])
     ratios, vos_buf = p["ratios"], p["vos_buf"]
@@ -671,6 +698,12 @@ def temperature_curve(d: Path) -> dict:
     say("r1a_kohm", p["r1a"][i27] / 1e3)
     say("r0_kohm", p["r0"][i27] / 1e3)
     say("r1_over_r0", p["r1"][i27] / p["r0"][i27])
+    say("vbe3_mv", p["vbe3"][i27] * 1e3)
+    say("vbe3_core_error_uv", np.max(np.abs(p["vbe3"] - p["vbe3_core"])) * 1e6)
+    say("r3_kohm", p["r3"][i27] / 1e3)
+    say("r3a_kohm", p["r3a"][i27] / 1e3)
+    say("r3_core_error_ppm", np.max(np.abs(p["r3"] / p["r3_core"] - 1)) * 1e6)
+    say("i_r3_ua", model.curvature_current(p["vbe1"], p["vbe3"], p["vos_ota"], p["r3"])[i27] * 1e6)
     say("r1_core_error_ppm", np.max(np.abs(p["r1"] / p["r1_core"] - 1)) * 1e6)
     say("r0_core_error_ppm", np.max(np.abs(p["r0"] / p["r0_core"] - 1)) * 1e6)
     say("i_ua", i_branch[i27] * 1e6)
@@ -680,6 +713,7 @@ def temperature_curve(d: Path) -> dict:
     say("r2_kohm", p["r2"][i27] / 1e3)
     say("r0_tc_ppm_k", tempco_ppm_k(T, p["r0"]))
     say("r1_tc_ppm_k", tempco_ppm_k(T, p["r1"]))
+    say("r3_tc_ppm_k", tempco_ppm_k(T, p["r3"]))
     say("rtap_tc_ppm_k", tempco_ppm_k(T, p["r_tap"]))
     say("k_copy_0c", p["k_copy"][0])
     say("k_copy_100c", p["k_copy"][-1])

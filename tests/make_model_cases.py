@@ -22,6 +22,8 @@ ALPHA  = 1.5e-4                            # R1, R1a, R0 and R_tap: one coeffici
 R1_0   = 500e3
 R1A_0  = 480e3                             # unlike R1 (node B's), so taking the wrong one shows
 R0_0   = 50e3
+R3_0   = 500e3                             # R3 of node B; R3/R1 = 1
+R3A_0  = 520e3                             # R3 of node A, unlike node B's
 VOS    = 0.5e-3                            # V_B - V_A
 K_COPY = 1.001
 CURVE  = 1.1055e-7                         # V/K^2 left in V_BE1
@@ -30,24 +32,33 @@ DVBE   = 0.05 + 2e-4 * DT                  # R1/R0 = 10 cancels V_BE1's slope
 R1     = R1_0 * (1 + ALPHA * DT)
 R1A    = R1A_0 * (1 + ALPHA * DT)
 R0     = R0_0 * (1 + ALPHA * DT)
-# I R1 = V_BE1 + V_os + 10 (dV_BE + V_os) = 1.1055 + CURVE dT^2
-R_TAP0 = 0.4 * R1_0 / (1.1055 * K_COPY)
+R3     = R3_0 * (1 + ALPHA * DT)
+R3A    = R3A_0 * (1 + ALPHA * DT)
+# Q3 sits 40 mV above node B at 27 C, and the difference takes half the curvature out
+VBE3   = VBE1 + VOS + 0.04 + 0.5 * CURVE * DT ** 2
+# I R1 = V_BE1 + V_os + 10 (dV_BE + V_os) + (V_BE1 + V_os - V_BE3) = 1.0655 + CURVE dT^2 / 2
+R_TAP0 = 0.4 * R1_0 / (1.0655 * K_COPY)
 R_TAP  = R_TAP0 * (1 + ALPHA * DT)
 VOS_BUF = 1e-4 + 1e-7 * DT
 
 I_R1B  = (VBE1 + VOS) / R1
 I_R0   = (DVBE + VOS) / R0
-I_MODEL = I_R1B + I_R0
-VREF   = 0.4 * (1 + CURVE * DT ** 2 / 1.1055) + VOS_BUF   # the model's own curve
+I_R3B  = (VBE1 + VOS - VBE3) / R3          # from node B into Q3's node: negative
+I_R3A  = (VBE1 - VBE3) / R3A
+I_MODEL = I_R1B + I_R0 + I_R3B
+VREF   = 0.4 * (1 + 0.5 * CURVE * DT ** 2 / 1.0655) + VOS_BUF   # the model's own curve
 VREF_MACRO = VREF + 5e-5 + 2e-7 * DT                        # the transistors': 50 uV high, 20 uV more at 100 C
 
 # the core deck's own figures, a little off the parts' so that taking the wrong one shows
 VA_CORE = VBE1 + 0.2e-3
 I_CORE  = I_MODEL * (1 + 5e-4)
 I_R0_CORE = I_CORE * I_R0 / I_MODEL
-I_R1B_CORE = I_CORE - I_R0_CORE
+I_R3B_CORE = I_CORE * I_R3B / I_MODEL
+I_R1B_CORE = I_CORE - I_R0_CORE - I_R3B_CORE
 I_TOP  = K_COPY * I_CORE
 I_Q1   = 0.8e-6 * (1 + 3e-3 * DT)
+I_Q3   = 1.7e-6 * (1 - 1e-4 * DT)
+VQ3_CORE = VBE3 + 0.1e-3
 
 # ------------------------------------------------------------
 # transfers and densities
@@ -119,15 +130,19 @@ def known(folder: Path) -> None:
     core = {"v(va)": VA_CORE, "v(xcore.vb)": vb_core, "v(xcore.q2)": q2_core, "v(vtop)": I_TOP * R_TAP * 1.0375,
             "v(vtap)": I_TOP * R_TAP, "v(vref)": VREF_MACRO,
             FLOW.format("xcore.xr0_0"): I_R0_CORE, FLOW.format("xcore.xr1b_0"): I_R1B_CORE,
-            FLOW.format("xcore.xr1a_0"): VA_CORE / R1A, FLOW.format("xtrim.xrb0"): I_TOP, "i_q1": I_Q1}
+            FLOW.format("xcore.xr1a_0"): VA_CORE / R1A, FLOW.format("xtrim.xrb0"): I_TOP, "i_q1": I_Q1,
+            "v(xcore.q3)": VQ3_CORE, FLOW.format("xcore.xr3a_0"): (VA_CORE - VQ3_CORE) / R3A,
+            FLOW.format("xcore.xr3b_0"): I_R3B_CORE, "i_q3": I_Q3}
     walk(folder, "core", core, "core")
-    op(folder, "core_op.raw", {k: float(np.asarray(v)[i27]) for k, v in core.items() if k != "i_q1"}
+    op(folder, "core_op.raw", {k: float(np.asarray(v)[i27]) for k, v in core.items() if k not in ("i_q1", "i_q3")}
        | {"ib_a": 2.5e-6}, "core operating point")
 
     # diode arrays and resistors alone
     parts = {"v(d1)": VBE1, "v(d2)": VBE1 - DVBE, "v(ra)": VBE1 / R1A * R1A, "v(rb)": I_R1B * R1,
-             "v(rq2)": I_R1B * R1 - I_R0 * R0, "i(vmq1)": I_Q1, "i(vmq2)": I_R0, "i(vmra)": VBE1 / R1A,
-             "i(vmrb)": I_R1B + I_R0, "i(vmr0)": I_R0}
+             "v(rq2)": I_R1B * R1 - I_R0 * R0, "i(vmq1)": I_Q1, "i(vmq2)": I_R0, "i(vmra)": VBE1 / R1A + I_R3A,
+             "i(vmrb)": I_R1B + I_R0 + I_R3B, "i(vmr0)": I_R0,
+             "v(d3)": VBE3, "v(rq3a)": VBE1 - I_R3A * R3A, "v(rq3b)": I_R1B * R1 - I_R3B * R3, "i(vmq3)": I_Q3,
+             "i(vmr3a)": -I_R3A, "i(vmr3b)": -I_R3B}
     walk(folder, "parts", parts, "parts")
 
     # ladder

@@ -325,8 +325,9 @@ def budget_run(tmp_path, drop=None):
 def test_mismatch_budget_beside_the_spread(tmp_path):
     budget_run(tmp_path)
     table = datasheet.mismatch_budget(tmp_path)
-    assert "| Core mirror units (XMA, XMB) | 0.100 | 0.010 |" in table
-    assert "| Cascodes, tail, start-up and bias devices | 1.100 | 0.110 |" in table
+    assert "| Core mirror units (XMA, XMB, XMQ) | 0.100 | 0.010 |" in table
+    assert "| Q3 array (8 instances) | 0.500 | 0.050 |" in table
+    assert "| Cascodes, tail, start-up and bias devices | 1.300 | 0.130 |" in table
     assert "| Total, root sum of squares (model bench) | 1.200 | 0.280 |" in table
     # sigma 8 mV of a 400 mV mean is 2%
     assert "| Spread bench, 3 samples (sigma 8.00 mV of 400.0 mV) | 2.000 | |" in table

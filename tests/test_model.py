@@ -17,20 +17,34 @@ F_GRID = np.logspace(1, 6, 101)  # dec 20, 10 Hz to 1 MHz
 # output equation
 
 def test_branch_current_known_answer():
-    # 0.6 V over 600 kohm plus 54 mV over 54 kohm: 1 uA + 1 uA
-    i = model.branch_current(0.600, 0.054, 0.0, 600e3, 54e3)
-    assert i == pytest.approx(2e-6, rel=1e-12)
+    # 0.6 V over 600 kohm plus 54 mV over 54 kohm: 1 uA + 1 uA; Q3 40 mV above node B over 400 kohm: -0.1 uA
+    i = model.branch_current(0.600, 0.054, 0.0, 600e3, 54e3, 0.640, 400e3)
+    assert i == pytest.approx(1.9e-6, rel=1e-12)
 
 
-def test_ota_offset_raises_both_terms():
-    # V_B 1 mV above V_A: 1 mV/600 kohm more in R1 and 1 mV/54 kohm more in R0
-    i = model.branch_current(0.600, 0.054, 1e-3, 600e3, 54e3)
-    assert i == pytest.approx(2e-6 + 1e-3 / 600e3 + 1e-3 / 54e3, rel=1e-12)
-    assert i > model.branch_current(0.600, 0.054, -1e-3, 600e3, 54e3)
+def test_ota_offset_raises_every_term():
+    # V_B 1 mV above V_A: 1 mV more across R1, R0 and R3 alike
+    i = model.branch_current(0.600, 0.054, 1e-3, 600e3, 54e3, 0.640, 400e3)
+    assert i == pytest.approx(1.9e-6 + 1e-3 / 600e3 + 1e-3 / 54e3 + 1e-3 / 400e3, rel=1e-12)
+    assert i > model.branch_current(0.600, 0.054, -1e-3, 600e3, 54e3, 0.640, 400e3)
 
 
 def test_r1_and_r0_are_not_interchangeable():
-    assert model.branch_current(0.6, 0.054, 0.0, 54e3, 600e3) == pytest.approx(0.6 / 54e3 + 0.054 / 600e3)
+    assert model.branch_current(0.6, 0.054, 0.0, 54e3, 600e3, 0.6, 400e3) == pytest.approx(0.6 / 54e3 + 0.054 / 600e3)
+
+
+def test_curvature_term_sign_and_size():
+    # Q3 at the higher density sits above node B, so R3 takes current out of the branch: -40 mV/400 kohm
+    assert model.curvature_current(0.600, 0.640, 0.0, 400e3) == pytest.approx(-0.1e-6, rel=1e-12)
+    without = model.branch_current(0.600, 0.054, 0.0, 600e3, 54e3, 0.600, 400e3)
+    assert without == pytest.approx(2e-6, rel=1e-12)
+    assert model.branch_current(0.600, 0.054, 0.0, 600e3, 54e3, 0.640, 400e3) - without == pytest.approx(
+        -0.1e-6, rel=1e-9)
+    # a bow in V_BE3 reaches the branch over R3 with the opposite sign
+    T = np.arange(0.0, 101.0)
+    bow = 1e-7 * (T - 50) ** 2
+    i = model.branch_current(0.6, 0.054, 0.0, 600e3, 54e3, 0.64 + bow, 400e3)
+    assert i - i[50] == pytest.approx(-bow / 400e3, rel=1e-9, abs=1e-18)
 
 
 def test_output_known_answer():
@@ -288,6 +302,12 @@ def test_known_output_at_27c(printed):
 
 def test_known_parameters(printed):
     assert printed["r1_kohm"] == pytest.approx(500.0, rel=PRINTED)
+    assert printed["r3_kohm"] == pytest.approx(500.0, rel=PRINTED)
+    assert printed["r3a_kohm"] == pytest.approx(520.0, rel=PRINTED)
+    assert printed["vbe3_mv"] == pytest.approx((0.6 + 0.5e-3 + 0.04) * 1e3, rel=PRINTED)
+    assert printed["vbe3_core_error_uv"] == pytest.approx(100.0, rel=1e-4)
+    assert printed["i_r3_ua"] == pytest.approx(-0.08, rel=PRINTED)        # -40 mV over 500 kohm
+    assert printed["r3_tc_ppm_k"] == pytest.approx(150.0, rel=PRINTED)
     assert printed["r1a_kohm"] == pytest.approx(480.0, rel=PRINTED)
     assert printed["r0_kohm"] == pytest.approx(50.0, rel=PRINTED)
     assert printed["vos_ota_mv"] == pytest.approx(0.5, rel=PRINTED)
@@ -373,7 +393,7 @@ def test_parts_sweep_without_a_current_fails(tmp_path):
     lines = (folder / "parts_up.raw").read_text().splitlines()
     # the Q1 current, the seventh vector, set to zero at the first point
     values = lines.index("Values:")
-    assert lines.index("\t6\ti(vmq1)\tvoltage") == values - 5
+    assert lines.index("\t6\ti(vmq1)\tvoltage") == values - 11
     lines[values + 7] = "\t0.000000000000000e+00"
     (folder / "parts_up.raw").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
@@ -461,10 +481,14 @@ XQ1_1 va va vss vss npn13G2 Nx=1
 XQ2_0 q2 q2 vss vss npn13G2 Nx=1
 XQ2_1 q2 q2 vss vss npn13G2 Nx=1
 XQ2_2 q2 q2 vss vss npn13G2 Nx=1
+XQ3_0 q3 q3 vss vss npn13G2 Nx=1
 XR1A_0 va r1a_1 vss rppd w=1u l=8u b=0
 XR1A_1 r1a_1 vss vss rppd w=1u l=8u b=0
 XR1B_0 vb vss vss rppd w=1u l=8u b=0
 XR0_0 vb q2 vss rppd w=1u l=8u b=0
+XR3A_0 va q3 vss rppd w=1u l=8u b=0
+XR3B_0 vb r3b_1 vss rppd w=1u l=8u b=0
+XR3B_1 r3b_1 q3 vss rppd w=1u l=8u b=0
 .ends daeref_core
 .subckt daeref_trim vdd vss vtop vtap trim0 trim1 trim2 trim3 trim4
 XRB0 n1 vss vss rppd w=1u l=8u b=0
@@ -495,9 +519,11 @@ def test_budget_shifts_from_a_netlist():
     assert shifts["XR1A_1"].alter[-1] == "alter @n.xcore.xr1a_1.nr1[sw_mman] = 1"
     assert shifts["XR1A_1"].restore == ["alter @n.xcore.xr1a_1.nr1[sw_mman] = 0"]
     assert shifts["XR0_0"].group == "r0" and shifts["XR1B_0"].group == "r1b"
+    assert shifts["XQ3_0"].group == "q3" and shifts["XQ3_0"].count == 1
+    assert shifts["XR3A_0"].group == "r3" and shifts["XR3B_1"].group == "r3" and shifts["XR3B_1"].count == 2
     assert shifts["XRB1"].count == 2 and shifts["XRS16_0"].count == 1 and shifts["XRS17_0"].group == "ladder"
     assert "XCC" not in shifts
-    assert len(shifts) == 3 + 2 + 3 + 3
+    assert len(shifts) == 3 + 3 + 5 + 3
 
 
 def test_rppd_unit_sigma():
@@ -537,12 +563,22 @@ def test_parts_deck_feeds_the_core_currents():
     core = model_bench.subckt_lines(MINI, "daeref_core")
     T = np.arange(0.0, 101.0)
     sweep = {"temp": T, model_bench.Q1_CURRENT: 1e-6 + 1e-9 * T, model_bench.R0_FLOW: np.full(101, 0.8e-6),
-             model_bench.R1A_FLOW: np.full(101, 1.0e-6), model_bench.R1B_FLOW: np.full(101, 1.1e-6)}
+             model_bench.R1A_FLOW: np.full(101, 1.0e-6), model_bench.R1B_FLOW: np.full(101, 1.1e-6),
+             model_bench.Q3_CURRENT: np.full(101, 1.7e-6), model_bench.R3A_FLOW: np.full(101, -0.07e-6),
+             model_bench.R3B_FLOW: np.full(101, -0.08e-6)}
     deck = model_bench.parts_deck("/kit/header.spice", core, sweep)
     assert "XQ1_1 va va vss vss npn13G2 Nx=1" in deck and "XQ2_2 q2 q2 vss vss npn13G2 Nx=1" in deck
+    assert "XQ3_0 q3 q3 vss vss npn13G2 Nx=1" in deck
     assert "XR0_0 vb q2 vss rppd w=1u l=8u b=0" in deck and "XM1" not in deck
-    assert "Brb   0    frb i = pwl(temper, 0, 1.900000000e-06" in deck
+    # node B's feed is R1b's and R0's currents less what R3b carries from Q3's node into node B
+    assert "Brb   0    frb i = pwl(temper, 0, 1.820000000e-06" in deck
+    assert "Bra   0    fra i = pwl(temper, 0, 9.300000000e-07" in deck
+    assert "Br3b  0    fr3b i = pwl(temper, 0, 8.000000000e-08" in deck
+    assert "Br3a  0    fr3a i = pwl(temper, 0, 7.000000000e-08" in deck
+    assert "Bq3   0    fq3 i = pwl(temper, 0, 1.700000000e-06" in deck
     assert "Bq1   0    fq1 i = pwl(temper, 0, 1.000000000e-06, 1, 1.001000000e-06" in deck
+    # each R3 ends on a Q3 node of its own
+    assert "XR3A_0 va q3a vss rppd" in deck and "XR3B_1 r3b_1 q3b vss rppd" in deck
 
 
 # spread bench

@@ -21,6 +21,9 @@ SKIP = shutil.ignore_patterns(".git", ".venv", "build", "spec", "__pycache__", "
 # patch, test file, the test that must fail
 # ------------------------------------------------------------
 MUTATIONS = {
+    "drift_doubled":                 ("tests/test_post.py",  "test_drift_of_a_rising_line"),
+    "drift_state_check_off":         ("tests/test_post.py",  "test_drift_false_state_at_one_end_fails"),
+    "drift_walk_unreversed":         ("tests/test_post.py",  "test_drift_of_a_rising_line"),
     "loop_gain_doubled":             ("tests/test_post.py",  "test_loop_known_three_pole_margins"),
     "loop_gain_sign_swapped":        ("tests/test_post.py",  "test_loop_positive_feedback_is_refused"),
     "model_buffer_noise_doubled":    ("tests/test_model.py", "test_known_noise"),
@@ -28,6 +31,9 @@ MUTATIONS = {
     "model_h_buf_sign":              ("tests/test_model.py", "test_known_psrr_error"),
     "model_r0_tempco_dropped":       ("tests/test_model.py", "test_known_drift"),
     "model_r1_from_branch_a":        ("tests/test_model.py", "test_known_output_at_27c"),
+    "model_r3_from_branch_a":        ("tests/test_model.py", "test_known_output_at_27c"),
+    "model_r3_term_doubled":         ("tests/test_model.py", "test_known_output_at_27c"),
+    "model_r3_term_sign_swapped":    ("tests/test_model.py", "test_known_output_at_27c"),
     "model_r_tap_inverted":          ("tests/test_model.py", "test_known_output_at_27c"),
     "model_transfer_from_macro":     ("tests/test_model.py", "test_known_psrr_error"),
     "offset_doubled":                ("tests/test_post.py",  "test_offset_value_and_sign"),

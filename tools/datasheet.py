@@ -456,10 +456,12 @@ def budget_table(splits: list[TrimSplit], failed: list[str], model: str) -> str:
 
 
 # Groups of the model bench's mismatch budget, as it prints them
-BUDGET_GROUPS = (("mirror_units", "Core mirror units (XMA, XMB)"), ("output_copy", "Ladder copy (XMT)"),
+BUDGET_GROUPS = (("mirror_units", "Core mirror units (XMA, XMB, XMQ)"), ("output_copy", "Ladder copy (XMT)"),
                  ("q1", "Q1 array (16 instances)"), ("q2", "Q2 array (128 instances)"),
+                 ("q3", "Q3 array (8 instances)"),
                  ("ota_pair", "OTA input pair (XM1, XM2)"), ("ota_loads", "OTA loads (XM3, XM4)"),
                  ("r0", "R0 units"), ("r1b", "R1 units, branch B"), ("r1a", "R1 units, branch A"),
+                 ("r3", "R3 units, both branches"),
                  ("ladder", "Ladder units"), ("other", "Cascodes, tail, start-up and bias devices"))
 
 
