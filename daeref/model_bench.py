@@ -273,9 +273,9 @@ def _walk(name: str, vectors: list[str], lets: list[str] = ()) -> list[str]:
             "dc temp 27 0 -1", *lets, f"write {name}_down.raw {probes}"]
 
 
-def _q1_current(q1: list[Element], name: str = Q1_CURRENT) -> list[str]:
-    """An array's current in the core (Q1's by default): the sum of its instances' emitter currents."""
-    return [f"let {name} = 0"] + [f"let {name} = {name} - @q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in q1]
+def _array_current(array: list[Element], name: str) -> list[str]:
+    """An array's current in the core: the sum of its instances' emitter currents."""
+    return [f"let {name} = 0"] + [f"let {name} = {name} - @q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in array]
 
 
 def core_deck(root: Path, header: str, netlist: str, vdd: float, q1: list[Element], q3: list[Element]) -> str:
@@ -293,7 +293,7 @@ def core_deck(root: Path, header: str, netlist: str, vdd: float, q1: list[Elemen
               "xbuf  vtap vref vref vddb 0 ib                  daeref_buffer",
               "Cload vref 0 10p"]
     ie = " ".join(f"@q.xcore.{e.name.lower()}.qnpn13g2[ie]" for e in q1 + q3)
-    lets = _q1_current(q1) + _q1_current(q3, Q3_CURRENT)
+    lets = _array_current(q1, Q1_CURRENT) + _array_current(q3, Q3_CURRENT)
     lines += ["", ".control", f"save all {ie}", "op"] + _walk("core", CORE_DC + [Q1_CURRENT, Q3_CURRENT], lets)
     lines += ["op", f"let ib_a = {IB_PROBE}", "write core_op.raw " + " ".join(CORE_DC) + " ib_a",
               f"ac {AC_SWEEP}", "write core_ac.raw v(vtap) v(vdd)",
@@ -466,7 +466,8 @@ def budget_deck(root: Path, header: str, netlist: str, vdd: float, shifts: list[
                             "Daeref model: mismatch budget, the core and ladder with one device shifted at a time")
     lines += ["", "* nominal operating point, a start for every solve"] + start
     probes = " ".join(BUDGET_PROBES)
-    lines += ["", ".control", "set appendwrite"]
+    # KLU takes about a third off this deck's time and moves vtap by 13 nV at most; the deck runs no .noise
+    lines += ["", ".control", "option klu", "set appendwrite"]
     for name, alter, restore in [("nominal", [], [])] + [(s.key, s.alter, s.restore) for s in shifts]:
         file = f"budget_{budget_file_key(name)}.raw"
         lines += alter + ["dc temp 27 100 73", f"write {file} {probes}",
