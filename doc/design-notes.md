@@ -26,6 +26,70 @@ Fix: the OTA runs at I, its loads are half the mirror unit at half its current (
 w=24u l=8u (gm/ID 25), and 6.3 pF of cap_cmim runs from vo to vdd. Crossover is now 570 kHz with 66 degrees of
 phase margin at tt (coreloop).
 
+**The clean output bowed by V_BE's curvature once R1/R0 was centred.**
+Symptom: without mismatch the box drift at tt (0 to 100 C, code 16, 1.2 V) was 0.0433%, with an end slope of
+only +1.4 ppm/K. The curve stood 0.037% above the chord through its ends at mid-range, with a cubic part of
+0.013% (drift bench on the core without its curvature branch, `tools/gen_core.py --q3 0 --n1 261 --n0 31 --n0par
+3`, schematic, run by hand on the tt header of `signoff sim signoff/daeref.toml drift --corner tt`, 2026-12-26
+02:12 UTC, on 28e1f2c with the bench added; bow and cubic part read again from its vectors by the present post
+script).
+Cause: a PTAT and a CTAT current add to a straight line only to first order. V_BE holds a V_T ln T term that the
+sum leaves as a bow of about 0.04%.
+Fix: a curvature branch as in the current-mode core of Malcovati et al. ("Curvature-compensated BiCMOS bandgap with
+1-V supply voltage", IEEE JSSC 36(7), 2001). A fourth mirror unit XMQ, cascoded by XMQC on the shared gate, feeds
+Q3 (8 separate npn13G2 instances) with the core's nearly flat current, while Q1 carries a PTAT one. R3A from node A
+and R3B from node B to Q3's node, each 268 units of the core's own rppd unit (569.6 kohm, 1.05 R1), add (V_BE1 -
+V_BE3)/R3 to each branch, which has the V_T ln T shape. Q3 runs at about four times Q1's current density, 37 mV
+above node A at 27 C, so R3 takes about 65 nA out of each branch, and the output fell 3 to 4.5% with R3 of 284 to
+209 units. R1 and R0 were then re-centred to 255 and 30 1/6 units (R1/R0 = 8.453). The estimate from the kit's XIS
+and NF, R3 of about 0.8 R1 (209 units), over-corrected: the square part sagged 0.007% below the chord. The results
+on 5180e9a (schematic, `signoff sim signoff/daeref.toml drift --corner C`, 2026-12-26 02:46 to 02:48 UTC) are
+listed below.
+
+| Corner | vref at 27 C (mV) | End slope (ppm/K) | Bow (%) | Cubic part (%) | Box drift (%) | Without Q3 (%) |
+|---|---|---|---|---|---|---|
+| tt | 399.14 | +0.59 | 0.0031 | 0.0116 | 0.0082 | 0.0433 |
+| ss_cold (1.2 V) | 401.11 | +18.1 | 0.0007 | 0.0133 | 0.181 | 0.194 |
+| ff_hot (1.2 V) | 397.96 | -11.5 | 0.0091 | 0.0078 | 0.115 | 0.115 |
+
+The last column is the core before the branch (261, 31 1/3 units), run by hand on each corner's header at 02:50
+UTC. At the slow and fast corners the process moves the PTAT/CTAT balance by 12 to 19 ppm/K, which neither R3 nor
+a one-point trim removes, so the stretch row drift_clean_corners is missed there, as it would be without the
+branch. The cubic part, about 0.012% of the range at tt, stays whatever R3 is: tilted to its best it leaves about
+0.006%.
+
+**Tuning the curvature branch.**
+The drift bench prints what the tuning needs: bow_pct (the square part of a cubic fit over the range, above
+the chord at mid-range, negative when the curve sags), cubic_pct, end_slope_ppm_k and vref_mv. R3 is set
+first and R1/R0 after it, on the drift bench at tt, by the generator's options (--n3, then --n1, --n0,
+--n0par), with these sensitivities near the present sizes (tt, runs of 02:11 to 02:17 UTC):
+- bow_pct is nearly linear in 1/R3: 0.037% without Q3, 0.021% at 600 units, 0.0135% at 400, 0.0031% at 268,
+  -0.0005% at 248 and -0.007% at 209. Near 268 units one unit more of R3 raises it by about 0.00014%. The
+  cubic part lies at 0.012 to 0.013% whatever R3 is.
+- The end slope falls about 55 ppm/K for one unit more of R0 and rises about 6 ppm/K for one unit more of R1.
+  R3 moves it too (about 2 ppm/K for each 10% of R3). So the slope needs R1/R0 to about 0.05%, finer than
+  one unit of either, and R1 and R0 are chosen together from the combinations of n1, n0 and n0par (R0's
+  fraction is 1/n0par of a unit).
+- With the cubic part left over, the least box drift lies at an end slope of about +0.6 ppm/K, not at zero.
+- vref at code 16 scales with R1, R0 and R3 together (about -1% for each 1% of all three), which leaves the
+  shape as it is.
+The sizes here came from ten drift runs and a linear fit of the curve in ln R1, ln R0 and 1/R3 over them
+(scratch script, not committed), whose best candidate (255, 30 1/6, 268) read 0.0082% against 0.0083%
+predicted. A core with other mirror units, OTA or K moves the balance and needs the steps again.
+
+**Q3's headroom, the loop and the mismatch share.**
+Q3's node sits 36 mV above node A at ss_cold (1.14 V, 0 C): XMQC has a V_SD of 0.275 V against its V_DSsat of
+0.113 V, and XMQ of 0.193 V against 0.149 V, the same as XMA (hand operating point on the ss_cold header,
+5180e9a's netlist, 02:51 UTC). The core loop stays negative at 10 Hz at the three corners, with a phase margin of
+70.6 deg at tt, 69.4 at ss_cold and 74.3 at ff_hot (64.7 at ss_cold before; `signoff sim signoff/daeref.toml
+coreloop --corner C` on 5180e9a, 02:51 to 02:53 UTC). The idle bench reads 399.14 mV at code 16 and 83.82 uA of
+supply current at tt, against 400.55 mV and 82.22 uA in the CI run of a1613ea (`signoff sim signoff/daeref.toml
+idle --corner tt` on 5180e9a, 02:53 UTC). In the model bench's mismatch budget at tt, Q3's instances add 0.080% to
+the untrimmed sigma and 0.026% (1 sigma) to the trimmed drift, and R3's units 0.002%. Q1's share rises from 0.619
+(model bench on 28e1f2c, 02:04 UTC) to 0.712% (drift 0.218 to 0.242%), since V_BE1 now reaches the branch through
+R3 as well as R1, and the budget's total goes from 1.200 to 1.321% sigma (trimmed drift 0.281 to 0.308%). The
+budget's figures are from the model bench named in section 9.
+
 ## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
@@ -712,6 +776,48 @@ copy. At tt it is 4 ppm and at ss_cold -9 ppm, so a current that enters or leave
 (the tree's switches at 1.32 V) is the likely cause; it was not traced further. The buffer's offset is not
 it: with the bias block's 2.71 uA it differs from the bench's fixed 2.5 uA by 5 uV.
 Not fixed: the rows are at tt, where the model and the macro agree within 0.003 mV.
+
+**Without R3's term the model would read the corrected core 3.5% high.**
+Symptom: with the curvature branch in the core, I(T) = (V_BE1 + V_os)/R1 + (dV_BE + V_os)/R0 gives 413.03 mV at
+27 C and a drift of 0.268% from the parameters of the model bench's run at tt, against the transistors' 399.14 mV
+and 0.0083%. Both figures are out of their rows (396 to 404 mV, 0.25%).
+Cause: R3B carries (V_B - V_BE3)/R3, about -65 nA at 27 C, out of branch B, and that current holds the V_T ln T
+term that cancels the bow.
+Fix: by KCL at node B, with V_B = V_BE1 + V_os, I(T) = (V_BE1 + V_os)/R1 + (dV_BE + V_os)/R0 + (V_BE1 - V_BE3 +
+V_os)/R3. The OTA's offset enters all three terms, since each resistor hangs from node B. The parts deck runs the
+Q3 array alone at the current its instances carry in the core (the sum of their emitter currents) for V_BE3, and
+the R3 strings alone with a Q3 end each, fed the current that each carries in the core, so R3 is node B's string as
+built (569.4 kohm at 27 C, +152 ppm/K). The core's own current now includes R3B's flow, or the copy ratio into the
+ladder would take up the term. The budget's groups q3 (Q3's instances) and r3 (both strings) are new, and XMQ
+counts with the mirror units. Run on 5180e9a (`signoff sim signoff/daeref.toml model --corner tt`, 2026-12-26 02:46
+to 02:56 UTC): the model reads 399.143 mV against the macro's 399.142 mV, a drift of 0.0086% against 0.0083%
+(model_drift_agreement 0.0003%), and PSRR at 1 kHz within 0.019 dB. With R0 one unit short
+(tests/faults/r0_one_unit_short.patch, regenerated for 29 of 30 units, on a copy of 5180e9a, 02:57 to 03:06 UTC) it
+reads 405.886 mV and 0.570%, so the bound of 0.25% lies between the clean and faulted figures. The idle bench on
+the same copy reads 405.89 mV at code 16 (02:54 UTC), so vref_typical fails with the fault too.
+
+**R3 from the core deck reads 820 ppm off the string run alone.**
+The model bench prints r3_core_error_ppm = 820 at tt, against 51 ppm for R1 and 8 ppm for R0. R3's drop is only
+37 mV, and each string's flow is read at its first unit. About 55 pA leaving each string along its length would
+give both figures (51 ppm of R1's 1.08 uA, 820 ppm of R3's 65 nA); it was not traced further. The model takes R3
+from the string alone, fed at its own end.
+
+**The model bench took as long as its time-out.**
+Symptom: the model bench at tt took 9 min 51 s against its 10 minutes (run of 02:24 UTC, on the tree committed as
+79ae709 and 5180e9a) and 9 min 58 s on 5180e9a (02:46 UTC), and the first run on the faulted copy, started beside
+the first, was stopped at 10 minutes in its mismatch budget with every model figure already printed. The budget
+deck took 6 min 20 s, against about 1.5 min for 28e1f2c's core (model bench on 28e1f2c, 02:04 UTC).
+Cause: the core has 1,082 rppd units instead of 556 and 8 more npn13G2. The two budget decks alone, run beside each
+other on this machine, took 365 s and 110 s (02:38 UTC). One shift's first solve takes 16 Newton iterations either
+way, but with .nodeset on every node each iteration's matrix load takes about 0.29 s, against 3.4 ms in a solve
+without nodesets (which needs 760 iterations); nodesets on the 35 top-level and block nodes alone needed dynamic
+gmin stepping and 763 iterations. It was not traced further.
+Fix: the budget deck runs on KLU (it has no .noise). Alone it took 242 s against 365 s (02:57 UTC, beside one other
+run), with vtap within 13 nV of the default solver's at every point of every shift. The whole bench then took 7 min
+24 s at tt, with the same figures to the digits quoted here (f79e980, 03:06 to 03:14 UTC). That is still close to
+the 10-minute time-out on a loaded CI machine: a longer time-out for the model bench, or a cheaper start for the
+budget's solves, is open. This change leaves the sign-off configuration as it was apart from the drift bench and
+its rows.
 
 ## 10. Reports and datasheet
 
