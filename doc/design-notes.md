@@ -80,15 +80,17 @@ predicted. A core with other mirror units, OTA or K moves the balance and needs 
 **Q3's headroom, the loop and the mismatch share.**
 Q3's node sits 36 mV above node A at ss_cold (1.14 V, 0 C): XMQC has a V_SD of 0.275 V against its V_DSsat of
 0.113 V, and XMQ of 0.193 V against 0.149 V, the same as XMA (hand operating point on the ss_cold header,
-5180e9a's netlist, 02:51 UTC). The core loop stays negative at 10 Hz at the three corners, with a phase margin of
-70.6 deg at tt, 69.4 at ss_cold and 74.3 at ff_hot (64.7 at ss_cold before; `signoff sim signoff/daeref.toml
+5180e9a's netlist, 02:51 UTC). The core loop stays negative at 10 Hz at the three corners, with a phase margin
+of 70.6 deg at tt, 69.4 at ss_cold and 74.3 at ff_hot (64.7 at ss_cold before; `signoff sim signoff/daeref.toml
 coreloop --corner C` on 5180e9a, 02:51 to 02:53 UTC). The idle bench reads 399.14 mV at code 16 and 83.82 uA of
 supply current at tt, against 400.55 mV and 82.22 uA in the CI run of a1613ea (`signoff sim signoff/daeref.toml
-idle --corner tt` on 5180e9a, 02:53 UTC). In the model bench's mismatch budget at tt, Q3's instances add 0.080% to
-the untrimmed sigma and 0.026% (1 sigma) to the trimmed drift, and R3's units 0.002%. Q1's share rises from 0.619
-(model bench on 28e1f2c, 02:04 UTC) to 0.712% (drift 0.218 to 0.242%), since V_BE1 now reaches the branch through
-R3 as well as R1, and the budget's total goes from 1.200 to 1.321% sigma (trimmed drift 0.281 to 0.308%). The
-budget's figures are from the model bench named in section 9.
+idle --corner tt` on 5180e9a, 02:53 UTC). The start-up bench at ss_cold meets its rows at 0 and 100 C and in
+five samples, 13.25 to 13.82 us (`signoff sim signoff/daeref.toml startup --corner ss_cold` on 216e2e5, 03:15 to
+03:21 UTC). In the model bench's mismatch budget at tt, Q3's instances add 0.080% to the untrimmed sigma and
+0.026% (1 sigma) to the trimmed drift, and R3's units 0.002%. Q1's share rises from 0.619 (model bench on
+28e1f2c, 02:04 UTC) to 0.712% (drift 0.218 to 0.242%), since V_BE1 now reaches the branch through R3 as well as
+R1, and the budget's total goes from 1.200 to 1.321% sigma (trimmed drift 0.281 to 0.308%). The budget's figures
+are from the model bench named in section 9.
 
 ## 2. Start-up (daeref_startup)
 
@@ -814,8 +816,9 @@ without nodesets (which needs 760 iterations); nodesets on the 35 top-level and 
 gmin stepping and 763 iterations. It was not traced further.
 Fix: the budget deck runs on KLU (it has no .noise). Alone it took 242 s against 365 s (02:57 UTC, beside one other
 run), with vtap within 13 nV of the default solver's at every point of every shift. The whole bench then took 7 min
-24 s at tt, with the same figures to the digits quoted here (f79e980, 03:06 to 03:14 UTC). That is still close to
-the 10-minute time-out on a loaded CI machine: a longer time-out for the model bench, or a cheaper start for the
+24 s at tt, with the same figures to the digits quoted here (f79e980, 03:06 to 03:14 UTC), and on the faulted copy
+8 min 8 s with model_drift at 0.570% (216e2e5 with the patch, 03:14 to 03:23 UTC). That is still close to the
+10-minute time-out on a loaded CI machine: a longer time-out for the model bench, or a cheaper start for the
 budget's solves, is open. This change leaves the sign-off configuration as it was apart from the drift bench and
 its rows.
 
