@@ -10,18 +10,20 @@ ROOT = Path(__file__).resolve().parent.parent
 parser = argparse.ArgumentParser()
 parser.add_argument("--out", default=str(ROOT / "netlist/daeref_core.spice"))
 parser.add_argument("--n1", type=int, default=261)      # R1 units
-parser.add_argument("--n0", type=int, default=31)       # R0 units in series
-parser.add_argument("--n0par", type=int, default=3)     # R0's fraction: this many units in parallel
-parser.add_argument("--k", type=int, default=16)        # Q1 instances; Q2 has 8 K
-parser.add_argument("--cc", type=float, default=65.0)   # side of the square cap_cmim on vo, um; 0 leaves it out
-parser.add_argument("--unitw", type=float, default=9.0)
-parser.add_argument("--unitl", type=float, default=4.0)
-parser.add_argument("--loadw", type=float, default=4.5)
-parser.add_argument("--loadl", type=float, default=4.0)
+parser.add_argument("--n0", type=int, default=30)       # R0 units in series
+parser.add_argument("--n0par", type=int, default=4)     # R0's fraction: this many units in parallel
+parser.add_argument("--k", type=int, default=32)        # Q1 instances; Q2 has 8 K
+parser.add_argument("--cc", type=float, default=95.0)   # side of the square cap_cmim on vo, um; 0 leaves it out
+parser.add_argument("--unitw", type=float, default=36.0)
+parser.add_argument("--unitl", type=float, default=16.0)
+parser.add_argument("--unitng", type=int, default=4)
+parser.add_argument("--loadw", type=float, default=9.0)
+parser.add_argument("--loadl", type=float, default=8.0)
 parser.add_argument("--mcdw", type=float, default=1.8)
 parser.add_argument("--mcdl", type=float, default=8.0)
-parser.add_argument("--pairw", type=float, default=24.0)
-parser.add_argument("--pairl", type=float, default=8.0)
+parser.add_argument("--pairw", type=float, default=48.0)
+parser.add_argument("--pairl", type=float, default=16.0)
+parser.add_argument("--pairng", type=int, default=2)
 args = parser.parse_args()
 
 # ---- derived sizes
@@ -32,7 +34,7 @@ r1 = args.n1 * UNIT_OHM
 n0_units = args.n0 + (1.0 / args.n0par if args.n0par else 0.0)
 r0 = n0_units * UNIT_OHM
 cc_pf = args.cc * args.cc * 1.5e-3
-unit = f"w={args.unitw:g}u l={args.unitl:g}u"
+unit = f"w={args.unitw:g}u l={args.unitl:g}u ng={args.unitng}"
 unit_area = args.unitw * args.unitl
 load = f"w={args.loadw:g}u l={args.loadl:g}u"
 load_area = args.loadw * args.loadl
@@ -50,9 +52,10 @@ put(f"""* ============================================================
 .subckt daeref_core vdd vss vo vbp va vtop
 
 * ---- mirror units, gates on vbp
-XMA  da   vbp  vdd  vdd  sg13_lv_pmos {unit} ng=1 $ gm/ID 12 at 1.88 uA; {unit_area:g} um2 for flicker
-XMB  db   vbp  vdd  vdd  sg13_lv_pmos {unit} ng=1 $ node B's unit, the largest share of the output noise
-XMT  dt   vbp  vdd  vdd  sg13_lv_pmos {unit} ng=1 $ copy into the ladder
+* Each unit is four 9u fingers: the kit's model gives one 36u finger 29% less current at the same V_SG.
+XMA  da   vbp  vdd  vdd  sg13_lv_pmos {unit} $ gm/ID 12 at 1.88 uA; {unit_area:g} um2 for matching and flicker
+XMB  db   vbp  vdd  vdd  sg13_lv_pmos {unit} $ node B's unit, the largest share of the output noise
+XMT  dt   vbp  vdd  vdd  sg13_lv_pmos {unit} $ copy into the ladder
 
 * ---- cascodes, one shared gate
 XMAC va   vcas da   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ gm/ID 18, V_SG 0.40 V: V_SD 0.25 V above V_BE
@@ -67,17 +70,17 @@ XMCD vcas vcas vdd  vdd  sg13_lv_pmos w={args.mcdw:g}u l={args.mcdl:g}u ng=1 $ l
 XMNS vcas vnb  vss  vss  sg13_lv_nmos w=1u l=4u ng=1 $ half of XMND: 0.94 uA into XMCD
 
 * ---- OTA
-XM1  d1   vb   tail vss  sg13_lv_nmos w={args.pairw:g}u l={args.pairl:g}u ng=1 $ node B raises vo; {pair_area:g} um2, sigma {3.9 / pair_area ** 0.5:.2f} mV, gm/ID 24
-XM2  vo   va   tail vss  sg13_lv_nmos w={args.pairw:g}u l={args.pairl:g}u ng=1 $ node A
-XM3  d1   d1   vdd  vdd  sg13_lv_pmos {load} ng=1 $ half a unit at 0.94 uA: vo rests at the mirror's gate voltage
-XM4  vo   d1   vdd  vdd  sg13_lv_pmos {load} ng=1 $ {load_area:g} um2 for flicker
+XM1  d1   vb   tail vss  sg13_lv_nmos w={args.pairw:g}u l={args.pairl:g}u ng={args.pairng} $ node B raises vo; {pair_area:g} um2, sigma {3.9 / pair_area ** 0.5:.2f} mV, gm/ID 25
+XM2  vo   va   tail vss  sg13_lv_nmos w={args.pairw:g}u l={args.pairl:g}u ng={args.pairng} $ node A
+XM3  d1   d1   vdd  vdd  sg13_lv_pmos {load} ng=1 $ the unit's density at 0.94 uA; at l=16u its pole on d1 costs 12 deg
+XM4  vo   d1   vdd  vdd  sg13_lv_pmos {load} ng=1 $ {load_area:g} um2, referred to the input at half the pair's gm/ID
 XM5  tail vnb  vss  vss  sg13_lv_nmos w=2u l=4u ng=1 $ one XMND unit: 0.94 uA a side""")
 
 # ---- compensation
 if args.cc > 0:
     put(f"""
 * ---- compensation, returned to vdd so the mirror gates follow the rail
-XCC  vo   vdd  cap_cmim w={args.cc:g}u l={args.cc:g}u $ {cc_pf:.2f} pF, dominant pole on vo""")
+XCC  vo   vdd  cap_cmim w={args.cc:g}u l={args.cc:g}u $ {cc_pf:.2f} pF beside about 13 pF of unit gates on vbp""")
 
 # ---- diode arrays
 put("")

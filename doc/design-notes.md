@@ -26,6 +26,50 @@ Fix: the OTA runs at I, its loads are half the mirror unit at half its current (
 w=24u l=8u (gm/ID 25), and 6.3 pF of cap_cmim runs from vo to vdd. Crossover is now 570 kHz with 66 degrees of
 phase margin at tt (coreloop).
 
+**The core rebuilt for matching: sizes from the mismatch budget.**
+The model bench's budget at tt (schematic blocks, extracted buffer) gave an untrimmed sigma of 1.20% against 1.51%
+from the spread bench's 30 samples. Its groups, scaled by area and count, set the rebuild: mirror units and the
+output copy at 16 times the area at the same W/L (36u/16u, 0.731 and 0.439% become 0.18 and 0.11%), Q1 at 32
+instances and Q2 at 256 (0.619 and 0.197% become 0.44 and 0.14%), the OTA pair at four times the area (48u/16u,
+0.395 to 0.20%) and its loads at four times (9u/8u, 0.353 to 0.18%), about 0.58% in all. Q1 now leads, and its
+share falls only with K. `signoff sim signoff/daeref.toml spread --corner tt --samples 30 -j 2` then gave a sigma
+of 2.70 mV (0.67%, limit 3.2) on 2026-12-26 03:28 UTC (schematic blocks, extracted buffer).
+
+**A 36 um finger is not four 9 um fingers.**
+Symptom: with the mirror units drawn as one 36u/16u finger, their V_SG rose from 0.476 to 0.514 V at the same
+current density (hand DC deck, tt). The 9u/4u copies XMBN and XMC then ran 2.89 uA against 1.85 uA and the supply
+current rose to 119.6 uA. With both copies at the unit's size, the OTA's loads sat 38 mV from the units' V_SG, the
+OTA's systematic offset was -0.82 mV, vref moved 3.4 mV/V with the supply and psrr_1k_db fell from 62 to 49.3 dB
+at tt (psrr bench, 02:46 UTC). The start-up's forced current fell to 1.19 uA a unit at tt, and the idle bench ended
+at vtop 276 mV with the start-up at its threshold (02:26 UTC).
+Cause: the kit's PSP card scales with the finger width. At V_SG 0.50 V, tt, the current per W/L of a 36u/16u
+single finger is 0.715 of a 9u/4u device's, while 36u/16u as four 9u fingers reads 1.003 of it and 18u/16u 0.977.
+The sg13_lv_nmos does the same in weak inversion.
+Fix: every mirror unit is four 9u fingers (ng=4), the finger of the old unit, so XMBN, XMC and the start-up's XMR
+copy it as before. The OTA pair is two 24u fingers, the old pair's finger. The offset fell to -0.03 mV and the
+supply slope of vref to 0.1 mV/V (hand DC deck), and psrr_1k_db reads 78.95, 80.04 and 64.46 dB at tt, ss_cold and
+ff_hot (`signoff sim signoff/daeref.toml psrr --corner tt,ss_cold,ff_hot`, 03:33 UTC).
+
+**Core loop phase margin 55 degrees with the larger OTA.**
+Symptom: with loads of 18u/16u and the 48u/16u pair the coreloop bench gave 55.0 degrees at tt (crossover
+144 kHz, 02:16 UTC). Loads of 9u/8u gave 67.4 and the old 24u/8u pair 65.8 at the same crossover.
+Cause: the loads' gates put about 4.5 pF on d1, whose pole (with its doublet zero) fell to about 400 kHz, and the
+pair's gate capacitance adds a pole on node B (about 70 kohm).
+Fix: loads of 9u/8u, four times the old area at the unit's current density, whose pole stays well above the
+crossover. Once the units were four fingers (previous note) the crossover rose to 217 kHz and the margin fell to
+56.4 and 53.3 degrees at tt and ss_cold, so XCC grew from 65 to 95 um square (13.5 pF). The coreloop bench then
+gave 65.2, 63.3 and 70.1 degrees at tt, ss_cold and ff_hot (crossover 160, 168 and 124 kHz, 03:26 UTC). XMBN and
+XMC at the unit's size would add 8.7 pF on vbp in less area, but with them the coreloop operating point at
+ss_cold did not converge in 11 minutes, so they stay at 9u/4u.
+
+**K = 32 moved vref to 390.7 mV and tilted it.**
+Symptom: with R1 and R0 unchanged, vref at code 16 fell to 390.7 mV and drifted -2.6 mV from 0 to 100 C (hand DC
+deck of the macro, tt, 1.2 V).
+Cause: V_BE1 falls by V_T ln 2 and its slope steepens.
+Fix: R1 = 261 units and R0 = 30 1/4 units (R1/R0 = 8.628), fitted from the deck's CTAT and PTAT parts. The
+same deck (0 to 100 C in 5 C steps at 1.2 V, 03:09 UTC) gives 400.15 mV at 27 C and a box drift of 0.038%, and the
+idle bench 400.15 mV and 81.04 uA (`signoff sim signoff/daeref.toml idle --corner tt`, 03:09 UTC).
+
 ## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
