@@ -70,6 +70,18 @@ Fix: R1 = 261 units and R0 = 30 1/4 units (R1/R0 = 8.628), fitted from the deck'
 same deck (0 to 100 C in 5 C steps at 1.2 V, 03:09 UTC) gives 400.15 mV at 27 C and a box drift of 0.038%, and the
 idle bench 400.15 mV and 81.04 uA (`signoff sim signoff/daeref.toml idle --corner tt`, 03:09 UTC).
 
+**The rebuilt core overshoots 1.5% at start-up at tt, 0 C.**
+Symptom: `signoff sim signoff/daeref.toml startup --corner tt,ss_cold --at temp=0,100 -j 2` (2026-12-26 03:35 to
+03:50 UTC, commit 1a5e6a6, schematic blocks, extracted buffer) missed startup_fall at tt, 0 C: vtop rose to 421.9 mV
+at 11 us against 415.0 mV final, vref peaked 1.53% high and fell 6.30 mV (up to 7.70 mV in its 5 samples). The
+other rows held: start-up time at most 14.00 us (14.08 us in samples, ss_cold, 100 C), peak at most 1.89%, lead at
+most 1.88 mV.
+Cause: the start-up forces about 1.95 uA a unit at tt, above the final 1.88 uA, and the loop, now crossing over at
+160 kHz instead of 570 kHz, takes about 1.5 us to pull the current back after the release.
+Fix: open. A forced current below the final one at every corner (XMR's unit count) is in the start-up block.
+
+Runs in this section dated 2026-12-26 from 03:09 UTC ran on the netlists of commit 1a5e6a6.
+
 ## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
