@@ -4,11 +4,21 @@
 .subckt daeref_startup vdd vss vbp va
 
 * ---- Q1 current sense
-XQM   nq  va  vss vss npn13G2 Nx=1                     $ one Q1 instance's current; base draws under 0.5 nA from va
-XMQ   nq  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ diode: holds XQM's collector at vdd - V_SG, never saturated
+* Q1 has 32 instances. Two sense instances carry I_Q1/16, as one did beside 16, so every current below keeps
+* its value. Separate instances, so that each takes its own area draw.
+XQM1  nq  va  vss vss npn13G2 Nx=1                     $ base current under 1 nA from va
+XQM2  nq  va  vss vss npn13G2 Nx=1
+XMQ   nq  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ diode: holds the collectors at vdd - V_SG, never saturated
 XMQC  nn  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ 1:1 copy, gm/ID about 25
 XMN1  nn  nn  vss vss sg13_lv_nmos w=0.5u  l=4u   ng=1 $ diode, weak inversion
 XMN2  x   nn  vss vss sg13_lv_nmos w=1u    l=4u   ng=1 $ x2 copy: trips where I_Q1/16 is half of XMPU's current
+
+* ---- release hysteresis
+* Once released, y adds a x14 copy, so the block re-arms only when I_Q1 falls to an eighth of its release
+* value: va 60 to 100 mV lower. The switch sits below the copy, so that while the block acts its leakage
+* passes a stack.
+XMH   x   nn  h   vss sg13_lv_nmos w=7u    l=4u   ng=1 $ x14 copy
+XMHS  h   y   vss vss sg13_lv_nmos w=1u    l=1u   ng=1 $ on once released
 
 * ---- release threshold
 * XMPU is one l=40u device split in four: about 15 nA at V_SG 0.6 V (tt, 27 C) and 150 nA at V_SG 0.86 V
@@ -22,10 +32,11 @@ XMPU4 pu3 va  vdd vdd sg13_lv_pmos w=0.15u l=10u  ng=1
 XMIN  y   x   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ no static current: x sits at a rail
 XMIP  y   x   vdd vdd sg13_lv_pmos w=0.3u  l=1u   ng=1
 XMZN  z   y   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ z is high while the block acts
-XMZP  z   y   vdd vdd sg13_lv_pmos w=0.3u  l=1u   ng=1
+XMZP  z   y   vdd vdd sg13_lv_pmos w=0.15u l=10u  ng=1 $ weak: re-arming, z rises over some 0.4 us
+XCZ   z   vss cap_cmim w=7u l=7u                     $ so XMRS joins r's 20 pF of gate to vbp gently
 
 * ---- forced current: diode of four mirror units
-XMR   r   r   vdd vdd sg13_lv_pmos w=36u   l=4u   ng=4 $ four units' W/L: stiff against the OTA
+XMR   r   r   vdd vdd sg13_lv_pmos w=144u  l=16u  ng=4 $ four mirror units, at their L so the share holds
 XMRS  r   z   vbp vss sg13_lv_nmos w=4u    l=0.5u ng=1 $ off, its gate sits 0.5 V or more below vbp
 
 * ---- forced current: resistor to vss
@@ -38,6 +49,7 @@ XRL3  rl2 vss vss rppd w=1u l=154u b=0
 
 * ---- wire-load estimates
 Cw_x   x   vss 2f
+Cw_h   h   vss 1f
 Cw_y   y   vss 2f
 Cw_z   z   vss 3f
 Cw_r   r   vss 5f

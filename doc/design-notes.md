@@ -204,6 +204,74 @@ Cause: the released string still hung on vbp, and its 45 fF to the substrate pul
 against the 7.5 pF that tie it to vdd.
 Fix: the switch sits at the top of the string, so that once released the string hangs off an open switch.
 
+**With 32 Q1 instances the start-up never let go at ss_cold, 0 C.**
+Symptom: with a K = 32 test core (`tools/gen_core.py --k 32 --unitw 36 --unitl 16 --loadw 9 --loadl 8`, the
+first-cut sizes of the core's rebuild) and the start-up above, the startup bench at ss_cold, 0 C settled at
+vref 189.7 mV with the start-up still acting: vtop 196.5 mV against 410.5 mV, x at 1.13 V (copy of the startup
+bench's deck with more nodes saved, schematic, 2026-12-26 03:12 UTC). The startcross bench at ff_hot, 100 C still
+met its rows there (release margin 1.40 uA, `signoff sim signoff/daeref.toml startcross --corner ff_hot --at
+temp=100 --samples 0`, 02:10 UTC).
+Cause: two things. XQM, one instance beside K of them, carries I_Q1/32, so the sense needs twice the Q1
+current to trip. And the forced-current diode XMR was four units at L = 4 um, while the new units are 36u/16u:
+at one V_SG it no longer carries four units' current, so the forced point fell to about 0.75 uA of core
+current at ss_cold, 0 C, under the ambiguous current (0.70 uA) and far under the trip.
+Fix: XQM is two separate instances, so the sense carries I_Q1/16 as before and every current in the sense
+keeps its value (XMN2 doubled would do the same at 70 nA less supply current, but with one instance's 10% area
+draw in the trip). XMR is four units at the unit's own size (144u/16u, four fingers), so the forced share holds
+over the corners. The nominal startcross runs then release at 44% to 76% of nominal (see the hysteresis note).
+
+**The release needed hysteresis.**
+Symptom: after the release the core current dips while the OTA takes over (va fell from 610 to 559 mV at
+ss_cold, 0 C in an intermediate version, with the trip 1.7 us late), and a supply step or the release's own
+transient near the trip could re-arm the block and force current again.
+Fix: once released, y switches in a x14 copy of the sense (XMH, with XMHS below it, so the switch's leakage
+passes a stack while the block acts). The block then re-arms only when I_Q1 falls to an eighth of its value at
+the trip. The table below gives the trip and re-arm points. The va thresholds are DC sweeps of the block alone,
+up and then down (work decks, schematic, 2026-12-26 03:20 UTC). The currents are branch A's current at that va,
+from a DC sweep of Q1 and R1 alone, against its current at the working va of the startup bench (`signoff sim
+signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100 --samples 0`, 03:14 UTC).
+
+| Corner, temperature | Release va | Release current | Re-arm va | Re-arm current | Ambiguous current |
+|---|---|---|---|---|---|
+| tt, 0 C | 569.0 mV | 1.150 uA (62%) | 509.5 mV | 0.932 uA (50%) | 0.761 uA |
+| tt, 100 C | 392.5 mV | 0.916 uA (51%) | 300.0 mV | 0.557 uA (31%) | 0.153 uA |
+| ss_cold, 0 C | 548.5 mV | 0.943 uA (55%) | 487.5 mV | 0.807 uA (47%) | 0.699 uA |
+| ss_cold, 100 C | 382.7 mV | 0.739 uA (44%) | 293.6 mV | 0.485 uA (29%) | 0.154 uA |
+| ff_hot, 0 C | 590.6 mV | 1.555 uA (76%) | 534.4 mV | 1.106 uA (54%) | 0.836 uA |
+| ff_hot, 100 C | 403.0 mV | 1.161 uA (58%) | 303.4 mV | 0.617 uA (31%) | 0.055 uA |
+
+The ambiguous current is the startcross bench's (nominal, 03:23 UTC). The re-arm current stays above it at every
+corner, so a core that falls into the region where the OTA's offset sets the loop's sign is started again. At
+0 C the band is narrow in current (0.14 to 0.45 uA), because Q1 carries most of the current there and its
+current halves every 20 mV of va.
+
+**The hysteresis stopped startcross with "timestep too small".**
+Symptom: with the hysteresis alone, the ss_cold, 0 C run stopped at the release (9.74 ms) and the ss_cold,
+100 C run at 0.16 ms, where its first operating point (released, va 377 mV inside the hysteresis band) re-armed
+on the way down (`signoff sim signoff/daeref.toml startcross --corner ff_hot,ss_cold --at temp=0,100 --samples
+0`, 02:22 UTC). Once XMR had its 20 pF of gate, the ff_hot, 100 C run took 17 minutes for the same re-arm.
+Cause: with positive feedback x snaps within nanoseconds, and z then connects r, sitting near vdd on 20 pF,
+to vbp through XMRS in one step.
+Fix: z rises through a weak PMOS (0.15u/10u) onto a 73 fF cap_cmim to vss, over about 0.4 us, while z still
+falls fast, so that the forced current stops promptly at the release. The ss_cold, 0 C run then reads a release
+margin of 0.248 uA (copy of the bench's deck, 03:35 UTC). Three other versions stopped at that release in copies
+of the deck: the cap on z returned to vdd, and that with 20 fF or 73 fF on x to vdd. The z edge's current then
+returns through the bench's 1 nH supply. A 73 fF cap on x to vss ran every corner, but it held x low during the
+ramp (the block started released until 7.1 us) and delayed the trip by 1.7 us at ss_cold, 0 C, where the core
+current then dipped 8% after the release.
+
+**With the K = 32 core the output led vtap by 56 mV at ss_cold, 0 C.**
+Symptom: with this start-up the startup bench missed startup_fall (44.9 mV at ss_cold, 0 C, 13.4 mV at
+ss_cold, 100 C, 8.2 mV at tt, 0 C, 4.8 mV at ff_hot, 0 C) and startup_lead (56.1 mV at ss_cold, 0 C), while
+vtap rose without a dip (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100
+--samples 0`, 03:14 UTC, the cap on z to vdd). The buffer's output hold let go at 11.25 us with vtap at 270 mV,
+and vref ran to 322 mV and fell back.
+Cause: the bias generator's copy XMC is still 9u/4u, the old unit, so against the 36u/16u units it copies a
+different share of the core current and the buffer's hold lets go early.
+Fix, outside this block: XMC at the unit's size (36u/16u). In a copy of the deck at ss_cold, 0 C with that one
+change the fall is 0.00 mV, the lead 0.97 mV and the start-up 14.97 us (03:37 UTC). The bias generator is not
+changed here.
+
 ## 3. Buffer (daeref_buffer) and bias generator (daeref_bias)
 
 **Phase margin 45 degrees with the reference design's Cm = 1.2 pF.**
