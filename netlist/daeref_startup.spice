@@ -15,7 +15,7 @@ XMN2  x   nn  vss vss sg13_lv_nmos w=1u    l=4u   ng=1 $ x2 copy: trips where I_
 
 * ---- release hysteresis
 * Once released, y adds a x14 copy, so the block re-arms only when I_Q1 falls to an eighth of its release
-* value: va 60 to 100 mV lower. The switch sits below the copy, so that while the block acts its leakage
+* value: va 56 to 100 mV lower. The switch sits below the copy, so that while the block acts its leakage
 * passes a stack.
 XMH   x   nn  h   vss sg13_lv_nmos w=7u    l=4u   ng=1 $ x14 copy
 XMHS  h   y   vss vss sg13_lv_nmos w=1u    l=1u   ng=1 $ on once released

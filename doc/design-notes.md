@@ -240,7 +240,8 @@ signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100 --samples
 | ff_hot, 0 C | 590.6 mV | 1.555 uA (76%) | 534.4 mV | 1.106 uA (54%) | 0.836 uA |
 | ff_hot, 100 C | 403.0 mV | 1.161 uA (58%) | 303.4 mV | 0.617 uA (31%) | 0.055 uA |
 
-The ambiguous current is the startcross bench's (nominal, 03:23 UTC). The re-arm current stays above it at every
+The ambiguous current is the startcross bench's (`signoff sim signoff/daeref.toml startcross --corner
+tt,ss_cold,ff_hot --at temp=0,100 --samples 0`, 03:38 UTC, commit 905a297). The re-arm current stays above it at every
 corner, so a core that falls into the region where the OTA's offset sets the loop's sign is started again. At
 0 C the band is narrow in current (0.14 to 0.45 uA), because Q1 carries most of the current there and its
 current halves every 20 mV of va.
