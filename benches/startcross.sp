@@ -50,9 +50,9 @@ let ic = i(vmt)[k0,na-1]
 let isink = i(vmsu)[k0,na-1]
 let dv = v(va)[k0,na-1] - v(xcore.vb)[k0,na-1]
 let vt = v(vtop)[k0,na-1]
-* OTA offset, 3 sigma of the pair's difference: one side's 0.308 mV (pair 24u/8u 0.28 mV, load 9u/8u 0.26 mV
-* x gm 0.48) times sqrt(2), so 1.31 mV
-let three_sigma = 3*sqrt(2)*0.308e-3
+* OTA offset, 3 sigma of the pair's difference: one side's 0.188 mV (pair 48u/16u 0.141 mV, load 9u/8u 0.259 mV
+* x gm 0.477) times sqrt(2), so 0.80 mV
+let three_sigma = 3*sqrt(2)*0.188e-3
 
 * zero crossings above 10 nA, and the last (working) one
 let nz = 0

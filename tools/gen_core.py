@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 parser = argparse.ArgumentParser()
 parser.add_argument("--out", default=str(ROOT / "netlist/daeref_core.spice"))
 parser.add_argument("--n1", type=int, default=255)      # R1 units
-parser.add_argument("--n0", type=int, default=29)       # R0 units in series
-parser.add_argument("--n0par", type=int, default=8)     # R0's fraction: this many units in parallel
+parser.add_argument("--n0", type=int, default=28)       # R0 units in series
+parser.add_argument("--n0par", type=int, default=2)     # R0's fraction: this many units in parallel
 parser.add_argument("--k", type=int, default=32)        # Q1 instances; Q2 has 8 K
 parser.add_argument("--cc", type=float, default=95.0)   # side of the square cap_cmim on vo, um; 0 leaves it out
 parser.add_argument("--unitw", type=float, default=36.0)
@@ -29,7 +29,7 @@ parser.add_argument("--pairng", type=int, default=2)
 # --n1, --n0 and --n0par together for the least drift_pct with vref near 400 mV; the cubic left over puts the
 # least box drift at an end slope of about +0.6 ppm/K. The design notes, section 1, give the steps' sizes.
 parser.add_argument("--q3", type=int, default=8)        # Q3 instances; 0 leaves the curvature branch out
-parser.add_argument("--n3", type=int, default=268)      # R3 units in series, each of the two
+parser.add_argument("--n3", type=int, default=344)      # R3 units in series, each of the two
 args = parser.parse_args()
 
 # ---- derived sizes
