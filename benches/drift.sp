@@ -18,6 +18,10 @@ xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref daeref
 Cload vref 0    10p
 
 .control
+* KLU for the trim point's solve from scratch (the deck runs no .noise). A reset drops the option, and the
+* walks stay on the default solver: on KLU they moved bow_pct by 0.17% of its value (50 nV on vref).
+option klu
+
 * trim point
 dc temp 27 27 1
 write drift_27.raw v(vref) v(xdut.va) v(xdut.vtop) n.xdut.xtrim.xrb0.nr1#flow(b_re1)

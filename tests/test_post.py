@@ -645,6 +645,22 @@ def test_drift_short_walk_fails(tmp_path, capsys):
     assert "the walk solved" in out and "drift_pct" not in out
 
 
+def test_drift_deck_solves_the_trim_point_alone_on_klu():
+    # ngspice drops a control-section option at a reset, and KLU breaks .noise
+    deck = [ln.strip().lower() for ln in (Path(__file__).parent.parent / "benches/drift.sp").read_text().splitlines()]
+    control = deck[deck.index(".control"):]
+    on_klu, solves = False, []
+    for line in control:
+        if line == "reset":
+            on_klu = False
+        elif line == "option klu":
+            on_klu = True
+        elif line.startswith("dc "):
+            solves.append((line, on_klu))
+    assert solves == [("dc temp 27 27 1", True), ("dc temp 30 100 5", False), ("dc temp 25 0 -5", False)]
+    assert not any(ln.startswith(("noise", ".noise")) for ln in deck)
+
+
 def test_drift_false_state_at_one_end_fails(tmp_path, capsys):
     # node A near ground at 0 C alone: a walk that fell onto the dead branch
     drift_case(tmp_path, lambda T: 0.4 + 0 * T, va=lambda T: np.where(T == 0, 0.05, 0.6))
