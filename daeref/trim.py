@@ -66,20 +66,13 @@ HOLD_US         = 10 * TAP_TAU_US + SETTLE_US
 # Each supply is walked from beside the trim point to each end of the range, at the grid's points only: up
 # from 30 C and down from 25 C, the grid points on either side of 27 C, in 5 C steps. ngspice's .dc steps a
 # fixed size, so no walk can start at 27 C and land on the grid. A .dc starts from ngspice's search, so each
-# walk starts after a reset, from the seeds below. A first point taken from a supply-ramped transient
-# operating point instead (optran) leaves a state from which the next temperature point does not converge.
+# walk starts after a reset. A first point taken from a supply-ramped transient operating point instead
+# (optran) leaves a state from which the next temperature point does not converge.
 UP   = [T for T in GRID if T > T_TRIM]
 DOWN = [T for T in reversed(GRID) if T < T_TRIM]
 
 PROBES = "v(vref) v(xdut.va) v(xdut.vtop)"
 PINS   = " ".join(f"v(b{b})" for b in range(5))
-
-# Each walk's first point starts from .nodeset on the start-up's, core's and bias generator's nodes at their
-# values at 27 C, 1.2 V (the search transient's end, or the chosen code's DC solve). Nodes that only resistors
-# and capacitors touch get none. In every iteration that holds the nodesets, ngspice clears each seeded node's
-# row against every node of the circuit, so the strings' inner nodes would cost far more than they save.
-SEED_BLOCKS = ("xsu", "xcore", "xbias")
-PASSIVES    = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 
 class TrimError(RuntimeError):
@@ -132,7 +125,7 @@ def _move(t_us: float) -> list[str]:
     return lines
 
 
-def search_control(target: float = TARGET_V, seeds: list[str] = ()) -> list[str]:
+def search_control(target: float = TARGET_V) -> list[str]:
     """The control section of the search transient: search() in ngspice's control language.
 
     The transient stops at the end of each hold (stop when time), the deck reads vref there, picks the next
@@ -161,8 +154,7 @@ def search_control(target: float = TARGET_V, seeds: list[str] = ()) -> list[str]
     lines += ["let trial = first"] + _move(ends[len(BITS) - 1]) + ["let held = trial", "resume"]
     lines += [f"* end of hold {len(BITS) + 1}: first neighbour"]
     lines += ["let trial = second"] + _move(ends[len(BITS)]) + ["let held = trial", "resume"]
-    lines += [f"* end of hold {HOLDS}: second neighbour",
-              f"wrdata search.txt {PROBES} {PINS}{_extra(seeds)}"]
+    lines += [f"* end of hold {HOLDS}: second neighbour", f"wrdata search.txt {PROBES} {PINS}"]
     return lines
 
 
@@ -226,12 +218,7 @@ def steps_pct(table: dict[int, float]) -> list[float]:
 # ------------------------------------------------------------
 # decks
 # ------------------------------------------------------------
-def _extra(seeds: list[str]) -> str:
-    """The seeded nodes' vectors that PROBES does not hold already, each after a space."""
-    return "".join(f" v({n})" for n in seeds if f"v({n})" not in PROBES.split())
-
-
-def _circuit(root: Path, header: str, netlist: str, supply: str, pins: list[str], seeds: list[str] = ()) -> list[str]:
+def _circuit(root: Path, header: str, netlist: str, supply: str, pins: list[str]) -> list[str]:
     lines = [
         "Daeref trim: one-point trim at 27 C, 1.2 V, then the trimmed output over temperature and supply",
         f".include {header}",
@@ -247,7 +234,7 @@ def _circuit(root: Path, header: str, netlist: str, supply: str, pins: list[str]
         "Cload vref 0 10p",
         # the sign-off configuration's [spice] options
         ".option method=gear reltol=1e-4 rshunt=1e13",
-        f".save {PROBES} {PINS}{_extra(seeds)}",
+        f".save {PROBES} {PINS}",
     ]
     return lines
 
@@ -256,13 +243,12 @@ def _control(lines: list[str]) -> list[str]:
     return [".control", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
 
 
-def search_deck(root: Path, header: str, netlist: str, seeds: list[str] = ()) -> str:
+def search_deck(root: Path, header: str, netlist: str) -> str:
     """The search transient: pins low through the power-up, code 16 at its end, then search_control()."""
     up = f"pwl(0 0 {POWERUP_US}u 0 {POWERUP_US + EDGE_US:g}u {PIN_HIGH})"
     pins = [up if 1 << b == BITS[0] else f"pwl(0 0 {POWERUP_US}u 0)" for b in range(5)]
     supply = f"pwl(0 0 {RAMP_US}u 1.2)"
-    lines = _circuit(root, header, netlist, supply, pins, seeds) + _control(search_control(seeds=seeds))
-    return "\n".join(lines) + "\n"
+    return "\n".join(_circuit(root, header, netlist, supply, pins) + _control(search_control())) + "\n"
 
 
 def _pins(code: int, vdd: float) -> list[str]:
@@ -273,106 +259,24 @@ def _set(code: int, vdd: float) -> list[str]:
     return [f"alter Vsup dc = {vdd}"] + _pins(code, vdd)
 
 
-def code_dc_deck(root: Path, header: str, netlist: str, code: int, seeds: list[str] = ()) -> str:
+def code_dc_deck(root: Path, header: str, netlist: str, code: int) -> str:
     """One code at 27 C, 1.2 V from ngspice's own search, in a run of its own."""
     pins = [f"dc {PIN_HIGH if (code >> b) & 1 else 0}" for b in range(5)]
-    body = [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt {PROBES}{_extra(seeds)}"]
-    return "\n".join(_circuit(root, header, netlist, "dc 1.2", pins, seeds) + _control(body)) + "\n"
+    body = [f"dc temp {T_TRIM} {T_TRIM} 1", f"wrdata code{code}.txt {PROBES}"]
+    return "\n".join(_circuit(root, header, netlist, "dc 1.2", pins) + _control(body)) + "\n"
 
 
 def _walk(temps: list[int]) -> str:
     return f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"
 
 
-def sweep_deck(root: Path, header: str, netlist: str, code: int, start: dict[str, float] | None = None) -> str:
-    start = start or {}
+def sweep_deck(root: Path, header: str, netlist: str, code: int) -> str:
     body = []
     for vdd in SUPPLIES:
         for name, temps in (("up", UP), ("down", DOWN)):
             body += ["reset"] + _set(code, vdd)
             body += [_walk(temps), f"wrdata {name}_{vdd}.txt {PROBES}"]
-    nodesets = [f".nodeset v({n})={v:.9g}" for n, v in sorted(start.items())]
-    return "\n".join(_circuit(root, header, netlist, "dc 1.2", ["dc 0"] * 5) + nodesets + _control(body)) + "\n"
-
-
-# ------------------------------------------------------------
-# seeds of the walks
-# ------------------------------------------------------------
-def _subckt(text: str, name: str) -> tuple[list[str], list[str]]:
-    """Ports and element lines of one subcircuit, lower case, comments dropped and continuation lines joined."""
-    ports, lines = None, []
-    for line in text.splitlines():
-        s = line.split("$")[0].strip().lower()
-        if ports is None:
-            tok = s.split()
-            if len(tok) > 1 and tok[0] == ".subckt" and tok[1] == name:
-                ports = [t for t in tok[2:] if "=" not in t]
-            continue
-        if s.startswith(".ends"):
-            return ports, lines
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            lines.append(s)
-    raise TrimError(f"no subcircuit {name} (or no .ends) in the netlist")
-
-
-def _nodes(line: str) -> tuple[list[str], bool]:
-    """An element's nodes, and whether it is a device other than a resistor or a capacitor."""
-    tok = [t for t in line.split() if "=" not in t]
-    kind = tok[0][0]
-    if kind == "x":
-        return tok[1:-1], tok[-1] not in PASSIVES
-    if kind in "rc":
-        return tok[1:3], False
-    if kind in "lvi":
-        return tok[1:3], True
-    if kind in "mqd":
-        return tok[1:-1], True
-    raise TrimError(f"element {tok[0]} of a seeded block is of a kind the seeds do not read")
-
-
-def device_nodes(cells: str, instances: list[str], blocks: tuple[str, ...], outside: set[str],
-                 prefix: str = "") -> list[str]:
-    """The nodes of the instances named in blocks that a device touches, as a deck names them (prefix, then
-    the instance's path), less the nets in outside. A block missing from instances fails."""
-    nodes = set()
-    found = []
-    for line in instances:
-        tok = [t for t in line.lower().split() if "=" not in t]
-        if not tok or tok[0] not in blocks:
-            continue
-        found.append(tok[0])
-        ports, body = _subckt(cells, tok[-1])
-        nets = dict(zip(ports, tok[1:-1]))
-        for element in body:
-            touched, active = _nodes(element)
-            for n in touched if active else []:
-                net = nets.get(n)
-                if n in ("0", "gnd") or net in outside:
-                    continue
-                nodes.add(f"{prefix}{net}" if net else f"{prefix}{tok[0]}.{n}")
-    if sorted(found) != sorted(blocks):
-        raise TrimError(f"the netlist instantiates {found} of the blocks {list(blocks)}")
-    return sorted(nodes)
-
-
-def seed_nodes(cells: str, top: str) -> list[str]:
-    """The walks' seeded nodes as the trim decks name them (xdut.xcore.vb, xdut.va): every node of the
-    start-up, core and bias generator that a device touches, less the macro's own ports."""
-    ports, instances = _subckt(top, "daeref")
-    return device_nodes(cells, instances, SEED_BLOCKS, set(ports) | {"0"}, "xdut.")
-
-
-def seed_values(t: dict, seeds: list[str]) -> dict[str, float]:
-    """Each seeded node's last value in a table of the search transient or of a code's DC solve."""
-    start = {}
-    for n in seeds:
-        v = t.get(f"v({n})")
-        if v is None or not np.isfinite(v[-1]):
-            raise raw.RawError(f"no finite value of v({n}) to seed the walks with")
-        start[n] = float(v[-1])
-    return start
+    return "\n".join(_circuit(root, header, netlist, "dc 1.2", ["dc 0"] * 5) + _control(body)) + "\n"
 
 
 # ------------------------------------------------------------
@@ -443,13 +347,13 @@ def trimmed_errors(curves: dict[float, dict[int, float]]) -> dict[str, float]:
 # ------------------------------------------------------------
 # bench
 # ------------------------------------------------------------
-def _search_dc(d: Path, root: Path, header: str, netlist: str, seeds: list[str]) -> dict[int, float]:
+def _search_dc(d: Path, root: Path, header: str, netlist: str) -> dict[int, float]:
     """The search on DC solves, each code solved once in a run of its own."""
     solved: dict[int, float] = {}
 
     def read(code: int) -> float:
         if code not in solved:
-            ngspice.run(d, f"trim_code{code}.sp", code_dc_deck(root, header, netlist, code, seeds))
+            ngspice.run(d, f"trim_code{code}.sp", code_dc_deck(root, header, netlist, code))
             solved[code] = _one_code(d, code)
         return solved[code]
 
@@ -463,13 +367,11 @@ def run() -> int:
     d = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (d / ".spiceinit").write_text(ngspice.spiceinit())
-    seeds = seed_nodes(Path(netlist).read_text(errors="replace"),
-                       (root / "netlist/daeref.spice").read_text(errors="replace"))
 
     # code at 27 C, 1.2 V: the search transient; the search on DC solves only where ngspice fails on it
     transient = None
     try:
-        ngspice.run(d, "trim_search.sp", search_deck(root, header, netlist, seeds))
+        ngspice.run(d, "trim_search.sp", search_deck(root, header, netlist))
         transient = _table(d / "search.txt")
         # ngspice can stop a transient on 'timestep too small' and still exit 0 with what it wrote
         if transient["time"][-1] * 1e6 < hold_end_us(HOLDS - 1) - 1e-3:
@@ -487,11 +389,9 @@ def run() -> int:
             return 1
         check_search(reads)
         table = code_table(reads)
-        start = seed_values(transient, seeds)
         print("codes_from_reset = 0")
     else:
-        table = _search_dc(d, root, header, netlist, seeds)
-        start = None
+        table = _search_dc(d, root, header, netlist)
     steps = steps_pct(table)
 
     # one-point trim
@@ -504,9 +404,7 @@ def run() -> int:
     print(f"vref_trim27_mv = {table[code] * 1e3:.4f}")
 
     # trimmed output over temperature and supply
-    if start is None:
-        start = seed_values(_table(d / f"code{code}.txt"), seeds)
-    ngspice.run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code, start))
+    ngspice.run(d, "trim_sweep.sp", sweep_deck(root, header, netlist, code))
     curves = {vdd: walk_points(d, vdd) for vdd in SUPPLIES}
     figures = trimmed_errors(curves)
     for vdd in SUPPLIES:

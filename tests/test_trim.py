@@ -289,91 +289,12 @@ def test_code_deck_is_one_dc_point_with_its_pins():
 
 
 # ------------------------------------------------------------
-# seeds of the walks
-# ------------------------------------------------------------
-TOP = (Path(__file__).parent.parent / "netlist/daeref.spice").read_text()
-
-# start-up, core and bias generator in miniature: a node that only resistors and capacitors touch gets no seed
-MINI_CELLS = """* the seeded blocks, small
-.subckt daeref_startup vdd vss vbp va
-XMQ  nq  nq  vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ diode
-XRL1 nq  rl1 vss rppd w=1u l=154u b=0
-XRL2 rl1 vss vss rppd w=1u l=154u b=0
-.ends daeref_startup
-.subckt daeref_core vdd vss vo vbp va vtop
-XMA  da  vbp vdd vdd sg13_lv_pmos w=36u l=16u ng=1
-XQ1_0 va va vss vss npn13G2 Nx=1
-XR1A_0 va r1a_1 vss rppd w=1u l=8u b=0
-XR1A_1 r1a_1 vss vss rppd w=1u l=8u b=0
-XCC  vo  vdd cap_cmim w=65u l=65u $ vo is vbp in the macro
-Cw_vo vo vss 5f
-.ends daeref_core
-.subckt daeref_bias vdd vss vbp ib
-XMC  a   vbp vdd vdd sg13_lv_pmos w=9u
-+ l=4u ng=1
-XMN2C ib a d2 vss sg13_lv_nmos w=4.5u l=1u ng=1
-.ends daeref_bias
-"""
-MINI_SEEDS = ["xdut.ib", "xdut.va", "xdut.vbp", "xdut.xbias.a", "xdut.xbias.d2", "xdut.xcore.da", "xdut.xsu.nq"]
-
-
-def test_seeds_are_the_nodes_a_device_touches():
-    assert trim.seed_nodes(MINI_CELLS, TOP) == MINI_SEEDS
-
-
-def test_seeds_need_every_seeded_block():
-    cells = MINI_CELLS.replace(".subckt daeref_bias", ".subckt daeref_other")
-    with pytest.raises(trim.TrimError, match="daeref_bias"):
-        trim.seed_nodes(cells, TOP)
-    with pytest.raises(trim.TrimError, match="xbias"):
-        trim.seed_nodes(MINI_CELLS, TOP.replace("xbias ", "xbiasx "))
-
-
-def test_seeds_refuse_an_element_they_do_not_read():
-    with pytest.raises(trim.TrimError, match="ediff"):
-        trim.seed_nodes(MINI_CELLS.replace("Cw_vo vo vss 5f", "Ediff vo vss va vss 1"), TOP)
-
-
-def test_seed_values_are_the_last_state():
-    t = {"v(xdut.va)": np.array([0.1, 0.59]), "v(xdut.vbp)": np.array([1.2, 0.61])}
-    assert trim.seed_values(t, ["xdut.va", "xdut.vbp"]) == {"xdut.va": 0.59, "xdut.vbp": 0.61}
-    with pytest.raises(raw.RawError, match="xdut.vtop"):
-        trim.seed_values(t, ["xdut.va", "xdut.vtop"])
-    with pytest.raises(raw.RawError, match="xdut.va"):
-        trim.seed_values({"v(xdut.va)": np.array([0.5, np.nan])}, ["xdut.va"])
-
-
-def test_walks_start_from_the_seeds(tmp_path):
-    text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12, {"xdut.va": 0.59, "xdut.xcore.vb": 0.5912345678})
-    lines = text.splitlines()
-    assert ".nodeset v(xdut.va)=0.59" in lines and ".nodeset v(xdut.xcore.vb)=0.591234568" in lines
-    assert lines.index(".nodeset v(xdut.va)=0.59") < lines.index(".control")
-
-
-def test_decks_save_and_write_the_seeds(tmp_path):
-    seeds = ["xdut.va", "xdut.xcore.vb"]
-    search = trim.search_deck(tmp_path, "h.spice", "n.spice", seeds)
-    code = trim.code_dc_deck(tmp_path, "h.spice", "n.spice", 5, seeds)
-    for text in (search, code):
-        assert f".save {trim.PROBES} {trim.PINS} v(xdut.xcore.vb)" in text
-        assert text.count("v(xdut.va)") == 2          # once in .save, once in wrdata
-    assert f"wrdata search.txt {trim.PROBES} {trim.PINS} v(xdut.xcore.vb)" in search
-    assert f"wrdata code5.txt {trim.PROBES} v(xdut.xcore.vb)" in code
-
-
-# ------------------------------------------------------------
 # bench, with ngspice replaced by the cases' tables
 # ------------------------------------------------------------
-SEED_V = 0.6125
-
-
 def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_supply", search_fails=False,
            stop_us=None, **transient):
     """trim.main with ngspice replaced: the search transient comes from the code table, the walks from a case."""
     calls = []
-    cells = tmp_path / "cells.spice"
-    cells.write_text(MINI_CELLS)
-    extra = [f"v({n})" for n in MINI_SEEDS if f"v({n})" not in trim.PROBES.split()]
 
     def fake_run(d, name, text, **kw):
         calls.append(name)
@@ -384,15 +305,13 @@ def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_
             t = search_transient(codes, **transient)
             if stop_us is not None:
                 t = {k: v[t["time"] < stop_us * 1e-6] for k, v in t.items()}
-            t.update({n: np.full_like(t["time"], SEED_V) for n in extra})
-            cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)] + extra
+            cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)]
             np.savetxt(d / "search.txt", np.column_stack([t[c] for c in cols]), header=" ".join(cols), comments="")
         elif name.startswith("trim_code"):
             code = int(name[len("trim_code"):-3])
             va = transient.get("va", 0.59)
-            (d / f"code{code}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop) " + " ".join(extra)
-                                               + f"\n 27 {codes[code]} {va} 0.42" + f" {SEED_V + code}" * len(extra)
-                                               + "\n")
+            (d / f"code{code}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
+                                               f" 27 {codes[code]} {va} 0.42\n")
         elif name == "trim_sweep.sp" and sweeps.is_dir():
             for f in sweeps.iterdir():
                 shutil.copy(f, d)
@@ -400,7 +319,7 @@ def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_
     monkeypatch.setattr(trim.ngspice, "run", fake_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     return calls
 
 
@@ -420,11 +339,7 @@ def test_bench_trims_to_the_nearest_code(tmp_path, monkeypatch, capsys, name, wa
     assert f["vref_code16_mv"] == pytest.approx(codes[16] * 1e3, abs=1e-4)
     assert f["vref_error_pct"] == pytest.approx(0.45, abs=1e-4)
     assert f["vref_error_signed_pct"] == pytest.approx(-0.45, abs=1e-4)
-    sweep = (tmp_path / "trim_sweep.sp").read_text()
-    assert ("alter Vb0 dc = 1.32" in sweep) == bool(want & 1)
-    # the walks start from the transient's last state
-    assert f".nodeset v(xdut.xsu.nq)={SEED_V:g}" in sweep and ".nodeset v(xdut.va)=0.59" in sweep
-    assert sweep.count(".nodeset") == len(MINI_SEEDS)
+    assert ("alter Vb0 dc = 1.32" in (tmp_path / "trim_sweep.sp").read_text()) == bool(want & 1)
 
 
 def test_bench_error_of_both_cases(tmp_path, monkeypatch, capsys):
@@ -464,9 +379,6 @@ def test_a_failed_transient_goes_to_the_dc_search(tmp_path, monkeypatch, capsys)
     assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
     assert f["codes_from_reset"] == 6 and f["code"] == 12
     assert "exited 1" in (tmp_path / "trim_search_failed.txt").read_text()
-    # the walks start from the chosen code's DC solve
-    sweep = (tmp_path / "trim_sweep.sp").read_text()
-    assert f".nodeset v(xdut.xsu.nq)={SEED_V + 12:g}" in sweep and ".nodeset v(xdut.va)=0.59" in sweep
 
 
 def test_a_transient_stopped_early_goes_to_the_dc_search(tmp_path, monkeypatch, capsys):
