@@ -761,6 +761,37 @@ Fix: the code change deck selects KLU for its transient, as the step deck does. 
 ran at the three corners (extracted buffer). At tt and ss_cold its figures agree with the default solver's run
 within 0.3% (the tt glitch, 0.2578 against 0.2572 mV) and mostly to the last digit printed.
 
+**Seeded temperature walks failed at ss_cold on the larger core.**
+Symptom: with the core written by `tools/gen_core.py --k 32 --unitw 36 --unitl 16 --loadw 9 --loadl 8 --pairw 48
+--pairl 16` and the rebuilt start-up in place (neither committed, on a49b96d), `signoff sim signoff/daeref.toml
+trim --corner tt --samples 0` took 7 min 4 s and 424.8 CPU-seconds (2026-12-26 03:24 UTC, schematic blocks,
+extracted buffer). About 5 minutes of it were the six walks, and about 3 the two walks at 1.32 V. Each walk's
+first point is a solve from scratch, on which Newton fails and dynamic gmin stepping takes over. With that first
+point started from .nodeset on the 30 nodes of the start-up, core and bias generator that a device touches (their
+values at the end of the search transient, or in the chosen code's DC solve), the same command took 6 min 18 s
+and 378.4 CPU-seconds (03:32 UTC, commit 51fdac5 with the same netlists), every point of vref lay within 0.1 uV
+and every figure printed was the same. In both runs the search transient stopped at 71 us (a NaN in Q3's
+self-heating) and the search ran on DC solves. At ss_cold sample 1, though (`--corner ss_cold --samples 2`, 03:49
+UTC), the seeded down walk at 1.32 V failed at its first point: gmin stepping, source stepping and the transient
+operating point all failed (timestep too small at the start-up's XQM1), and the bench failed.
+Cause: not found. The seeds are the state at 1.2 V, and the start-up's nodes near the rail (pu1 to pu3, r, y) lie
+about 120 mV from their values at 1.32 V. The run of the same sample without seeds was not finished by the time
+this note was written, so it is not known whether that walk converges without them.
+Fix: none. The walks start from ngspice's search as before (51fdac5 reverted). Seeds on the resistor strings'
+inner nodes were not tried, because ngspice clears each nodeset's matrix row against every node of the circuit in
+every iteration that holds them (section 9, the budget deck). With `option klu` after each reset (a
+reset drops it), the tt run's sweep deck run by hand (03:58 UTC) went faster, but at the 0 C point of the 1.2 V
+down walk Newton, gmin and source stepping failed and ngspice fell back to its transient operating point, where a
+false state can hide. The walks therefore stay on the default solver.
+
+**The drift bench's solve at 27 C runs on KLU.**
+The deck runs no .noise, so it selects KLU before its trim point's solve from scratch. `reset` drops an option set
+in a control section, so the two walks after it stay on the default solver. On the larger core `signoff sim
+signoff/daeref.toml drift --corner tt` took 61.8 CPU-seconds against 85.4 before (2026-12-26 03:48 UTC on the deck
+of 5f02167 and 03:46 UTC on a49b96d, schematic blocks, extracted buffer), vref at 27 C moved by 26 nV and every figure printed was the same. With KLU
+set again after each reset it took 53.9 CPU-seconds (03:57 UTC), but the walks' vref moved by up to 92 nV and
+bow_pct by 0.17% of its value, so the walks were left on the default solver.
+
 ## 8. Start-up crossing bench (startcross)
 
 **Mismatch samples at ss_cold, 0 C stalled for many minutes, or gave false figures.**
@@ -946,6 +977,18 @@ run), with vtap within 13 nV of the default solver's at every point of every shi
 10-minute time-out on a loaded CI machine: a longer time-out for the model bench, or a cheaper start for the
 budget's solves, is open. This change leaves the sign-off configuration as it was apart from the drift bench and
 its rows.
+
+**On the larger core the model bench ran past its time-out in the core deck.**
+Symptom: with the larger core and rebuilt start-up of section 7 in place, `signoff sim signoff/daeref.toml model
+--corner tt` was ended at 10 minutes with its core deck still running (2026-12-26 03:24 UTC, a49b96d with those
+netlists, beside four other runs on the machine). Its two 1 C walks alone had taken about 9 minutes.
+Cause: the core deck's 101 temperature points on the larger core, not traced further.
+Fix: the model bench's time-out is 20 minutes. The budget deck that a49b96d's code writes was run by hand on the
+same netlists at tt, beside one other run: with .nodeset on all 3,178 nodes of its operating point it took 491 CPU-seconds (03:39 UTC), and on
+the 102 nodes that a device touches 206 (03:42 UTC), with no gmin stepping in either. The second moves vtap by up
+to 55 nV at single points in either direction, well within the solve's tolerance at reltol 1e-4. The
+budget's totals then agree within 6e-5, but the groups' shares under 0.001% (the drift shares of R3, the ladder
+and the OTA pair) move by 6% to 25%. The deck keeps its nodesets on every node, so its figures stay as they were.
 
 ## 10. Reports and datasheet
 
