@@ -775,8 +775,12 @@ self-heating) and the search ran on DC solves. At ss_cold sample 1, though (`--c
 UTC), the seeded down walk at 1.32 V failed at its first point: gmin stepping, source stepping and the transient
 operating point all failed (timestep too small at the start-up's XQM1), and the bench failed.
 Cause: not found. The seeds are the state at 1.2 V, and the start-up's nodes near the rail (pu1 to pu3, r, y) lie
-about 120 mV from their values at 1.32 V. The run of the same sample without seeds was not finished by the time
-this note was written, so it is not known whether that walk converges without them.
+about 120 mV from their values at 1.32 V. The same sample without seeds (`--corner ss_cold --samples 2` on
+a49b96d's code with the same netlists, 04:03 UTC) gave the same search, and its first five walks were read before
+the run was stopped. Three agree with the seeded ones within 0.1 uV, but its down walk at 1.14 V jumps from
+400.23 mV at 25 C to 412.13 mV at 20 C and its up walk at 1.32 V from 400.19 mV at 30 C to 389.74 mV at 35 C,
+while the seeded walks move about 0.2 mV a step. Both unseeded walks stay inside the working-state windows of
+va and vtop, so the present bench would take a curve with a false state for the figure there.
 Fix: none. The walks start from ngspice's search as before (51fdac5 reverted). Seeds on the resistor strings'
 inner nodes were not tried, because ngspice clears each nodeset's matrix row against every node of the circuit in
 every iteration that holds them (section 9, the budget deck). With `option klu` after each reset (a
