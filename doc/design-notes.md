@@ -780,7 +780,8 @@ a49b96d's code with the same netlists, 04:03 UTC) gave the same search, and its 
 the run was stopped. Three agree with the seeded ones within 0.1 uV, but its down walk at 1.14 V jumps from
 400.23 mV at 25 C to 412.13 mV at 20 C and its up walk at 1.32 V from 400.19 mV at 30 C to 389.74 mV at 35 C,
 while the seeded walks move about 0.2 mV a step. Both unseeded walks stay inside the working-state windows of
-va and vtop, so the present bench would take a curve with a false state for the figure there.
+va and vtop, so the bench would take a curve with a false state for the figure there. Its down walk at 1.32 V
+then left the working state (vtop up to 463.4 mV), so that sample fails the bench with or without seeds.
 Fix: none. The walks start from ngspice's search as before (51fdac5 reverted). Seeds on the resistor strings'
 inner nodes were not tried, because ngspice clears each nodeset's matrix row against every node of the circuit in
 every iteration that holds them (section 9, the budget deck). With `option klu` after each reset (a
