@@ -148,6 +148,23 @@ Fix: open. A forced current below the final one at every corner (XMR's unit coun
 
 Runs in this section dated 2026-12-26 from 03:09 UTC ran on the netlists of commit 1a5e6a6.
 
+**With K = 32 the clean drift stops at 0.021%, set by the diodes' substrate leakage.**
+Symptom: on the merged core (K = 32, the curvature branch, 36u/16u units) the drift bench at tt read 0.509% with
+the first guess of R1, R0 and R3 (255, 29 1/8 and 268 units). After tuning, the best of 13 runs is 0.0208%
+(R1 255, R0 28 1/2, R3 344 units: end slope +1.24 ppm/K, bow -0.0002%, `signoff sim signoff/daeref.toml drift
+--corner tt` in copies of the tree, 2026-12-26 03:52 to 04:06 UTC, schematic), against 0.015% for the row
+drift_clean. R3 at 336 and 352 units gave 0.0222% and 0.0239%, and R1 at 253 or 254 with R3 at 410 to 420
+units 0.032 to 0.043%. The curve is flat to 30 C, falls 0.09 mV to 85 C and then rises 0.08 mV to 100 C.
+The same tuning with the start-up block of 28e1f2c read 0.0210%, so the start-up is not the cause.
+Cause: each npn13G2 instance's collector-substrate junction leaks about 0.6 pA up to 60 C and 8.4 pA at
+100 C (one diode-connected instance at 3.6 nA, hand DC deck, tt). Q2 now runs 256 instances at about 3.6 nA
+each, so at 100 C about 0.23% of its current goes to the substrate, against 0.03% for Q1's 32 instances, and
+dV_BE grows by about 64 uV. With K = 16 the fraction was a quarter of that, and the cubic part of the curve
+was 0.012% against 0.025% now. No setting of R3 and R1/R0 cancels a term that doubles every 10 C.
+Not fixed: drift_clean stays on signoff/pending with 0.0208%. Raising the core current (the diodes' current
+against their leakage) or placing leakage-only dummies on node A to balance node B's would remove the term;
+neither was tried.
+
 ## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
