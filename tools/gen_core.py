@@ -29,12 +29,17 @@ parser.add_argument("--pairng", type=int, default=2)
 # --n1, --n0 and --n0par together for the least drift_pct with vref near 400 mV; the cubic left over puts the
 # least box drift at an end slope of about +0.6 ppm/K. The design notes, section 1, give the steps' sizes.
 parser.add_argument("--q3", type=int, default=8)        # Q3 instances; 0 leaves the curvature branch out
-parser.add_argument("--n3", type=int, default=344)      # R3 units in series, each of the two
+parser.add_argument("--n3", type=int, default=34)       # R3 strips (ten units long) in series, each of the two
 args = parser.parse_args()
 
 # ---- derived sizes
 UNIT_OHM = 2125.4
 UNIT_R = "rppd w=1u l=8u b=0"
+# R3 only sets the small curvature current, so its strings use a strip ten units long: the same width and sheet,
+# a tenth of the heads. Built from the short unit, its 700 kohm added about 700 instances, and the op and .ac of a
+# macro bench took five times as long.
+UNIT3_OHM = 10 * UNIT_OHM - 9 * 45.4
+UNIT3_R = "rppd w=1u l=80u b=0"
 K, N = args.k, 8
 r1 = args.n1 * UNIT_OHM
 n0_units = args.n0 + (1.0 / args.n0par if args.n0par else 0.0)
@@ -100,12 +105,12 @@ for i in range(N * K):
 
 
 # ---- resistor strings
-def string(name, top, bottom, count):
+def string(name, top, bottom, count, unit=UNIT_R):
     put("")
     put(f"* ---- {name}: {count} units in series, {top} to {bottom}")
     nodes = [top] + [f"{name.lower()}_{i}" for i in range(1, count)] + [bottom]
     for i in range(count):
-        put(f"X{name}_{i} {nodes[i]} {nodes[i + 1]} vss {UNIT_R}")
+        put(f"X{name}_{i} {nodes[i]} {nodes[i + 1]} vss {unit}")
 
 
 string("R1A", "va", "vss", args.n1)
@@ -123,9 +128,9 @@ else:
 # Q3 carries a copy of the core's nearly flat current while Q1 carries a PTAT one, so V_BE1 - V_BE3 has the
 # V_T ln T shape of V_BE's bow. R3 from node A and from node B to Q3 adds (V_BE1 - V_BE3)/R3 to each branch.
 if args.q3:
-    r3 = args.n3 * UNIT_OHM
+    r3 = args.n3 * UNIT3_OHM
     put("")
-    put(f"* ---- curvature branch: R3 = {args.n3} units ({r3 / 1e3:.1f} kohm), R3/R1 = {args.n3 / args.n1:.4f}, set on the drift bench")
+    put(f"* ---- curvature branch: R3 = {args.n3} strips ({r3 / 1e3:.1f} kohm), R3/R1 = {r3 / r1:.4f}, set on the drift bench")
     put("* Q3 runs at about four times Q1's current density, so R3 takes about 65 nA out of each branch at 27 C.")
     put(f"XMQ  dq   vbp  vdd  vdd  sg13_lv_pmos {unit} $ fourth mirror unit: Q3 carries the core's flat current")
     put("XMQC q3   vcas dq   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ as XMAC; q3 is 37 mV above va: V_SD 0.27 V at ss_cold, 0 C")
@@ -133,8 +138,8 @@ if args.q3:
     put(f"* ---- Q3: {args.q3} separate instances, each its own area draw; fewer raise V_BE3 and eat the cascode's V_SD")
     for i in range(args.q3):
         put(f"XQ3_{i} q3 q3 vss vss npn13G2 Nx=1")
-    string("R3A", "va", "q3", args.n3)
-    string("R3B", "vb", "q3", args.n3)
+    string("R3A", "va", "q3", args.n3, UNIT3_R)
+    string("R3B", "vb", "q3", args.n3, UNIT3_R)
     put("Cw_q3  q3  vss 20f $ wire-load estimate")
 
 # ---- wire loads
