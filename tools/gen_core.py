@@ -91,7 +91,7 @@ XM5  tail vnb  vss  vss  sg13_lv_nmos w=2u l=4u ng=1 $ one XMND unit: 0.94 uA a 
 if args.cc > 0:
     put(f"""
 * ---- compensation, returned to vdd so the mirror gates follow the rail
-XCC  vo   vdd  cap_cmim w={args.cc:g}u l={args.cc:g}u $ {cc_pf:.2f} pF beside about 13 pF of unit gates on vbp""")
+XCC  vo   vdd  cap_cmim w={args.cc:g}u l={args.cc:g}u $ {cc_pf:.2f} pF beside about 17 pF of unit gates on vbp""")
 
 # ---- diode arrays
 put("")
@@ -131,9 +131,10 @@ if args.q3:
     r3 = args.n3 * UNIT3_OHM
     put("")
     put(f"* ---- curvature branch: R3 = {args.n3} strips ({r3 / 1e3:.1f} kohm), R3/R1 = {r3 / r1:.4f}, set on the drift bench")
-    put("* Q3 runs at about four times Q1's current density, so R3 takes about 65 nA out of each branch at 27 C.")
+    put("* Q3 runs at about eight times Q1's current density, 54 mV above node A at 27 C, so each R3 carries about 76 nA")
+    put("* from Q3's node into its branch.")
     put(f"XMQ  dq   vbp  vdd  vdd  sg13_lv_pmos {unit} $ fourth mirror unit: Q3 carries the core's flat current")
-    put("XMQC q3   vcas dq   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ as XMAC; q3 is 37 mV above va: V_SD 0.27 V at ss_cold, 0 C")
+    put("XMQC q3   vcas dq   vdd  sg13_lv_pmos w=9u l=1u ng=1 $ as XMAC; q3 is 51 mV above va: V_SD 0.28 V at ss_cold, 0 C")
     put("")
     put(f"* ---- Q3: {args.q3} separate instances, each its own area draw; fewer raise V_BE3 and eat the cascode's V_SD")
     for i in range(args.q3):

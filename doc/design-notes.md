@@ -165,6 +165,21 @@ Not fixed: drift_clean stays on signoff/pending with 0.0208%. Raising the core c
 against their leakage) or placing leakage-only dummies on node A to balance node B's would remove the term;
 neither was tried.
 
+**R3 of short units made every macro bench's op and .ac five times slower.**
+Symptom: with R3 as two strings of 344 short units, the psrr bench at tt took about 7 minutes, and its
+operating point with one .ac sweep (321 points) took 193 s of CPU in a hand deck built from the bench's own
+run folder (tt, 2026-12-26 04:25 UTC, commit 3b56549). The same deck with R3 as 27 strips of w=1u l=80u a
+string took 38 s.
+Cause: every rppd instance adds its own internal nodes, and the two R3 strings had added 688 instances, more
+than the rest of the core's strings together.
+Fix: R3 only sets the curvature current of about 3% of the branch current, so its strings are strips of ten
+units' length (w=1u l=80u, the same width and sheet, a tenth of the heads) and need no unit-for-unit
+ratio with R1. The heads' share falls from 3.3 to 0.34%, so R3 drifts about 33 ppm/K more than R1, which the
+tuning of R1/R0 absorbs. R3 was set again on the drift bench at tt (`signoff sim signoff/daeref.toml drift
+--corner tt` in copies of the tree, 04:26 to 04:30 UTC, R1 255 and R0 28 1/2 units): 33, 34, 35 and 36 strips
+gave 0.0297, 0.0205, 0.0224 and 0.0333% (end slopes -1.03, +0.49, +1.94 and +3.33 ppm/K), so R3 is 34
+strips (708.7 kohm).
+
 ## 2. Start-up (daeref_startup)
 
 **The start-up released inside the ambiguous region.**
