@@ -53,6 +53,12 @@ MUTATIONS = {
     "trim_pin_inverted":             ("tests/test_post.py",  "test_trim_pin_known_capacitance"),
     "trim_signed_pick":              ("tests/test_trim.py",  "test_nearest_of_unequal_near_misses"),
     "trim_walk_false_state_off":     ("tests/test_trim.py",  "test_walk_point_in_a_false_state_fails"),
+    "trim_walk_release_check_off":   ("tests/test_trim.py",  "test_an_unreleased_start_up_in_a_walk_fails"),
+    "trim_walk_steps_doubled":       ("tests/test_trim.py",  "test_steps_of_a_known_curve"),
+    "trim_walk_steps_sign_swapped":  ("tests/test_trim.py",  "test_steps_of_a_known_curve"),
+    "trim_walk_jump_bound_doubled":  ("tests/test_trim.py",  "test_step_bound_is_2_mv_either_way"),
+    "trim_walk_continuity_off":      ("tests/test_trim.py",  "test_a_smooth_walk_passes_and_one_with_a_jump_fails"),
+    "trim_walk_seeds_of_1v2":        ("tests/test_trim.py",  "test_bench_trims_to_the_nearest_code"),
     "trim_worst_first":              ("tests/test_trim.py",  "test_worst_at_the_low_supply"),
 }
 

@@ -103,9 +103,9 @@ def test_code_read_twice_must_agree():
 # ------------------------------------------------------------
 def search_transient(values, va=0.59, vtop=0.42, move_uv=0.0, stop=None, pin_scale=1.0):
     """The table a search transient writes when values[code] is the output: vref and the pins of each hold,
-    with an optional late move in the last hold."""
+    with an optional late move in the last search hold, then the chosen code through the state holds."""
     reads = trim.search(lambda c: values[c])
-    stop = trim.hold_end_us(trim.HOLDS - 1) if stop is None else stop
+    stop = trim.state_end_us(len(trim.STATE_SUPPLIES) - 1, trim.hold_end_us(trim.HOLDS - 1)) if stop is None else stop
     t = np.arange(0.0, stop + 1e-9, 0.25)
     vref = np.zeros_like(t)
     pins = np.zeros((5, len(t)))
@@ -115,8 +115,17 @@ def search_transient(values, va=0.59, vtop=0.42, move_uv=0.0, stop=None, pin_sca
         vref[on] = v
         for b in range(5):
             pins[b, on] = trim.PIN_HIGH * pin_scale * ((code >> b) & 1)
-    last = t > trim.hold_end_us(trim.HOLDS - 1) - 1.0
+    last = (t > trim.hold_end_us(trim.HOLDS - 1) - 1.0) & (t <= trim.hold_end_us(trim.HOLDS - 1))
     vref[last] += move_uv * 1e-6
+
+    # the chosen code through the state holds, the high pins at each hold's supply
+    chosen = measure.nearest_code(dict(reads), trim.TARGET_V)
+    start = trim.hold_end_us(trim.HOLDS - 1)
+    for k, vdd in enumerate(trim.STATE_SUPPLIES):
+        on = (t > (start if k == 0 else trim.state_end_us(k - 1, start))) & (t <= trim.state_end_us(k, start))
+        vref[on] = values[chosen]
+        for b in range(5):
+            pins[b, on] = vdd * pin_scale * ((chosen >> b) & 1)
     table = {"time": t * 1e-6, "v(vref)": vref, "v(xdut.va)": np.full_like(t, va),
              "v(xdut.vtop)": np.full_like(t, vtop)}
     table.update({f"v(b{b})": pins[b] for b in range(5)})
@@ -168,14 +177,24 @@ def test_search_deck_holds_what_search_asks_for(tmp_path, v0, step):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(f".param v0={v0} step={step}\n")
     cells.write_text("* no cells\n")
-    deck = trim.search_deck(CASES / "trim_fake_macro", str(header), str(cells))
+    nodes = trim.seed_nodes((CASES / "trim_fake_macro/netlist/daeref.spice").read_text())
+    deck = trim.search_deck(CASES / "trim_fake_macro", str(header), str(cells), nodes)
     trim.ngspice.run(tmp_path, "trim_search.sp", deck)
-    reads, move = trim.hold_reads(trim._table(tmp_path / "search.txt"))
+    t = trim._table(tmp_path / "search.txt")
+    reads, move = trim.hold_reads(t)
     want = trim.search(ladder(v0, step))
     assert [c for c, _ in reads] == [c for c, _ in want]
     assert [v for _, v in reads] == pytest.approx([v for _, v in want], abs=2e-6)
     assert move < trim.SETTLED_UV
     trim.check_search(reads)
+
+    # the chosen code held at each supply, and each state printed at its own supply
+    chosen = measure.nearest_code(dict(reads), trim.TARGET_V)
+    states = trim._states(tmp_path, nodes, t, trim.hold_end_us(trim.HOLDS - 1), chosen)
+    for vdd, state in states.items():
+        assert state["xdut.xsu.y"] == pytest.approx(vdd, abs=1e-3)
+        assert state["xdut.vtop"] == pytest.approx(0.408 + 0.01 * vdd, abs=1e-6)
+        assert state["vref"] == pytest.approx(v0 + step * chosen * vdd / trim.PIN_HIGH, abs=2e-6)
 
 
 # ------------------------------------------------------------
@@ -240,14 +259,119 @@ def test_walk_point_missing_fails(tmp_path):
         trim.walk_points(d, 1.2)
 
 
+def test_steps_of_a_known_curve():
+    curve = {10: 0.4122, 0: 0.4000, 5: 0.4002, 15: 0.4120}
+    assert trim.steps_mv(curve) == [(0, 5, pytest.approx(0.2)), (5, 10, pytest.approx(12.0)),
+                                    (10, 15, pytest.approx(-0.2))]
+    assert trim.check_steps({0: 0.4000, 5: 0.4002, 10: 0.4001}, 1.2) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("step_mv,passes", [(1.9, True), (-1.9, True), (2.1, False), (-2.1, False)])
+def test_step_bound_is_2_mv_either_way(step_mv, passes):
+    curve = {0: 0.4000, 5: 0.4001, 10: 0.4001 + step_mv * 1e-3, 15: 0.4002 + step_mv * 1e-3}
+    if passes:
+        assert trim.check_steps(curve, 1.2) == pytest.approx(abs(step_mv))
+    else:
+        with pytest.raises(trim.TrimError, match="false state"):
+            trim.check_steps(curve, 1.2)
+
+
+def _jump(d, name, from_temp, mv):
+    """Every point of one walk from from_temp on moved by mv, as a walk that fell into a false state."""
+    path = d / name
+    lines = path.read_text().splitlines()
+    for i, line in enumerate(lines[1:], 1):
+        cols = line.split()
+        if abs(int(cols[0]) - trim.T_TRIM) >= abs(from_temp - trim.T_TRIM):
+            cols[1] = f"{float(cols[1]) + mv * 1e-3:.6f}"
+            lines[i] = " " + " ".join(cols)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_a_smooth_walk_passes_and_one_with_a_jump_fails(tmp_path):
+    # the down walk at 1.14 V of ss_cold sample 1 on the untuned core: 400.30 mV at 15 C, then 412.64 mV
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    assert trim.walk_points(d, 1.14, 0.40004)[10] == pytest.approx(0.40004)
+    _jump(d, "down_1.14.txt", 10, 12.3)
+    with pytest.raises(trim.TrimError, match="steps -12.300 mV from 10 to 15 C"):
+        trim.walk_points(d, 1.14, 0.40004)
+
+
+def test_a_walk_false_from_its_first_point_fails_against_the_27c_state(tmp_path):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    _jump(d, "up_1.2.txt", 30, -10.5)
+    with pytest.raises(trim.TrimError, match="from 27 to 30 C"):
+        trim.walk_points(d, 1.2, 0.39998)
+
+
+def test_an_unreleased_start_up_in_a_walk_fails(tmp_path):
+    d = copy_case(tmp_path, "trim_sweeps_worst_high_supply")
+    _edit(d / "down_1.32.txt", 5, 4, "0.26")
+    with pytest.raises(trim.TrimError, match="release node y 260.0 mV"):
+        trim.walk_points(d, 1.32)
+    _edit(d / "down_1.32.txt", 5, 4, "1.20")     # 0.909 of the supply: released
+    assert len(trim.walk_points(d, 1.32)) == 21
+
+
+def test_start_state_checks():
+    good = {"vref": 0.4, "xdut.va": 0.59, "xdut.vtop": 0.42, "xdut.xsu.y": 1.32}
+    trim.check_start(good, 1.32)
+    with pytest.raises(trim.TrimError, match="release node"):
+        trim.check_start({**good, "xdut.xsu.y": 1.1}, 1.32)
+    with pytest.raises(trim.TrimError, match="vtop_mv"):
+        trim.check_start({**good, "xdut.vtop": 1.02}, 1.32)
+
+
+def test_state_file_read_and_refused(tmp_path):
+    path = tmp_path / "state_1.2.txt"
+    path.write_text("v(xdut.va)[last] = 5.912345e-01\nv(vref)[last] = 4.000100e-01\n")
+    assert trim.read_state(path, ["vref", "xdut.va"]) == {"vref": 0.40001, "xdut.va": 0.5912345}
+    with pytest.raises(raw.RawError, match="1 of 3"):
+        trim.read_state(path, ["vref", "xdut.va", "xdut.xsu.y"])
+    path.write_text("v(xdut.va)[last] = nan\nv(vref)[last] = 4.000100e-01\n")
+    with pytest.raises(raw.RawError):
+        trim.read_state(path, ["vref", "xdut.va"])
+    with pytest.raises(FileNotFoundError):
+        trim.read_state(tmp_path / "state_1.32.txt", ["vref"])
+
+
+SMALL_MACRO = """
+.subckt daeref vdd vss trim0 trim1 trim2 trim3 trim4 vref
+xsu   vdd vss vbp va        startup
+xbuf  va vref vdd vss       follower
+Rw    vref out 1k
+.ends
+.subckt startup vdd vss vbp va
+XM1   y  va vss vss sg13_lv_nmos w=1u l=1u $ a device
++ ng=1
+XR1   vdd n1 vss rppd w=1u l=10u b=0
+XR2   n1  y  vss rppd w=1u l=10u b=0
+C1    y   vss 1f
+XC    vbp vss cap_cmim w=7u l=7u
+XQ    vbp va vss vss npn13G2 Nx=1
+.ends
+.subckt follower in out vdd vss
+XM2   vdd in out vss sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_seed_nodes_are_the_device_nodes_by_their_deck_names():
+    assert trim.seed_nodes(SMALL_MACRO) == ["vref", "xdut.va", "xdut.vbp", "xdut.vtop", "xdut.xsu.y"]
+    with pytest.raises(trim.TrimError, match="no subcircuit daeref"):
+        trim.seed_nodes(".subckt other a b\n.ends\n")
+
+
 # ------------------------------------------------------------
 # decks
 # ------------------------------------------------------------
 def test_search_deck_is_one_transient_at_the_trim_temperature(tmp_path):
-    text = trim.search_deck(tmp_path, "h.spice", "n.spice")
+    text = trim.search_deck(tmp_path, "h.spice", "n.spice", ["xdut.va"])
+    end = trim.state_end_us(len(trim.STATE_SUPPLIES) - 1, trim.hold_end_us(trim.HOLDS - 1))
+    stops = trim.HOLDS + len(trim.STATE_SUPPLIES) - 1
     assert text.count("tran ") == 1 and f"option temp = {trim.T_TRIM}" in text
-    assert f"tran {trim.STEP_NS}n {trim.hold_end_us(trim.HOLDS - 1):g}u" in text
-    assert text.count("stop when time = ") == trim.HOLDS - 1 and text.count("\nresume") == trim.HOLDS - 1
+    assert f"tran {trim.STEP_NS}n {end:g}u" in text
+    assert text.count("stop when time = ") == stops and text.count("\nresume") == stops
     assert "dc " not in text and "optran" not in text
 
 
@@ -256,30 +380,55 @@ def test_hold_is_ten_tap_time_constants_and_the_still_window():
     assert trim.TAP_PF >= 3.3 and trim.TAP_SOURCE_KOHM >= 300
 
 
+def test_state_holds_follow_the_search_with_slow_supply_edges(tmp_path):
+    text = trim.search_deck(tmp_path, "h.spice", "n.spice", ["xdut.va"])
+    start = trim.hold_end_us(trim.HOLDS - 1)
+    moves = [ln for ln in text.splitlines() if ln.startswith("alter @vsup[pwl]")]
+    assert len(moves) == len(trim.STATE_SUPPLIES) - 1
+    for k, line in enumerate(moves):
+        corners = line.split("[")[2].split()
+        t_edge, t_end = float(corners[2][:-1]), float(corners[4][:-1])
+        assert t_edge == pytest.approx(trim.state_end_us(k, start))
+        assert t_end - t_edge == pytest.approx(trim.SUPPLY_EDGE_US)
+        assert [float(corners[3]), float(corners[5])] == list(trim.STATE_SUPPLIES[k:k + 2])
+    for vdd in trim.STATE_SUPPLIES:
+        assert f"print v(xdut.va)[last] > state_{vdd:g}.txt" in text
+    assert sorted(trim.STATE_SUPPLIES) == sorted(trim.SUPPLIES)
+
+
 def test_pin_edges_are_ramps_through_1k(tmp_path):
     text = trim.search_deck(tmp_path, "h.spice", "n.spice")
     assert all(f"Rt{b} b{b} trim{b} 1k" in text for b in range(5))
-    for line in text.splitlines():
-        if line.startswith("alter @vb"):
-            corners = line.split("[")[2].split()
-            t_edge, t_end = float(corners[2][:-1]), float(corners[4][:-1])
-            assert t_end - t_edge == pytest.approx(trim.EDGE_US)
+    search = [ln for ln in text.splitlines() if ln.startswith("alter @vb")][:5 * trim.HOLDS]
+    for line in search:
+        corners = line.split("[")[2].split()
+        t_edge, t_end = float(corners[2][:-1]), float(corners[4][:-1])
+        assert t_end - t_edge == pytest.approx(trim.EDGE_US)
 
 
 def test_every_walk_starts_from_a_reset(tmp_path):
-    lines = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12).splitlines()
-    walks = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
-    assert [lines[i] for i in walks] == ["dc temp 30 100 5", "dc temp 25 0 -5"] * 3
-    for i in walks:
-        assert lines[i - 7] == "reset" and lines[i - 6].startswith("alter Vsup")
+    for vdd in trim.SUPPLIES:
+        lines = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12, vdd).splitlines()
+        walks = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
+        assert [lines[i] for i in walks] == ["dc temp 30 100 5", "dc temp 25 0 -5"]
+        for i in walks:
+            assert lines[i - 7] == "reset" and lines[i - 6] == f"alter Vsup dc = {vdd}"
 
 
 def test_walk_sets_supply_and_pins_after_each_reset(tmp_path):
-    text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12)
     for vdd in trim.SUPPLIES:
+        text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12, vdd)
         assert text.count(f"alter Vsup dc = {vdd}") == 2
         assert f"wrdata up_{vdd}.txt" in text and f"wrdata down_{vdd}.txt" in text
-    assert text.count("alter Vb2 dc = 1.32") == 2 and text.count("alter Vb0 dc = 0") == 6
+        assert text.count(f"alter Vb2 dc = {vdd}") == 2 and text.count("alter Vb0 dc = 0") == 2
+        assert ".nodeset" not in text
+
+
+def test_walks_start_from_their_own_supply_state(tmp_path):
+    state = {"xdut.va": 0.5912345678, "vref": 0.4001}
+    text = trim.sweep_deck(tmp_path, "h.spice", "n.spice", 12, 1.32, state)
+    assert ".nodeset v(vref)=0.4001" in text and ".nodeset v(xdut.va)=0.591234568" in text
+    assert text.index(".nodeset") < text.index(".control")
 
 
 def test_code_deck_is_one_dc_point_with_its_pins():
@@ -291,10 +440,21 @@ def test_code_deck_is_one_dc_point_with_its_pins():
 # ------------------------------------------------------------
 # bench, with ngspice replaced by the cases' tables
 # ------------------------------------------------------------
+def _state_file(d, deck, vdd, vref, y=None, vtop=0.42):
+    """A state file as the deck prints it: every node that its print line names, 0.5 V but for the nodes
+    that the state checks read."""
+    line = next(ln for ln in deck.splitlines() if ln.startswith("print") and f"> state_{vdd:g}.txt" in ln)
+    values = {v[2:-len(")[last]")]: 0.5 for v in line.split()[1:-2]}
+    values.update({"vref": vref, "xdut.va": 0.59, "xdut.vtop": vtop, "xdut.xsu.y": vdd if y is None else y})
+    (d / f"state_{vdd:g}.txt").write_text("".join(f"v({n})[last] = {v:e}\n" for n, v in values.items()))
+
+
 def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_supply", search_fails=False,
-           stop_us=None, **transient):
-    """trim.main with ngspice replaced: the search transient comes from the code table, the walks from a case."""
+           stop_us=None, states_fail=False, state_y=None, **transient):
+    """trim.main with ngspice replaced: the search transient and its states come from the code table, the
+    walks from a case."""
     calls = []
+    cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)]
 
     def fake_run(d, name, text, **kw):
         calls.append(name)
@@ -305,22 +465,46 @@ def _bench(tmp_path, monkeypatch, codes, sweeps=CASES / "trim_sweeps_worst_high_
             t = search_transient(codes, **transient)
             if stop_us is not None:
                 t = {k: v[t["time"] < stop_us * 1e-6] for k, v in t.items()}
-            cols = ["time", "v(vref)", "v(xdut.va)", "v(xdut.vtop)"] + [f"v(b{b})" for b in range(5)]
             np.savetxt(d / "search.txt", np.column_stack([t[c] for c in cols]), header=" ".join(cols), comments="")
+            chosen = measure.nearest_code(dict(trim.search(codes.get)), trim.TARGET_V)
+            start = trim.hold_end_us(trim.HOLDS - 1)
+            for k, vdd in enumerate(trim.STATE_SUPPLIES):
+                if t["time"][-1] * 1e6 >= trim.state_end_us(k, start) - 1e-3:
+                    _state_file(d, text, vdd, codes[chosen], state_y)
+        elif name == "trim_states.sp":
+            if states_fail:
+                raise RuntimeError("ngspice exited 1 on trim_states.sp")
+            code = int(text.split("let chosen = ")[1].split()[0])
+            t = np.arange(0.0, trim.state_end_us(2, trim.POWERUP_US) + 1e-9, 0.25)
+            pins = np.zeros((5, len(t)))
+            for k, vdd in enumerate(trim.STATE_SUPPLIES):
+                on = t > (trim.POWERUP_US if k == 0 else trim.state_end_us(k - 1, trim.POWERUP_US))
+                for b in range(5):
+                    pins[b, on] = vdd * ((code >> b) & 1)
+                _state_file(d, text, vdd, codes[code], state_y)
+            table = np.column_stack([t * 1e-6, np.full_like(t, codes[code]), np.full_like(t, 0.59),
+                                     np.full_like(t, 0.42)] + list(pins))
+            np.savetxt(d / "states.txt", table, header=" ".join(cols), comments="")
         elif name.startswith("trim_code"):
             code = int(name[len("trim_code"):-3])
             va = transient.get("va", 0.59)
             (d / f"code{code}.txt").write_text(" temp-sweep v(vref) v(xdut.va) v(xdut.vtop)\n"
                                                f" 27 {codes[code]} {va} 0.42\n")
-        elif name == "trim_sweep.sp" and sweeps.is_dir():
-            for f in sweeps.iterdir():
+        elif name.startswith("trim_sweep_") and sweeps.is_dir():
+            vdd = name[len("trim_sweep_"):-3]
+            for f in sweeps.glob(f"*_{vdd}.txt"):
                 shutil.copy(f, d)
 
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
     monkeypatch.setattr(trim.ngspice, "run", fake_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     return calls
+
+
+SWEEPS = [f"trim_sweep_{vdd:g}.sp" for vdd in trim.SUPPLIES]
 
 
 def figures(out):
@@ -333,13 +517,15 @@ def test_bench_trims_to_the_nearest_code(tmp_path, monkeypatch, capsys, name, wa
     calls = _bench(tmp_path, monkeypatch, codes)
     assert trim.main() == 0
     f = figures(capsys.readouterr().out)
-    assert calls == ["trim_search.sp", "trim_sweep.sp"]
+    assert calls == ["trim_search.sp"] + SWEEPS and f["walks_seeded"] == 1
     assert f["code"] == want and f["vref_trim27_mv"] == pytest.approx(codes[want] * 1e3, abs=1e-4)
     assert f["codes_from_reset"] == 0 and f["codes_read"] == distinct
     assert f["vref_code16_mv"] == pytest.approx(codes[16] * 1e3, abs=1e-4)
     assert f["vref_error_pct"] == pytest.approx(0.45, abs=1e-4)
     assert f["vref_error_signed_pct"] == pytest.approx(-0.45, abs=1e-4)
-    assert ("alter Vb0 dc = 1.32" in (tmp_path / "trim_sweep.sp").read_text()) == bool(want & 1)
+    assert ("alter Vb0 dc = 1.32" in (tmp_path / "trim_sweep_1.32.sp").read_text()) == bool(want & 1)
+    for vdd in trim.SUPPLIES:
+        assert f".nodeset v(xdut.xsu.y)={vdd:g}\n" in (tmp_path / f"trim_sweep_{vdd:g}.sp").read_text()
 
 
 def test_bench_error_of_both_cases(tmp_path, monkeypatch, capsys):
@@ -376,7 +562,7 @@ def test_a_failed_transient_goes_to_the_dc_search(tmp_path, monkeypatch, capsys)
     calls = _bench(tmp_path, monkeypatch, read_codes("nearer_below.txt"), search_fails=True)
     assert trim.main() == 0
     f = figures(capsys.readouterr().out)
-    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
+    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_states.sp"] + SWEEPS
     assert f["codes_from_reset"] == 6 and f["code"] == 12
     assert "exited 1" in (tmp_path / "trim_search_failed.txt").read_text()
 
@@ -386,7 +572,7 @@ def test_a_transient_stopped_early_goes_to_the_dc_search(tmp_path, monkeypatch, 
     calls = _bench(tmp_path, monkeypatch, read_codes("nearer_below.txt"), stop_us=55.53)
     assert trim.main() == 0
     f = figures(capsys.readouterr().out)
-    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_sweep.sp"]
+    assert calls == ["trim_search.sp"] + [f"trim_code{c}.sp" for c in (16, 8, 12, 14, 13, 11)] + ["trim_states.sp"] + SWEEPS
     assert f["codes_from_reset"] == 6 and f["code"] == 12
     assert "stopped at 55.5" in (tmp_path / "trim_search_failed.txt").read_text()
 
@@ -434,3 +620,32 @@ def test_a_walk_not_written_is_an_error_line(tmp_path, monkeypatch, capsys):
     _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), sweeps=tmp_path / "none")
     assert trim.main() == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("error: trim:")
+
+
+def test_states_of_a_transient_stopped_in_its_state_holds_come_from_their_own_run(tmp_path, monkeypatch, capsys):
+    codes = read_codes("nearer_above.txt")
+    start = trim.hold_end_us(trim.HOLDS - 1)
+    calls = _bench(tmp_path, monkeypatch, codes, stop_us=trim.state_end_us(1, start) - 2)
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert calls == ["trim_search.sp", "trim_states.sp"] + SWEEPS
+    assert f["codes_from_reset"] == 0 and f["walks_seeded"] == 1 and f["code"] == 13
+    assert "let chosen = 13" in (tmp_path / "trim_states.sp").read_text()
+    assert ".nodeset v(xdut.xsu.y)=1.32" in (tmp_path / "trim_sweep_1.32.sp").read_text()
+
+
+def test_walks_without_states_start_from_ngspice_search(tmp_path, monkeypatch, capsys):
+    codes = read_codes("nearer_above.txt")
+    calls = _bench(tmp_path, monkeypatch, codes, stop_us=trim.hold_end_us(trim.HOLDS - 1) + 1, states_fail=True)
+    assert trim.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert calls == ["trim_search.sp", "trim_states.sp"] + SWEEPS and f["walks_seeded"] == 0
+    assert ".nodeset" not in (tmp_path / "trim_sweep_1.14.sp").read_text()
+    assert f["vref_error_pct"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_a_state_with_the_start_up_not_released_fails(tmp_path, monkeypatch, capsys):
+    calls = _bench(tmp_path, monkeypatch, read_codes("nearer_above.txt"), state_y=0.26)
+    assert trim.main() == 1
+    assert "release node y" in capsys.readouterr().out
+    assert calls == ["trim_search.sp"]
