@@ -97,7 +97,7 @@ STATE_NODES    = ("vref", "xdut.va", "xdut.vtop", "xdut.xsu.y")     # read by th
 # y is the start-up's release inverter, a CMOS output with no static load: released, it sits at vdd. A
 # start-up held at its release threshold leaves y mid-rail (the false state of tt sample 9, y at 0.26 V).
 RELEASED_FRACTION = 0.9
-# The trimmed curve's true 5 C steps were at most 0.25 mV in the runs of the trim ladder's notes (Daeref
+# The trimmed curve's true 5 C steps were at most 0.1 mV in the seeded runs at tt, ss_cold and ff_hot (Daeref
 # design notes, section 5), and a curve inside the 1% row can span 8 mV end to end at most. The false states
 # met inside the va and vtop windows jumped 10 to 12 mV between two points. A step above 2 mV between
 # adjacent points (the 27 C state included) therefore fails.

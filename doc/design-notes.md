@@ -620,6 +620,47 @@ converge, so each point would have needed a power-up of its own (runs by hand, 1
 In the CI run of 14:37 UTC all 30 trim runs gave a figure (worst 0.636%, ss_cold sample 9; ss_cold sample 1
 0.327% at code 1), and `.ci/run` took 53 min 19 s against 75 min 38 s in the run of 11:08 UTC.
 
+**The trim walks' first points took minutes on the K = 32 core, and a walk could pass in a false state.**
+Symptom: on the rebuilt core each of the six temperature walks started from ngspice's own search after a reset.
+At ss_cold sample 1 the first point of the 1.14 V down walk ran more than 5 minutes, and that walk went from
+400.07 mV at 20 C to 400.30 mV at 15 C and 412.64 mV at 10 C with va and vtop inside their windows
+(`signoff sim signoff/daeref.toml trim --corner ss_cold --samples 2`, 2026-12-26 04:14 UTC on 3b56549, whose
+trim bench and netlists a0a17e0 keeps). The bench would have taken that curve for the figure.
+Cause: from scratch Newton fails on the macro, and dynamic gmin stepping has no bound on its steps. Inside a walk,
+Newton from the previous point can fail too: at cold points the npn13G2's self-heating reports a NaN in its
+temperature limit, gmin and source stepping fail, and ngspice's transient operating point ends in a state
+with vtop about 12 mV high.
+Fix: the search transient goes on after its last hold. The pins move to the chosen code, the supply then moves
+through Vsup to 1.14 V and to 1.32 V with 10 us edges (the high pins following it), each level is held HOLD_US,
+and the 115 nodes that a device touches are printed at the end of each hold. The strings' inner nodes get no
+seed. Each supply's two walks run in a deck of their own with .nodeset on that supply's state. Where the
+transient stops inside its state holds, a transient of the state holds alone gives them, and where that fails
+too, the walks start from ngspice's search and the bench prints walks_seeded = 0. Every walk point must now have
+the start-up's release node y above 0.9 of the supply, and no step between adjacent points may exceed 2 mV,
+with vref of the 27 C state counted as a point. True steps were at most 0.1 mV in the runs below.
+
+The runs below used `signoff sim signoff/daeref.toml trim --corner C --samples 2 -j 2` (schematic blocks,
+extracted buffer) on a0a17e0 (before) and 51211d8 (after), on a machine shared with other runs.
+
+| Corner | Before: start (UTC), wall, CPU | After: start (UTC), wall, CPU | After: vref_error_pct |
+|---|---|---|---|
+| tt | 04:22, 7 min 14 s, 13 min 45 s | 04:30, 4 min 29 s, 8 min 33 s | 0.0695, 0.2845 |
+| ss_cold | BEFORE_SS | 04:35, 4 min 21 s, 8 min 7 s | none (both fail) |
+| ff_hot | BEFORE_FF | 04:39, 3 min 38 s, 6 min 59 s | 0.1872, 0.3108 |
+
+At tt every figure printed was the same as before, and vref at every walk point was within 0.11 uV. No seeded
+walk at tt or ff_hot needed gmin stepping. At ss_cold the seeded 1.14 V down walk of sample 1 is smooth (400.12
+mV at 25 C to 399.83 mV at 0 C), but both samples now fail inside a walk: sample 1 steps -10.27 mV from 5 to 10 C
+at 1.2 V and sample 2 -12.45 mV from 10 to 15 C at 1.14 V. In both the 25 C point lies within 0.03 mV of the
+27 C state, and Newton failed at a later point, followed by gmin stepping, source stepping and the transient
+operating point. In sample 1 the 10 C point already sits 0.28 mV off the curve's trend, inside the 2 mV bound.
+Those two down walks run by hand in 1 C steps (04:44 UTC, stopped after about a minute) needed dynamic gmin
+stepping near 22 C and 19 C, and sample 1's failed near 10 C through to source stepping, so finer steps are no
+cure. No search transient stopped early in these
+runs (codes_from_reset = 0 in all six after and in the two before at tt).
+Not fixed: the ss_cold samples give no trimmed figure until the walks' inner points converge in the working
+state.
+
 ## 6. Noise
 
 The noise bench runs .noise on the whole macro at vref, tt, code 16, 10 pF. The rppd resistors do make noise in
