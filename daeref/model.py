@@ -16,6 +16,11 @@ TARGET_V  = 0.400
 F_LO      = 10.0
 F_HI      = 1e6
 
+# temperature walks (start, stop, step), both from the trim point
+WALK_UP        = (27.0, 100.0, 7.3)
+WALK_DOWN      = (27.0, 0.0, -3.0)
+WALK_TOLERANCE = 1e-6
+
 
 # ------------------------------------------------------------
 # output over temperature
@@ -163,16 +168,26 @@ def read_plot(path: Path, vectors: list[str], kind: str = "") -> raw.Plot:
     return p
 
 
-def walked_sweep(up: raw.Plot, down: raw.Plot, vectors: list[str], t_low: int = 0, t_high: int = 100,
-                 t_start: int = 27) -> dict:
-    """Two temperature sweeps from t_start, one to each end in 1 C steps, joined on one rising grid."""
-    want_up = list(range(t_start, t_high + 1))
-    want_down = list(range(t_start, t_low - 1, -1))
+def walk_temps(walk) -> np.ndarray:
+    """The temperatures of one .dc temp walk (start, stop, step), as ngspice steps them, stop included."""
+    start, stop, step = (float(x) for x in walk)
+    count = int(round((stop - start) / step)) + 1
+    temps = start + step * np.arange(count)
+    if count < 2 or abs(temps[-1] - stop) > 1e-9 * abs(step):
+        raise measure.MeasureError(f"a walk from {start:g} C in steps of {step:g} C does not end on {stop:g} C")
+    return temps
+
+
+def walked_sweep(up: raw.Plot, down: raw.Plot, vectors: list[str], up_walk=WALK_UP, down_walk=WALK_DOWN) -> dict:
+    """Two temperature walks from one start, one to each end, joined on one rising grid."""
+    want_up, want_down = walk_temps(up_walk), walk_temps(down_walk)
+    if want_up[0] != want_down[0] or want_up[1] <= want_up[0] or want_down[1] >= want_down[0]:
+        raise measure.MeasureError("the walks do not leave one start in opposite directions")
     for plot, want, name in ((up, want_up, "up"), (down, want_down, "down")):
-        got = np.rint(plot["temp-sweep"]).astype(int)
-        if list(got) != want:
-            raise measure.MeasureError(f"the {name} sweep solved {len(got)} of {len(want)} points")
-    out = {"temp": np.arange(t_low, t_high + 1, dtype=float)}
+        got = np.asarray(plot["temp-sweep"], dtype=float)
+        if len(got) != len(want) or not np.allclose(got, want, rtol=0.0, atol=WALK_TOLERANCE):
+            raise measure.MeasureError(f"the {name} sweep solved {len(got)} points where its walk has {len(want)}")
+    out = {"temp": np.concatenate([want_down[::-1][:-1], want_up])}
     for v in vectors:
         out[v] = np.concatenate([down[v][::-1][:-1], up[v]])
     return out

@@ -267,10 +267,14 @@ def _head(title: str, header: str, netlist: str) -> list[str]:
 # Every deck walks its temperature sweeps before its .ac and .noise, then solves its operating point again at
 # the corner's temperature. After a .noise run ngspice no longer finds the rppd's flow vectors for write.
 # A .noise run leaves its integrated plot current: its spectrum is the plot before.
+def _dc_temp(walk) -> str:
+    return "dc temp " + " ".join(f"{x:g}" for x in walk)
+
+
 def _walk(name: str, vectors: list[str], lets: list[str] = ()) -> list[str]:
     probes = " ".join(vectors)
-    return ["dc temp 27 100 1", *lets, f"write {name}_up.raw {probes}",
-            "dc temp 27 0 -1", *lets, f"write {name}_down.raw {probes}"]
+    return [_dc_temp(model.WALK_UP), *lets, f"write {name}_up.raw {probes}",
+            _dc_temp(model.WALK_DOWN), *lets, f"write {name}_down.raw {probes}"]
 
 
 def _array_current(array: list[Element], name: str) -> list[str]:

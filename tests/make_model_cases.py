@@ -16,7 +16,10 @@ NOTE  = "written by tests/make_model_cases.py"
 # ------------------------------------------------------------
 # temperature curves
 # ------------------------------------------------------------
-T      = np.arange(0.0, 101.0)
+T_UP   = 27.0 + 7.3 * np.arange(11)        # the bench's walks: dc temp 27 100 7.3
+T_DOWN = 27.0 - 3.0 * np.arange(10)        # and dc temp 27 0 -3
+T      = np.concatenate([T_DOWN[::-1][:-1], T_UP])
+I27    = len(T_DOWN) - 1
 DT     = T - 27.0
 ALPHA  = 1.5e-4                            # R1, R1a, R0 and R_tap: one coefficient, so R_tap/R1 is flat
 R1_0   = 500e3
@@ -108,8 +111,8 @@ def write(folder: Path, file: str, *plots: str) -> None:
 
 
 def walk(folder: Path, name: str, columns: dict, title: str) -> None:
-    """Two DC sweeps as the bench walks them: 27 -> 100 C and 27 -> 0 C in 1 C steps."""
-    up, down = slice(27, 101), slice(27, None, -1)
+    """Two DC sweeps as the bench walks them, from 27 C to each end."""
+    up, down = slice(I27, None), slice(I27, None, -1)
     for part, sel in (("up", up), ("down", down)):
         cols = {"temp-sweep": T[sel]} | {k: np.asarray(v)[sel] for k, v in columns.items()}
         write(folder, f"{name}_{part}.raw", plot_text("DC transfer characteristic", cols, f"{name} walk"))
@@ -124,7 +127,7 @@ FLOW = "v(n.{}.nr1#flow(b_re1))"
 
 def known(folder: Path) -> None:
     folder.mkdir(parents=True, exist_ok=True)
-    i27 = 27
+    i27 = I27
     vb_core = VA_CORE + VOS
     q2_core = vb_core - I_R0_CORE * R0 * (1 + 1e-3)
     core = {"v(va)": VA_CORE, "v(xcore.vb)": vb_core, "v(xcore.q2)": q2_core, "v(vtop)": I_TOP * R_TAP * 1.0375,

@@ -176,21 +176,68 @@ def test_missing_vector_raises():
         model.read_plot(CASES / "ascii_two_points.txt", ["v(no_such_node)"])
 
 
-def test_short_walk_raises():
-    up = raw.Plot("", "DC", False, ["temp-sweep", "v(x)"],
-                  {"temp-sweep": np.arange(27.0, 60.0), "v(x)": np.zeros(33)})
-    down = raw.Plot("", "DC", False, ["temp-sweep", "v(x)"],
-                    {"temp-sweep": np.arange(27.0, -1.0, -1.0), "v(x)": np.zeros(28)})
+def _walk_plot(temps, values=None):
+    temps = np.asarray(temps, dtype=float)
+    return raw.Plot("", "DC", False, ["temp-sweep", "v(x)"],
+                    {"temp-sweep": temps, "v(x)": temps if values is None else np.asarray(values, dtype=float)})
+
+
+def test_bench_walks():
+    up, down = model.walk_temps(model.WALK_UP), model.walk_temps(model.WALK_DOWN)
+    assert up[0] == down[0] == model.T_TRIM
+    assert len(up) == 11 and up[-1] == pytest.approx(100.0, abs=1e-12)
+    assert len(down) == 10 and down[-1] == 0.0
+
+
+def test_walk_that_misses_its_end_fails():
     with pytest.raises(measure.MeasureError):
+        model.walk_temps((27.0, 100.0, 7.0))
+
+
+def test_short_walk_raises():
+    # ngspice stopped the up walk at 92.7 C
+    up = _walk_plot(27.0 + 7.3 * np.arange(10))
+    down = _walk_plot(27.0 - 3.0 * np.arange(10))
+    with pytest.raises(measure.MeasureError, match="up sweep solved 10 points where its walk has 11"):
+        model.walked_sweep(up, down, ["v(x)"])
+    up = _walk_plot(27.0 + 7.3 * np.arange(11))
+    down = _walk_plot(27.0 - 3.0 * np.arange(9))
+    with pytest.raises(measure.MeasureError, match="down sweep"):
         model.walked_sweep(up, down, ["v(x)"])
 
 
+def test_walk_on_another_grid_raises():
+    # the old 1 C walks, and a walk of the right length on the wrong points
+    with pytest.raises(measure.MeasureError):
+        model.walked_sweep(_walk_plot(np.arange(27.0, 101.0)), _walk_plot(np.arange(27.0, -1.0, -1.0)), ["v(x)"])
+    shifted = 27.0 + 7.3 * np.arange(11)
+    shifted[5] += 0.5
+    with pytest.raises(measure.MeasureError):
+        model.walked_sweep(_walk_plot(shifted), _walk_plot(27.0 - 3.0 * np.arange(10)), ["v(x)"])
+
+
+def test_walks_from_two_starts_fail():
+    with pytest.raises(measure.MeasureError):
+        model.walked_sweep(_walk_plot([27.0, 100.0]), _walk_plot([25.0, 0.0]), ["v(x)"],
+                           (27.0, 100.0, 73.0), (25.0, 0.0, -25.0))
+
+
 def test_walk_joins_on_one_grid():
-    up = raw.Plot("", "DC", False, ["temp-sweep", "v(x)"],
-                  {"temp-sweep": np.arange(27.0, 101.0), "v(x)": np.arange(27.0, 101.0)})
-    down = raw.Plot("", "DC", False, ["temp-sweep", "v(x)"],
-                    {"temp-sweep": np.arange(27.0, -1.0, -1.0), "v(x)": np.arange(27.0, -1.0, -1.0)})
+    up_temps = 27.0 + 7.3 * np.arange(11)
+    down_temps = 27.0 - 3.0 * np.arange(10)
+    # ngspice's own sums in kelvin end its up walk at 100.00000000000011 C
+    up = _walk_plot(up_temps + 1.1e-13, up_temps)
+    down = _walk_plot(down_temps)
     w = model.walked_sweep(up, down, ["v(x)"])
+    want = [0, 3, 6, 9, 12, 15, 18, 21, 24, 27, 34.3, 41.6, 48.9, 56.2, 63.5, 70.8, 78.1, 85.4, 92.7, 100]
+    assert w["temp"] == pytest.approx(want, abs=1e-12)
+    assert w["v(x)"] == pytest.approx(want, abs=1e-12)
+    assert np.count_nonzero(w["temp"] == model.T_TRIM) == 1
+
+
+def test_walk_joins_on_a_grid_it_is_given():
+    w = model.walked_sweep(_walk_plot(np.arange(27.0, 101.0)), _walk_plot(np.arange(27.0, -1.0, -1.0)), ["v(x)"],
+                           (27, 100, 1), (27, 0, -1))
     assert list(w["temp"]) == list(range(101))
     assert list(w["v(x)"]) == list(range(101))
 
@@ -295,7 +342,7 @@ def printed(tmp_path_factory):
 
 
 def test_known_output_at_27c(printed):
-    assert printed["vref_mv"] == pytest.approx(known.VREF[27] * 1e3, rel=PRINTED)    # 400.1 mV
+    assert printed["vref_mv"] == pytest.approx(known.VREF[known.I27] * 1e3, rel=PRINTED)    # 400.1 mV
     assert printed["vref_error_mv"] == pytest.approx(-0.05, rel=PRINTED)
     assert printed["trim_code"] == 16
 
@@ -319,8 +366,8 @@ def test_known_parameters(printed):
 
 def test_known_drift(printed):
     v, vm = known.VREF, known.VREF_MACRO
-    drift = (v.max() - v.min()) / v[27] * 100                # 0.05512%
-    drift_macro = (vm.max() - vm.min()) / vm[27] * 100       # 0.05888%
+    drift = (v.max() - v.min()) / v[known.I27] * 100         # 0.02949%
+    drift_macro = (vm.max() - vm.min()) / vm[known.I27] * 100   # 0.03337%
     assert printed["drift_pct"] == pytest.approx(drift, rel=PRINTED)
     assert printed["drift_macro_pct"] == pytest.approx(drift_macro, rel=PRINTED)
     assert printed["drift_error_pct"] == pytest.approx(abs(drift - drift_macro), rel=1e-5)
@@ -364,8 +411,8 @@ def test_known_folder_passes_through_main(tmp_path, monkeypatch, capsys):
     code, out = _run_main(folder, monkeypatch, capsys)
     assert code == 0, out
     assert figures(out)["drift_error_pct"] == pytest.approx(
-        abs((known.VREF.max() - known.VREF.min()) / known.VREF[27]
-            - (known.VREF_MACRO.max() - known.VREF_MACRO.min()) / known.VREF_MACRO[27]) * 100, rel=1e-5)
+        abs((known.VREF.max() - known.VREF.min()) / known.VREF[known.I27]
+            - (known.VREF_MACRO.max() - known.VREF_MACRO.min()) / known.VREF_MACRO[known.I27]) * 100, rel=1e-5)
 
 
 @pytest.mark.parametrize("file", ["parts_up.raw", "core_down.raw", "ladder_code31.raw", "buffer_input.raw",
