@@ -16,7 +16,9 @@ TARGET_V  = 0.400
 F_LO      = 10.0
 F_HI      = 1e6
 
-# temperature walks (start, stop, step), both from the trim point
+# Temperature walks (start, stop, step). Both start at the trim point, since a .dc temp solves its first point
+# from scratch and continues from it. ngspice sums the steps in kelvin and ends the up walk at 100.00000000000011 C,
+# inside its own stop tolerance of 2.2e-13 K.
 WALK_UP        = (27.0, 100.0, 7.3)
 WALK_DOWN      = (27.0, 0.0, -3.0)
 WALK_TOLERANCE = 1e-6

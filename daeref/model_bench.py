@@ -264,13 +264,13 @@ def _head(title: str, header: str, netlist: str) -> list[str]:
     return [title, f".include {header}", f".include {netlist}"]
 
 
-# Every deck walks its temperature sweeps before its .ac and .noise, then solves its operating point again at
-# the corner's temperature. After a .noise run ngspice no longer finds the rppd's flow vectors for write.
-# A .noise run leaves its integrated plot current: its spectrum is the plot before.
 def _dc_temp(walk) -> str:
     return "dc temp " + " ".join(f"{x:g}" for x in walk)
 
 
+# Every deck walks its temperature sweeps before its .ac and .noise, then solves its operating point again at
+# the corner's temperature. After a .noise run ngspice no longer finds the rppd's flow vectors for write.
+# A .noise run leaves its integrated plot current: its spectrum is the plot before.
 def _walk(name: str, vectors: list[str], lets: list[str] = ()) -> list[str]:
     probes = " ".join(vectors)
     return [_dc_temp(model.WALK_UP), *lets, f"write {name}_up.raw {probes}",
