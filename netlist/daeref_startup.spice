@@ -17,8 +17,12 @@ XMN2  x   nn  vss vss sg13_lv_nmos w=1u    l=4u   ng=1 $ x2 copy: trips where I_
 * Once released, y adds a x14 copy, so the block re-arms only when I_Q1 falls to an eighth of its release
 * value: va 56 to 100 mV lower. The switch sits below the copy, so that while the block acts its leakage
 * passes a stack.
+* XMHV keeps the copy out until va rises. The supply ramp starts with x low and y high, and at 100 C the
+* copy's own off current (about 50 nA at ff) held x against XMPU until vdd reached 0.9 to 1.1 V, so the
+* block began forcing late and the core overshot.
 XMH   x   nn  h   vss sg13_lv_nmos w=7u    l=4u   ng=1 $ x14 copy
-XMHS  h   y   vss vss sg13_lv_nmos w=1u    l=1u   ng=1 $ on once released
+XMHS  h   y   hv  vss sg13_lv_nmos w=1u    l=4u   ng=1 $ on once released; l=4u slows the snap at the release
+XMHV  hv  va  vss vss sg13_lv_nmos w=1u    l=1u   ng=1 $ off while va is at 0
 
 * ---- release threshold
 * XMPU is one l=40u device split in four: about 15 nA at V_SG 0.6 V (tt, 27 C) and 150 nA at V_SG 0.86 V
@@ -35,8 +39,11 @@ XMZN  z   y   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ z is high while the blo
 XMZP  z   y   vdd vdd sg13_lv_pmos w=0.15u l=10u  ng=1 $ weak: re-arming, z rises over some 0.4 us
 XCZ   z   vss cap_cmim w=7u l=7u                     $ so XMRS joins r's 20 pF of gate to vbp gently
 
-* ---- forced current: diode of four mirror units
-XMR   r   r   vdd vdd sg13_lv_pmos w=144u  l=16u  ng=4 $ four mirror units, at their L so the share holds
+* ---- forced current: diode of 3.5 mirror units
+* XMR is fourteen of the units' 9u/16u fingers. With the drop across XMRS each unit copies 2.07 uA at tt, 0 C
+* (final 1.86 uA), 1.53 to 1.70 uA at ss and 2.87 to 2.99 uA at ff (block alone, va at 0), above the release
+* current at every corner. Fewer fingers overshoot at tt, 0 C, and more slow the start at ss.
+XMR   r   r   vdd vdd sg13_lv_pmos w=126u  l=16u  ng=14 $ 3.5 units in the units' own finger
 XMRS  r   z   vbp vss sg13_lv_nmos w=4u    l=0.5u ng=1 $ off, its gate sits 0.5 V or more below vbp
 
 * ---- forced current: resistor to vss
@@ -53,5 +60,6 @@ Cw_h   h   vss 1f
 Cw_y   y   vss 2f
 Cw_z   z   vss 3f
 Cw_r   r   vss 5f
+Cw_hv  hv  vss 1f
 Cw_rt  rt  vss 2f
 .ends daeref_startup
