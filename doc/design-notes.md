@@ -278,15 +278,15 @@ Symptom: on the merged core (commit 3b56549) `signoff sim signoff/daeref.toml st
 --samples 0` (2026-12-26 04:00 to 04:05 UTC, schematic blocks, extracted buffer) missed startup_peak (6.69%) and
 startup_fall (26.8 mV). A copy of the bench's deck at tt, 100 C read a peak of 9.48% and a fall of 38.1 mV (04:21
 UTC). Just after the block let go (9.3 us) vdd - vbp stood at 500 mV against 484 mV final, and node B lagged node A
-while the current rose, so the OTA went on pulling the current up. The copies of the deck in these notes run
-the sign-off run's cells (schematic blocks, extracted buffer) with the start-up version named.
+while the current rose, so the OTA went on pulling the current up. The copies of the deck in these notes run the
+sign-off run's cells (schematic blocks, extracted buffer) with the start-up version named.
 Cause: XMR is four 36u fingers, and the kit's model gives a 36u finger less current than four 9u fingers at one
 V_SG, so XMR was about two units' worth. Each unit copied 2.63 uA at tt (1.93 uA at ss_cold, 3.5 uA at ff_hot)
 against 1.86 uA final at tt, 0 C (block alone, va at 0, DC operating points on each corner's models).
-Fix: XMR is fourteen 9u/16u fingers, 3.5 of the units' own fingers. XMRS drops about 20 mV, so each unit copies
-a little more than XMR's share. The table below gives the forced current a unit, the block alone with va at 0
-and one unit at a V_SD of 0.22 V (DC operating points, 04:40 UTC, commit ed25a21), beside the release current
-of the hysteresis note above and the final current from startcross (03:44 to 03:48 UTC).
+Fix: XMR is fourteen 9u/16u fingers, 3.5 of the units' own fingers. XMRS drops about 20 mV, so each unit copies a
+little more than XMR's share. The table below gives the forced current a unit, the block alone with va at 0 and one
+unit at a V_SD of 0.22 V (DC operating points, 04:40 UTC, commit ed25a21), beside the release current of the
+hysteresis note above and the final current from startcross (03:44 to 03:48 UTC).
 
 | Corner, temperature | Forced current | Release current | Final current |
 |---|---|---|---|
@@ -297,27 +297,28 @@ of the hysteresis note above and the final current from startcross (03:44 to 03:
 | ff_hot, 0 C | 2.87 uA | 1.56 uA | 2.05 uA |
 | ff_hot, 100 C | 2.99 uA | 1.16 uA | 2.01 uA |
 
-In copies of the bench's deck with both fixes (04:23 to 04:33 UTC) four units (sixteen fingers) ran clean at tt, 0 C but took 15.2 and 16.2 us at
-ss_cold, 0 and 100 C, and 3.5 units left a fall of 1.16 mV at tt, 0 C with ss_cold, 100 C at 15.4 us. At ff_hot
-the forced current is 1.4 to 1.5 times the final one and the output still rises without a fall, because there
-the block releases early in the ramp, at 76% and 58% of the final current.
+In copies of the bench's deck with both fixes (04:23 to 04:33 UTC) four units (sixteen fingers) ran clean at
+tt, 0 C but took 15.2 and 16.2 us at ss_cold, 0 and 100 C, and 3.5 units left a fall of 1.16 mV at tt, 0 C with
+ss_cold, 100 C at 15.4 us. At tt, 0 C the block lets go at 9.8 us with vdd - vbp 3.6 mV above its final value.
+At ff_hot, 100 C the forced current is 1.5 times the final one, but the block lets go at 8.2 us while vbp is
+still slewing through the resistor, with vdd - vbp 1 mV short of its final value.
 
 **At 100 C the block began forcing only near the end of the supply ramp.**
 Symptom: with XMR at four units, a copy of the bench's deck at ff_hot, 100 C peaked 13.3% high and fell 53 mV,
-and ss_cold, 100 C took 17.4 us (04:08 to 04:12 UTC). y stayed high (released) until vdd reached 1.0 to 1.1 V in the 10 us ramp, where
-at 0 C the block acted from about 0.5 V. A DC sweep of vdd on the block alone with va at 0 gave the same, x held
-at 78 mV at 0.8 V (ff, 100 C) while XMPU passed 51 nA.
-Cause: the supply ramp starts with x low, so y is high and XMHS puts the x14 copy XMH on x. With nn at about
-1 mV, XMH and XMN2 (8u/4u together) carry their off current, about 50 nA at ff, 100 C, as much as XMPU gives.
-Fix: XMHV, with its gate on va, stands below XMHS, so the copy is out while the core is off. The trip and re-arm
-points stay within 7 mV of va of the hysteresis table above (slow va ramps on the block alone at the six
-points, 04:27 UTC). With XMHS at 1u/1u the tt, 100 C copy then stopped with "timestep too small" at the release
-(9.0 us, at the sense transistor XQM1), and at l=4u it ran through. The snap at the release is slower by the
-longer switch.
+and ss_cold, 100 C took 17.4 us (04:08 to 04:12 UTC). y stayed high (released) until vdd reached 1.0 to 1.1 V
+in the 10 us ramp, where at 0 C the block acted from about 0.5 V. A DC sweep of vdd on the block alone with va
+at 0 gave the same, x held at 78 mV at 0.8 V (ff, 100 C) while XMPU passed 51 nA.
+Cause: the supply ramp starts with x low, so y is high and XMHS puts the x14 copy XMH on x. With nn at about 1 mV,
+XMH and XMN2 (8u/4u together) carry their off current, about 50 nA at ff, 100 C, as much as XMPU gives.
+Fix: XMHV, with its gate on va, stands below XMHS, so the copy is out while the core is off. In slow va ramps on
+the block alone at the six points (04:27 UTC) the release va moved by at most 3.8 mV and the re-arm va rose by at
+most 8.5 mV (ff_hot, 100 C) against the same ramps on the block before. With XMHS at 1u/1u the tt, 100 C copy then
+stopped with "timestep too small" at the release (9.0 us, at the sense transistor XQM1), and at l=4u it ran
+through. The snap at the release is slower by the longer switch.
 
 The start-up rows with both fixes (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at
-temp=0,100 --samples 0 -j 2`, 2026-12-26 04:33 to 04:38 UTC, commit ed25a21, schematic blocks, extracted
-buffer) are listed below.
+temp=0,100 --samples 0 -j 2`, 2026-12-26 04:33 to 04:38 UTC, commit ed25a21, schematic blocks, extracted buffer)
+are listed below.
 
 | Corner, temperature | Start-up time | Peak | Fall | Lead |
 |---|---|---|---|---|
@@ -327,6 +328,12 @@ buffer) are listed below.
 | ss_cold, 100 C | 15.36 us | 0.000% | 0.000 mV | 0.681 mV |
 | ff_hot, 0 C | 9.75 us | 0.000% | 0.019 mV | 0.222 mV |
 | ff_hot, 100 C | 10.43 us | 0.000% | 0.000 mV | 1.648 mV |
+
+At ss_cold the five mismatch samples took 14.22 to 14.60 us, with a lead of at most 1.99 mV (`signoff sim
+signoff/daeref.toml startup --corner ss_cold --samples 5 -j 2`, 04:38 to 04:44 UTC, commit ed25a21).
+Once released the block draws 178 nA at tt, 27 C, 97 nA at ss_cold, 0 C and 255 nA at ff_hot, 100 C (240 nA
+before), and leaks 0.034 nA into vbp at 100 C as before (block alone, va at its working value, vdd - vbp at
+0.48 V, DC operating points, 04:45 UTC).
 
 ## 3. Buffer (daeref_buffer) and bias generator (daeref_bias)
 
