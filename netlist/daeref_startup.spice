@@ -33,8 +33,8 @@ XMPU3 pu2 va  pu3 vdd sg13_lv_pmos w=0.15u l=10u  ng=1
 XMPU4 pu3 va  vdd vdd sg13_lv_pmos w=0.15u l=10u  ng=1
 
 * ---- release logic
-* XMIP and XMZN are weak, so y rises and z falls over some tens of ns at the release. With 0.3u/1u devices two
-* of five startcross samples at tt, 0 C stopped with "timestep too small" at Q1 as the block let go.
+* XMIP and XMZN are weak, so y rises and z falls more slowly at the release. With 0.3u/1u devices two of five
+* startcross samples at tt, 0 C stopped with "timestep too small" at Q1 as the block let go.
 XMIN  y   x   vss vss sg13_lv_nmos w=0.3u  l=1u   ng=1 $ no static current: x sits at a rail
 XMIP  y   x   vdd vdd sg13_lv_pmos w=0.15u l=4u   ng=1 $ weak: a soft release
 XMZN  z   y   vss vss sg13_lv_nmos w=0.15u l=4u   ng=1 $ z is high while the block acts; weak, as XMIP

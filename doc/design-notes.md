@@ -316,24 +316,37 @@ most 8.5 mV (ff_hot, 100 C) against the same ramps on the block before. With XMH
 stopped with "timestep too small" at the release (9.0 us, at the sense transistor XQM1), and at l=4u it ran
 through. The snap at the release is slower by the longer switch.
 
-The start-up rows with both fixes (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at
-temp=0,100 --samples 0 -j 2`, 2026-12-26 04:33 to 04:38 UTC, commit ed25a21, schematic blocks, extracted buffer)
-are listed below.
+**startcross stopped at the release in two tt, 0 C samples.**
+Symptom: with both fixes above, `signoff sim signoff/daeref.toml startcross --corner tt,ss_cold,ff_hot --at
+temp=0,100 --samples 5 -j 2` (started 04:46 UTC, commit 02a1178) stopped tt, 0 C samples 1 and 2 with "timestep
+too small" at Q1 (xcore.xq1_0) at 8.52 ms, near the release, and the run was ended there. In copies of the two runs
+cut at 9.5 ms the start-up of 3b56549 ran sample 1 and stopped sample 2 at 8.49 ms the same way (04:57 UTC).
+Cause, as far as the two copies show: the block let go abruptly (XMIP and XMZN at 0.3u/1u) while the ramp's
+source holds vbp.
+Fix: XMIP and XMZN are 0.15u/4u. The same two copies then ran through the release (release margin 0.558 and
+0.545 uA, 05:02 UTC). The output no longer overshoots at tt, 0 C but starts up to 0.7 us later at ss_cold. A likely
+cause is that the slower y opens XMLS before z closes XMRS, which leaves the diode alone on vbp for a moment (not
+read from the waveforms).
 
-| Corner, temperature | Start-up time | Peak | Fall | Lead |
-|---|---|---|---|---|
-| tt, 0 C | 10.95 us | 0.289% | 1.158 mV | 0.050 mV |
-| tt, 100 C | 13.49 us | 0.000% | 0.000 mV | 0.434 mV |
-| ss_cold, 0 C | 14.24 us | 0.000% | 0.000 mV | 0.421 mV |
-| ss_cold, 100 C | 15.36 us | 0.000% | 0.000 mV | 0.681 mV |
-| ff_hot, 0 C | 9.75 us | 0.000% | 0.019 mV | 0.222 mV |
-| ff_hot, 100 C | 10.43 us | 0.000% | 0.000 mV | 1.648 mV |
+The start-up rows (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100 --samples
+0 -j 2`, schematic blocks, extracted buffer) are listed below, first with the fixes of the two notes before this
+one (2026-12-26 04:33 to 04:38 UTC, commit ed25a21) and then with the softer release (05:05 to 05:11 UTC, commit
+20380d0).
 
-At ss_cold the five mismatch samples took 14.22 to 14.60 us, with a lead of at most 1.99 mV (`signoff sim
-signoff/daeref.toml startup --corner ss_cold --samples 5 -j 2`, 04:38 to 04:44 UTC, commit ed25a21).
-Once released the block draws 178 nA at tt, 27 C, 97 nA at ss_cold, 0 C and 255 nA at ff_hot, 100 C (240 nA
-before), and leaks 0.034 nA into vbp at 100 C as before (block alone, va at its working value, vdd - vbp at
-0.48 V, DC operating points, 04:45 UTC).
+| Corner, temperature | Start-up time | Peak | Fall | Lead | Start-up time, soft | Fall, soft | Lead, soft |
+|---|---|---|---|---|---|---|---|
+| tt, 0 C | 10.95 us | 0.289% | 1.158 mV | 0.050 mV | 11.81 us | 0.000 mV | 0.039 mV |
+| tt, 100 C | 13.49 us | 0.000% | 0.000 mV | 0.434 mV | 14.23 us | 0.000 mV | 0.434 mV |
+| ss_cold, 0 C | 14.24 us | 0.000% | 0.000 mV | 0.421 mV | 15.04 us | 0.000 mV | 0.019 mV |
+| ss_cold, 100 C | 15.36 us | 0.000% | 0.000 mV | 0.681 mV | 16.10 us | 0.000 mV | 0.681 mV |
+| ff_hot, 0 C | 9.75 us | 0.000% | 0.019 mV | 0.222 mV | 10.40 us | 0.000 mV | 0.079 mV |
+| ff_hot, 100 C | 10.43 us | 0.000% | 0.000 mV | 1.648 mV | 11.53 us | 0.000 mV | 1.555 mV |
+
+With the softer release every peak is under 1e-6%. At ss_cold the five mismatch samples of ed25a21 took 14.22 to
+14.60 us, with a lead of at most 1.99 mV (`signoff sim signoff/daeref.toml startup --corner ss_cold --samples 5
+-j 2`, 04:38 to 04:44 UTC). Once released the block draws 178 nA at tt, 27 C, 97 nA at ss_cold, 0 C and 255 nA
+at ff_hot, 100 C (240 nA before), and leaks 0.034 nA into vbp at 100 C as before (block alone, va at its working
+value, vdd - vbp at 0.48 V, DC operating points, ed25a21, 04:45 UTC).
 
 ## 3. Buffer (daeref_buffer) and bias generator (daeref_bias)
 
