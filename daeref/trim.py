@@ -436,13 +436,19 @@ def _walk(temps: list[int]) -> str:
     return f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}"
 
 
+# Where Newton and gmin and source stepping all fail at a point, ngspice's own last resort is a transient of
+# 10 us from the failed state, too short for the start-up's slow nodes: on the rebuilt core it settled in
+# false states 10 to 12 mV off. The walks give it 200 us at 1 us steps, ten times the slowest start-up.
+OPTRAN = "optran 1 1 1 1u 200u 0"
+
+
 def sweep_deck(root: Path, header: str, netlist: str, code: int, vdd: float,
                start: dict[str, float] | None = None) -> str:
     """Both walks at one supply, each after a reset, from .nodeset on the state at that supply where one
     was taken."""
     body = []
     for name, temps in (("up", UP), ("down", DOWN)):
-        body += ["reset"] + _set(code, vdd)
+        body += ["reset", OPTRAN] + _set(code, vdd)
         body += [_walk(temps), f"wrdata {name}_{vdd}.txt {PROBES} {RELEASE}"]
     nodesets = [f".nodeset v({n})={v:.9g}" for n, v in sorted((start or {}).items())]
     circuit = _circuit(root, header, netlist, "dc 1.2", ["dc 0"] * 5, " " + RELEASE)

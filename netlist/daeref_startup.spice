@@ -47,6 +47,9 @@ XCZ   z   vss cap_cmim w=7u l=7u                     $ so XMRS joins r's 20 pF o
 * current at every corner. Fewer fingers overshoot at tt, 0 C, and more slow the start at ss.
 XMR   r   r   vdd vdd sg13_lv_pmos w=126u  l=16u  ng=14 $ 3.5 units in the units' own finger
 XMRS  r   z   vbp vss sg13_lv_nmos w=4u    l=0.5u ng=1 $ off, its gate sits 0.5 V or more below vbp
+* Once released, r would float on XMR's gate and the leakages: the psrr bench's op at ss_cold, 1.14 V settled with r at
+* 0.80 V and a 0.3 mV higher vref than a power-up gives. XMRP ties r to vdd there, so XMR is off.
+XMRP  r   z   vdd vdd sg13_lv_pmos w=0.5u  l=0.5u ng=1 $ on once released, off while z is high
 
 * ---- forced current: resistor to vss
 * Keep the switch between vbp and the string: the string's 45 fF to the substrate on vbp cost 3 dB of supply

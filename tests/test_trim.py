@@ -412,7 +412,17 @@ def test_every_walk_starts_from_a_reset(tmp_path):
         walks = [i for i, ln in enumerate(lines) if ln.startswith("dc temp")]
         assert [lines[i] for i in walks] == ["dc temp 30 100 5", "dc temp 25 0 -5"]
         for i in walks:
-            assert lines[i - 7] == "reset" and lines[i - 6] == f"alter Vsup dc = {vdd}"
+            assert lines[i - 8] == "reset" and lines[i - 7] == trim.OPTRAN
+            assert lines[i - 6] == f"alter Vsup dc = {vdd}"
+
+
+def test_walk_fallback_transient_outlasts_the_start_up():
+    # optran FLAGS(3) STEP STOP RAMP: ngspice's own search first, then a transient ten times the slowest start-up
+    word, *flags, step, stop, ramp = trim.OPTRAN.split()
+    assert word == "optran" and flags == ["1", "1", "1"] and ramp == "0"
+    seconds = {"u": 1e-6, "n": 1e-9}
+    assert float(stop[:-1]) * seconds[stop[-1]] >= 10 * 16.1e-6
+    assert float(step[:-1]) * seconds[step[-1]] <= float(stop[:-1]) * seconds[stop[-1]] / 100
 
 
 def test_walk_sets_supply_and_pins_after_each_reset(tmp_path):
