@@ -11,17 +11,17 @@ hand-written SPICE on the kit's devices (sg13_lv MOS, npn13G2, rppd, cap_cmim), 
          │              │                                       │                      │
    ┌─────┴─────┐ vbp ┌──┴──────────────┐  vtop  ┌───────────────┴──┐ vtap ┌────────────┴─────────┐
    │ start-up  ├────▶│ Banba core      ├───────▶│ trim ladder      ├─────▶│ inp  three-stage     │
-   │ (senses   │◀────┤ Q1 16, Q2 128,  │ 1.88uA │ 220 rppd units,  │      │      buffer          ├──┬── vref
-   │ Q1's I)   │ va  │ R1 R0, 5T OTA,  │        │ 32 taps, 5-level │      │ inn  (Cm to f2,      │  │   10 pF
-   └───────────┘     │ cascoded mirror │        │ NMOS tree, 3 pF  │      │ Ra-Ca, push-pull)    │  │
+   │ (senses   │◀────┤ Q1 32, Q2 256,  │ 1.88uA │ 220 rppd units,  │      │      buffer          ├──┬── vref
+   │ Q1's I)   │ va  │ Q3 8, R1 R0 R3, │        │ 32 taps, 5-level │      │ inn  (Cm to f2,      │  │   10 pF
+   └───────────┘     │ 5T OTA, mirror  │        │ NMOS tree, 3 pF  │      │ Ra-Ca, push-pull)    │  │
                      └──────┬──────────┘        └──▲───────────────┘      └──▲──────────▲────────┘  │
                         vbp │  ┌──────────┐  ib    │ trim4..trim0           │ ib       └───────────┘
                             └─▶│ bias gen ├────────┼────────────────────────┘   (out tied to inn)
                                └──────────┘      pins
 ```
 
-The core makes a current I = V_BE/R1 + V_T ln(8)/R0 in two cascoded PMOS branches, and a cascoded copy of it flows
-into the trim ladder, whose tap (code 16 = 100 unit resistors) gives 400 mV. The buffer is the reference design's
+The core makes a current I = V_BE1/R1 + V_T ln(8)/R0 + (V_BE1 - V_BE3)/R3 in two cascoded PMOS branches, the last
+term from a curvature branch (Q3 and two R3), and a cascoded copy of it flows into the trim ladder, whose tap (code 16 = 100 unit resistors) gives 400 mV. The buffer is the reference design's
 three-stage amplifier (Tan and Ki, "A Cascode Miller-Compensated Three-Stage Amplifier With Local Impedance
 Attenuation for Optimized Complex-Pole Control", IEEE JSSC 50(2), 2015) with its input pair in weak inversion, in
 unity gain, drawn and simulated from its extracted layout. The tapped (not switched-in-series) ladder keeps the

@@ -6,10 +6,11 @@ Daeref is a 400 mV voltage reference for on-die ADCs and sensors that share a 1.
 It runs from 1.14 V to 1.32 V and from 0 C to 100 C, drives 10 pF, and is rated by its supply rejection. The
 output is set by a one-point 5-bit trim on pins, spanning -4% to +3.75% in 0.25% steps.
 
-A current-mode (Banba) bandgap core makes a current I = V_BE/R1 + V_T ln(8)/R0 in two cascoded PMOS branches.
-Its five-transistor OTA forces node A (16 npn13G2 in parallel with R1) and node B (R0 in series with 128 npn13G2,
-in parallel with R1) to one voltage, and R1/R0 is set so that the ladder voltage, not the current, is flat over
-temperature. A third cascoded copy (1.88 uA at tt) flows into a string of 220 rppd units. The ladder is tapped,
+A current-mode (Banba) bandgap core makes a current I = V_BE1/R1 + V_T ln(8)/R0 + (V_BE1 - V_BE3)/R3 in two
+cascoded PMOS branches. Its five-transistor OTA forces node A (32 npn13G2 in parallel with R1) and node B (R0 in
+series with 256 npn13G2, in parallel with R1) to one voltage, and R1/R0 is set so that the ladder voltage, not the
+current, is flat over temperature. A third diode Q3, fed with the core's nearly flat current, and two resistors
+R3 from nodes A and B cancel most of V_BE's curvature. A third cascoded copy (1.88 uA at tt) flows into a string of 220 rppd units. The ladder is tapped,
 not switched in series: a 5-level NMOS tree passes one of 32 taps to the buffer's gate, which draws no current,
 so the switches' on-resistance never reaches the output. A 3 pF cap_cmim on the tap filters supply ripple above
 a few hundred kHz. The three-stage buffer (Tan and Ki, "A Cascode Miller-Compensated Three-Stage Amplifier With
@@ -24,9 +25,9 @@ current until the Q1 diodes conduct.
          │              │                                       │                      │
    ┌─────┴─────┐ vbp ┌──┴──────────────┐  vtop  ┌───────────────┴──┐ vtap ┌────────────┴─────────┐
    │ start-up  ├────▶│ Banba core      ├───────▶│ trim ladder      ├─────▶│ inp  three-stage     │
-   │ (senses   │◀────┤ Q1 16, Q2 128,  │ 1.88uA │ 220 rppd units,  │      │      buffer          ├──┬── vref
-   │ Q1's I)   │ va  │ R1 R0, 5T OTA,  │        │ 32 taps, 5-level │      │ inn  (Cm to f2,      │  │   10 pF
-   └───────────┘     │ cascoded mirror │        │ NMOS tree, 3 pF  │      │ Ra-Ca, push-pull)    │  │
+   │ (senses   │◀────┤ Q1 32, Q2 256,  │ 1.88uA │ 220 rppd units,  │      │      buffer          ├──┬── vref
+   │ Q1's I)   │ va  │ Q3 8, R1 R0 R3, │        │ 32 taps, 5-level │      │ inn  (Cm to f2,      │  │   10 pF
+   └───────────┘     │ 5T OTA, mirror  │        │ NMOS tree, 3 pF  │      │ Ra-Ca, push-pull)    │  │
                      └──────┬──────────┘        └──▲───────────────┘      └──▲──────────▲────────┘  │
                         vbp │  ┌──────────┐  ib    │ trim4..trim0           │ ib       └───────────┘
                             └─▶│ bias gen ├────────┼────────────────────────┘   (out tied to inn)
@@ -42,30 +43,37 @@ only). The start-up, core, bias generator and ladder are schematics with estimat
 The paragraphs below describe each block as its netlist holds it; the sizes and their reasons are comments beside
 the devices.
 
-**Core (daeref_core).** The OTA (XM1 to XM5) forces node A (va: 16 npn13G2 in parallel with R1a) and node B
-(vb: R0 in series with 128 npn13G2, in parallel with R1b) to one voltage through the mirror gates. Its output vo
+**Core (daeref_core).** The OTA (XM1 to XM5) forces node A (va: 32 npn13G2 in parallel with R1a) and node B
+(vb: R0 in series with 256 npn13G2, in parallel with R1b) to one voltage through the mirror gates. Its output vo
 is tied to the mirror gates vbp at the top level, so that the loop benches can open the tie at a port with the
-rest of the macro in place. Each branch carries I = V_BE1/R1 + V_T ln(8)/R0, and XMT with its cascode XMTC copies
-I into vtop. Node B, the stronger path, drives the pair input on the load's diode side (raising vo) and node A the
+rest of the macro in place. Each branch carries I = V_BE1/R1 + V_T ln(8)/R0 + (V_BE1 - V_BE3)/R3, and XMT with its cascode XMTC
+copies I into vtop. Node B, the stronger path, drives the pair input on the load's diode side (raising vo) and node A the
 other, so the loop is negative. One shared cascode gate vcas gives the branch drains and vtop the same V_SD. The
-OTA tail and vcas are biased from the core current itself (XMBN to XMND to vnb). R1 is 261 units (554.7 kohm)
-and R0 31 1/3 units (66.60 kohm) of rppd w=1u l=8u, the ladder's unit, set so that v(vtop) into the ladder, not
-the current, is flat over 0 to 100 C. Every diode and resistor unit is a separate instance, so that each draws
-its own mismatch. At tt, 27 C the block draws three 1.88 uA branches, 1.88 uA in the OTA, 1.88 uA in the bias
-branch and 0.94 uA for vcas: 10.3 uA (schematic, the core's block runs while it was sized).
+OTA tail and vcas are biased from the core current itself (XMBN to XMND to vnb). The mirror units (XMA, XMB,
+XMT and XMQ) are 36u/16u in four 9u fingers, sixteen times the first units' area at the same W/L, for matching
+and flicker, the OTA pair 48u/16u and its loads 9u/8u, and their gates and 13.5 pF of cap_cmim set the loop's
+dominant pole on vbp. R1 is 255 units (542.0 kohm) and R0 28 1/2 units (60.57 kohm) of rppd w=1u l=8u, the
+ladder's unit. A fourth mirror unit XMQ feeds Q3 (8 npn13G2), and R3 (34 strips of rppd w=1u l=80u, 708.7 kohm)
+runs from each of nodes A and B to Q3's node. R3 is set for the least bow and R1/R0 for the least box drift of
+v(vtop) into the ladder over 0 to 100 C, on the drift bench at tt. Every diode and resistor unit is a separate
+instance, so that each draws its own mismatch. At tt, 27 C the block draws four 1.88 uA branches, 1.88 uA in
+the OTA, 1.88 uA in the bias branch and 0.94 uA for vcas: about 12.2 uA.
 
-Note that each Q1 instance carries 50 to 70 nA at a V_BE of 0.46 V (100 C) to 0.63 V (0 C). The kit's npn13G2
+Note that each Q1 instance carries about 29 nA at a V_BE of 0.45 V (100 C) to 0.62 V (0 C). The kit's npn13G2
 model states a valid V_BE range of 0.65 to 0.96 V, fitted to forward Gummel data from 0.3 to 1.04 V, so the
 diodes work below the stated range but inside the measured one, and their V_BE(T) carries that model's
 uncertainty.
 
 **Start-up (daeref_startup).** While the Q1 diodes carry little current, the block forces a bounded current into
-the core: a switched resistor draws vbp/R out of vbp and a switched diode of four mirror units supplies it from
-vdd, so each core unit copies a fixed share whatever the supply ramp does (1.95 uA at tt, 1.43 uA at ss, 1.14 V,
-0 C, 2.8 uA at ff, 1.32 V, 100 C: schematic, the start-up's block runs with va at 0). The release senses the Q1
-current: XQM is one more npn13G2 on node A and carries one Q1 instance's current, and XMQ to XMN2 copy twice that
-onto the release node against a weak pull-up whose gate is va. The release falls at about 60% of the nominal core
-current, above the current at which the OTA's offset rather than the diodes would set the loop's sign.
+the core: a switched resistor draws vbp/R out of vbp and a switched diode of 3.5 mirror units (XMR, in the
+units' own fingers) supplies it from vdd, so each core unit copies a fixed share whatever the supply ramp does
+(2.07 to 2.19 uA at tt, 1.53 to 1.70 uA at ss, 1.14 V, 2.87 to 2.99 uA at ff, 1.32 V, over 0 and 100 C:
+schematic, the start-up's block alone with va at 0). The release senses the Q1 current: XQM1 and XQM2 are two
+more npn13G2 on node A and carry two Q1 instances' current, and XMQ to XMN2 copy twice that onto the release node
+against a weak pull-up whose gate is va. The release falls at 45 to 76% of the nominal core current over the
+corners, above the current at which the OTA's offset rather than the diodes would set the loop's sign. Once
+released, a fourteen-fold copy (XMH) holds the release node down, so the block re-arms only when the Q1 current
+falls to about an eighth of the release current, and XMRP ties the forcing diode's node to vdd.
 
 **Trim ladder (daeref_trim).** The core's copy flows into vtop and down a string of rppd units to vss. One of 32
 taps is passed to vtap, the buffer's gate, which draws no DC current, so v(vtap) = I x R(tap) and the switches'
@@ -275,7 +283,8 @@ value at each corner.
 ### 3.8 Load range
 
 The rated load is 10 pF. The loop margins at other loads were taken from the loop bench with its load changed,
-outside the sign-off runs. The table below gives them.
+outside the sign-off runs. The table below gives them. It was made before the core's rebuild for matching and
+curvature and was not rerun on the present core, which changes the buffer's input source only slightly.
 
 <!-- begin loadrange: generated by tools/characterise.py -->
 Written by `make loadrange` on 2026-12-26 00:16 UTC from commit a1613ea: the schematic start-up, core, bias
@@ -366,8 +375,11 @@ Each reading must wait at least ten time constants of the tap's source (about 30
 step (0.125%), and the code does not change with temperature or supply. The trim bench runs this search on each
 mismatch sample as a tester would, in one transient: the supply ramps 0 to 1.2 V in 10 us, and after 40 us the
 pins take each code of the search for 15.5 us, read at the end of the hold. Where ngspice fails on that
-transient, the same search runs on DC solves, one run a code. The bench then sweeps the trimmed output from
-0 to 100 C in 5 C steps at 1.14, 1.2 and 1.32 V. The following table gives its figures by corner.
+transient, the same search runs on DC solves, one run a code. The same transient then holds the chosen code at
+1.2, 1.14 and 1.32 V, and the bench sweeps the trimmed output from 0 to 100 C in 5 C steps at each supply, each
+sweep starting from the state that the transient reached at its supply. A sweep point fails the run if the
+start-up is not released there or vref steps more than 2 mV from its neighbour. The following table gives its
+figures by corner.
 
 <!-- begin trim codes: generated by tools/datasheet.py -->
 | Corner | Runs | Output at code 16, untrimmed (mV) | Step (% of code 16) | Chosen code |
@@ -397,7 +409,8 @@ same mean and sigma puts outside that span (spread bench, 30 samples at tt, and 
 A code may be changed while the macro runs. The tree's switches move one level at a time, so while the pins
 are in flight the tap can pass through codes other than the two, and the output settles with the tap's own
 source time constant behind the buffer. Each trim pin drives the gates of one inverter inside the ladder, so
-it loads its driver with that capacitance only. The following table gives one code change at each corner.
+it loads its driver with that capacitance only. The following table gives one code change at each corner. It was
+made before the core's rebuild for matching and curvature and was not rerun on the present core.
 
 <!-- begin codestep: generated by tools/characterise.py -->
 Written by `make codestep` on 2026-12-26 00:19 UTC from commit a1613ea: the schematic start-up, core, bias and

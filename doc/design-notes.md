@@ -111,8 +111,8 @@ at vtop 276 mV with the start-up at its threshold (02:26 UTC).
 Cause: the kit's PSP card scales with the finger width. At V_SG 0.50 V, tt, the current per W/L of a 36u/16u
 single finger is 0.715 of a 9u/4u device's, while 36u/16u as four 9u fingers reads 1.003 of it and 18u/16u 0.977.
 The sg13_lv_nmos does the same in weak inversion.
-Fix: every mirror unit is four 9u fingers (ng=4), the finger of the old unit, so XMBN, XMC and the start-up's XMR
-copy it as before. The OTA pair is two 24u fingers, the old pair's finger. The offset fell to -0.03 mV and the
+Fix: every mirror unit is four 9u fingers (ng=4), the finger of the old unit, so XMBN and XMC copy it as before
+(the start-up's XMR was set again in section 2). The OTA pair is two 24u fingers, the old pair's finger. The offset fell to -0.03 mV and the
 supply slope of vref to 0.1 mV/V (hand DC deck), and psrr_1k_db reads 78.95, 80.04 and 64.46 dB at tt, ss_cold and
 ff_hot (`signoff sim signoff/daeref.toml psrr --corner tt,ss_cold,ff_hot`, 03:33 UTC).
 
@@ -144,7 +144,7 @@ other rows held: start-up time at most 14.00 us (14.08 us in samples, ss_cold, 1
 most 1.88 mV.
 Cause: the start-up forces about 1.95 uA a unit at tt, above the final 1.88 uA, and the loop, now crossing over at
 160 kHz instead of 570 kHz, takes about 1.5 us to pull the current back after the release.
-Fix: open. A forced current below the final one at every corner (XMR's unit count) is in the start-up block.
+Fix: in the start-up block, XMR as 3.5 units in the units' own 9u/16u fingers and a softer release (section 2).
 
 Runs in this section dated 2026-12-26 from 03:09 UTC ran on the netlists of commit 1a5e6a6.
 
@@ -379,6 +379,21 @@ With the softer release every peak is under 1e-6%. At ss_cold the five mismatch 
 -j 2`, 04:38 to 04:44 UTC). Once released the block draws 178 nA at tt, 27 C, 97 nA at ss_cold, 0 C and 255 nA
 at ff_hot, 100 C (240 nA before), and leaks 0.034 nA into vbp at 100 C as before (block alone, va at its working
 value, vdd - vbp at 0.48 V, DC operating points, ed25a21, 04:45 UTC).
+
+**The forcing diode's node floated once released, and the psrr bench read 40.7 dB at ss_cold.**
+Symptom: `signoff sim signoff/daeref.toml psrr --corner tt,ss_cold,ff_hot` (2026-12-26 04:31 to 04:38 UTC, the
+start-up of 0e3f29a on the rebuilt core) gave psrr_1k_db 40.67 dB at ss_cold, flat from DC to 10 kHz, against
+77.3 and 64.2 dB at tt and ff_hot. In hand DC decks on that run's netlist, vref moved -0.31 mV for +20 mV of
+supply at 1.14 V, the mirror units' currents fell 0.05% while va and vb held, and the start-up of 28e1f2c in the
+same deck moved vref by +2 uV. The operating point at 1.14 V had node r at 0.80 V with 27 nA in XMR, and at
+1.16 V r at 1.15 V with XMR off; the idle bench's power-up at ss_cold read 403.20 mV, the 1.16 V value, against
+the operating point's 403.50 mV.
+Cause: once released, r hangs between XMR's diode and the off XMRS, with about 20 pF of gate on it, and only
+leakage sets its DC value, so the operating point can land on a state that no power-up reaches.
+Fix: XMRP (0.5u/0.5u, gate z) ties r to vdd while the block is released and is off while it acts. With it, and
+with the start-up of 20380d0, psrr_1k_db at ss_cold reads 77.08 dB (`signoff sim signoff/daeref.toml psrr
+--corner ss_cold` in a copy of the tree, 05:01 UTC), and the clean-clone CI run of 0c2b5df read 77.08, 77.30 and
+64.14 dB at ss_cold, tt and ff_hot.
 
 ## 3. Buffer (daeref_buffer) and bias generator (daeref_bias)
 
@@ -767,6 +782,19 @@ cure. No search transient stopped early in these
 runs (codes_from_reset = 0 in all six after and in the two before at tt).
 Not fixed: the ss_cold samples give no trimmed figure until the walks' inner points converge in the working
 state.
+
+**ngspice's last resort at a failed walk point was a 10 us transient.**
+Symptom: at ss_cold samples 1 and 2 the seeded walks of 51211d8 failed on vref steps of -10.3 and -12.5 mV
+between adjacent 5 C points (runs named in the note above).
+Cause: where Newton, gmin stepping and source stepping all fail at a point, ngspice runs a transient from the
+failed state for 10 us by default and takes its end as the point. The start-up's slow nodes (z behind XCZ and a
+weak pull-up, r with XMR's gate) have not settled by then.
+Fix: the walk decks set `optran 1 1 1 1u 200u 0`, the same search with a 200 us transient at its end, ten times
+the slowest start-up. With it and XMRP in the start-up, `signoff sim signoff/daeref.toml trim --corner ss_cold
+--samples 2` in copies of the tree (05:07 to 05:14 UTC) gave both samples a figure, and the clean-clone CI run of
+0c2b5df gave all 30 trim runs a figure (worst 0.4071% at ff_hot sample 1, codes 8 to 21). Two of them (tt sample
+9, ss_cold sample 2) took unseeded walks after their search transient ended early. Which of the two changes
+cleared the false states was not separated.
 
 ## 6. Noise
 
