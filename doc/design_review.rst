@@ -222,7 +222,7 @@ The table holds every finding with its present state.
      - serious
      - A low-impedance charge path for C_f (a ladder at about three times the current, or a follower that drives C_f during the hold), then C_f 15 to 20 pF and R_f 10 to 13 Mohm, the area step chosen with the start-up row
      - startup and startup_time_mismatch at ss_cold with the filter; the model's noise at the three corners
-     - not built: the quiet output's filter is not in the macro, and output_noise stays an unmet stretch row
+     - the core's part is built: the OTA loads stayed at four times the area (9u/8u), so d1's pole stays above the 91 to 124 kHz crossover, and the start-up forces 3.5 units; final run: core_phase_margin at least 71.13 deg (ss_cold), start-up at most 16.1 us (ss_cold, 100 C); the quiet output's filter is not in the macro, and output_noise stays an unmet stretch row
      - open
    * - R17
      - A larger C_f fails every trim run, and a 5 us hold cannot work
@@ -254,16 +254,16 @@ The table holds every finding with its present state.
      - serious
      - The sense scales with K (XQM as two instances or XMN2 doubled), and the release gets hysteresis before K changes
      - startcross and startup at the three corners, 0 and 100 C, with samples
-     - not built: K is 16 today, where the start-up releases at every corner (startcross_release_margin)
-     - open
+     - XQM is two instances (XQM1, XQM2), the release has hysteresis (XMH with XMHS and XMHV), XMR forces 3.5 units, XMRP ties r to vdd once released; crossings run: release margin at least 0.347 uA at the four crossings, no failure
+     - fixed
    * - B1
      - The untrimmed spread is wide against the trim span
      - 30 runs give 390.7 to 416.0 mV at code 16, sigma about 1.5% at each corner, while the span corrects -3.6% to +4.2% (about 2.5 sigma each side)
      - serious
      - The core rebuilt for matching from the model's mismatch budget, with a row on the sigma of the untrimmed output
      - spread bench (30 samples at tt) beside the model bench's mismatch budget at tt; the vref_spread stretch row
-     - final run: sigma 6.04 mV (1.51%) of 30 samples at tt against a budget of 1.20%; vref_spread unmet (at most 3.2 mV, stretch); ss_cold sample 1 trims to code 0 (trim_code_inside, pending)
-     - open
+     - core rebuilt: mirror units 36u/16u in four fingers, Q1 32 and Q2 256 instances, OTA pair 48u/16u, loads 9u/8u; spread run of 3b56549: sigma 2.86 mV (0.71%) of 30 samples at tt (vref_spread, at most 3.2 mV, now a gating row); final run: all 30 trim runs chose codes 8 to 21 (trim_code_inside met), trimmed error at most 0.4071% (ff_hot sample 1) against 0.642% before
+     - fixed
    * - B2
      - Start-up is not monotonic
      - At every corner vref rises to 130 to 240 mV, falls back to 20 to 50 mV within about 0.3 us while vtap rises smoothly, then rises again; at ff_hot vref also climbs to about 100 mV while vtap is at 3 mV
@@ -351,6 +351,46 @@ The table holds every finding with its present state.
      - The bench leaves out the buffer, which loads neither the core nor vbp, and takes the bias generator's output through 200 kohm
      - startcross_one_crossing, startcross_release_margin and startup_leakage (5 samples, three corners, 0 and 100 C)
      - final run: 30 of 30 startcross runs gave figures, release margin at least 0.147 uA
+     - fixed
+   * - S7
+     - The kit's PSP card scales with finger width
+     - One 36u/16u finger carries 0.715 of a 9u/4u device's current per W/L at the same V_SG, so the 9u/4u copies ran 1.5 times high (119.6 uA of supply), the OTA had a -0.82 mV systematic offset (psrr_1k 49.3 dB) and the start-up forced too little
+     - serious
+     - Every mirror unit is four 9u fingers, the OTA pair two 24u fingers, the start-up's XMR fourteen 9u fingers
+     - idle, psrr and startup at the three corners
+     - final run: psrr_1k at least 64.14 dB (ff_hot); crossings run: no failure
+     - fixed
+   * - S8
+     - R3 of 700 short units made every macro bench's op and .ac five times slower
+     - psrr bench at tt about 7 minutes; op and one .ac sweep 193 s against 38 s with R3 as strips
+     - minor
+     - R3 of strips ten units long (34 a string), tuned again on the drift bench
+     - drift bench at tt; CI time
+     - drift bench, 04:26 to 04:30 UTC: 0.0205% at 34 strips
+     - fixed
+   * - S9
+     - With K = 32 the clean drift stops at about 0.02%
+     - Each npn13G2 instance leaks about 8.4 pA to the substrate at 100 C, 0.23% of a Q2 instance's 3.6 nA, so vref rises 0.08 mV from 85 to 100 C and no R3 or R1/R0 cancels it
+     - minor
+     - None yet: a larger core current or leakage-matching dummies on node A
+     - drift_clean (at most 0.015% at tt)
+     - 0.0205% at tt, the best of 17 settings (design notes, section 1); drift_clean pending
+     - open
+   * - S10
+     - The forcing diode's node floated once released
+     - psrr bench at ss_cold read 40.67 dB: its operating point had r at 0.80 V and vref 0.31 mV above the power-up's
+     - serious
+     - XMRP ties r to vdd while the block is released
+     - psrr at the three corners
+     - final run: psrr_1k 77.08 dB at ss_cold
+     - fixed
+   * - S11
+     - The trim bench accepted false states in its temperature walks on the rebuilt core
+     - ss_cold sample 1: a walk jumped 10 to 12 mV between two 5 C points inside the va and vtop windows, after ngspice's 10 us transient fallback
+     - serious
+     - Walks seeded from the search transient's own states at each supply, a release check (y) and a 2 mV step bound on every point, and a 200 us fallback transient
+     - trim bench (walks_seeded); tests/test_trim.py
+     - final run: 30 of 30 trim runs gave a figure, 28 of them from seeded walks
      - fixed
 
 3. Mutations

@@ -38,12 +38,11 @@ same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and 
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
 The macro's run below ended SIGNOFF OPEN: every specification row is met, and the one project row it fails,
-trim_code_inside, is on the pending list. In its trim runs (schematic blocks, extracted buffer) ss_cold sample 1
-reads 416.4 mV at code 16 (+4.1% untrimmed, inside the span) and trims to code 0, the end of the span, with its
-trimmed error still inside the limit. The untrimmed spread (sigma about 1.5%) is wide against the span, as the
-design review found, and the core's rebuild for matching is its fix. The stretch rows on output noise and on the
-untrimmed spread are unmet, which signoff notes without failing and signoff/pending lists. The drawn buffer's run
-ended SIGNOFF PASS.
+drift_clean, is on the pending list. Without mismatch the output drifts 0.0205% (box method, 0 to 100 C, tt)
+against the project's 0.015%, because the npn13G2 arrays' substrate leakage lifts the output above 85 C (design
+notes, section 1). The stretch rows on output noise, on the trimmed-error goal of 0.40% and on the clean drift at
+the slow and fast corners are unmet, which signoff notes without failing and signoff/pending lists. The drawn
+buffer's run ended SIGNOFF PASS.
 
 <!-- begin results -->
 Macro (`.ci/run` on a clean clone of commit a1613ea with an empty HOME, 2026-12-25 23:57 UTC, 8 cores):
