@@ -37,12 +37,33 @@ layout (capacitance only); the model rows come from the Python model (daeref/mod
 same configuration. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 100 C), with
 10 mismatch samples for the trimmed error, 30 for the buffer offset and 5 for the start-up rows.
 
-The macro's run below ended SIGNOFF OPEN: every specification row is met, and the one project row it fails,
-drift_clean, is on the pending list. Without mismatch the output drifts 0.0205% (box method, 0 to 100 C, tt)
-against the project's 0.015%, because the npn13G2 arrays' substrate leakage lifts the output above 85 C (design
-notes, section 1). The stretch rows on output noise, on the trimmed-error goal of 0.40% and on the clean drift at
-the slow and fast corners are unmet, which signoff notes without failing and signoff/pending lists. The drawn
-buffer's run ended SIGNOFF PASS.
+The core was rebuilt for matching and curvature after the run in the generated tables below, which come from the
+clean-clone CI run of a1613ea and were not regenerated. The clean-clone CI run of the rebuilt core (0c2b5df,
+2026-12-26 05:15 UTC, schematic blocks with the extracted buffer, read from its run folders) gave the figures in the
+following table, where they differ from the generated one.
+
+| Row | Limit | Rebuilt core | Worst at | Before the rebuild |
+|---|---|---|---|---|
+| vref_typical | 396 to 404 mV | 400.66 mV | tt | 400.55 mV |
+| vref_trimmed | at most 1% | 0.4071% (30 of 30 runs, codes 8 to 21) | ff_hot sample 1 | 0.6421% |
+| buffer_offset_sigma | at most 2 mV | 0.714 mV | tt | 0.714 mV |
+| psrr_1k | at least 40 dB | 64.14 dB | ff_hot | 62.41 dB |
+| psrr_1meg (stretch) | at least 25 dB | 31.65 dB | ff_hot | 30.71 dB |
+| buffer_phase_margin, gain margin | at least 50 deg, 6 dB | 78.82 deg, 16.42 dB | ff_hot, ss_cold | 78.77 deg, 16.44 dB |
+| settling rise, fall | at most 1000 ns | 604.6, 457.6 ns | ss_cold | 604.2, 453.8 ns |
+| startup_time | at most 20 us | 16.17 us (15.32 us with 5 samples) | ss_cold, 100 C | 13.59 us |
+| supply_current, at the corners | at most 100 uA | 83.09 uA, 92.94 uA | tt, ff_hot | 82.22, 91.60 uA |
+| core_phase_margin | at least 50 deg (goal 60) | 71.13 deg | ss_cold | 64.67 deg |
+| vref_spread | at most 3.2 mV | 3.04 mV (27 of 30 runs) | tt | 6.04 mV (stretch) |
+| drift_clean (new) | at most 0.015% | 0.0205% | tt | 0.044% (model) |
+| supply_step | at most 4 mV | 3.80 mV | ss_cold | 3.81 mV |
+| output_noise (stretch, model) | at most 60 uVrms | 188.5 uVrms | ff_hot | 264.3 uVrms |
+| model_psrr_agreement | at most 3 dB | 0.063 dB | tt | 0.021 dB |
+
+The rows that this run leaves open are on signoff/pending: drift_clean, vref_spread and the three startcross rows
+(ngspice stopped 3 of 30 spread runs and 8 of 30 startcross runs with "timestep too small" at an npn13G2; the
+runs that finished met their rows), with the stretch rows on output noise, the trimmed-error goal of 0.40% and
+the clean drift at the slow and fast corners.
 
 <!-- begin results -->
 Macro (`.ci/run` on a clean clone of commit a1613ea with an empty HOME, 2026-12-25 23:57 UTC, 8 cores):
@@ -117,10 +138,12 @@ and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $P
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is listed in
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs `make test`,
 builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On this
-machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME (2026-12-25 23:57 UTC, commit a1613ea)
-took 19 min 2 s of wall time and 116 CPU-minutes (114.8 user and 1.2 system, from `time` around `.ci/run`),
-within the 30 minutes it aims at and above its 110 CPU-minutes (signoff/pending). About a third of the CPU time
-is the 30 trim runs and a third the 30 start-up crossing runs, each a 16.6 ms ramp.
+machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME that finished (2026-12-25 23:57 UTC,
+commit a1613ea) took 19 min 2 s of wall time and 116 CPU-minutes (114.8 user and 1.2 system, from `time` around
+`.ci/run`). The run of the rebuilt core (0c2b5df, started 2026-12-26 05:15 UTC) had run more than 70 minutes,
+still inside the macro's configuration, when this README was written, against the 30 minutes and 110 CPU-minutes
+it aims at (signoff/pending). Its startcross runs took 10 to 25 CPU-minutes each (about 1.3 before) and its model
+runs about 15.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's figures
