@@ -16,8 +16,9 @@ or test that shows the fix, and the last result. A finding is serious where a bi
 fail or pass wrongly, and minor where a budget or a report would be wrong with no row at stake.
 
 The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which preceded the
-start-up's repair; the later findings cite the final run. In the macro's runs every block is a schematic except the
-buffer, which is simulated from its extracted layout (capacitance only).
+start-up's repair; the later findings cite the final run, and R16, R20, B1 and S7 to S11 the rebuild run. In the
+macro's runs every block is a schematic except the buffer, which is simulated from its extracted layout
+(capacitance only).
 
 .. list-table::
    :header-rows: 1
