@@ -299,11 +299,12 @@ ss_cold, 100 C, 8.2 mV at tt, 0 C, 4.8 mV at ff_hot, 0 C) and startup_lead (56.1
 vtap rose without a dip (`signoff sim signoff/daeref.toml startup --corner tt,ss_cold,ff_hot --at temp=0,100
 --samples 0`, 03:14 UTC, the cap on z to vdd). The buffer's output hold let go at 11.25 us with vtap at 270 mV,
 and vref ran to 322 mV and fell back.
-Cause: the bias generator's copy XMC is still 9u/4u, the old unit, so against the 36u/16u units it copies a
-different share of the core current and the buffer's hold lets go early.
-Fix, outside this block: XMC at the unit's size (36u/16u). In a copy of the deck at ss_cold, 0 C with that one
-change the fall is 0.00 mV, the lead 0.97 mV and the start-up 14.97 us (03:37 UTC). The bias generator is not
-changed here.
+Cause: the test core had single 36u fingers, which carry 0.715 of a 9u finger's current per W/L (section 1), so
+the bias generator's 9u/4u copy XMC took a different share of the core current and the buffer's hold let go
+early. In a copy of the deck at ss_cold, 0 C with XMC at 36u/16u the fall was 0.00 mV, vref's lead over vtap
+0.97 mV and the start-up 14.97 us (03:37 UTC).
+Fix: none here. The rebuilt core draws its units as four 9u fingers, which XMC at 9u/4u copies within 0.3%,
+and the start-up rows hold on the rebuilt core (notes below).
 
 **On the rebuilt core the start-up overshot 7 to 9% at tt.**
 Symptom: on the merged core (commit 3b56549) `signoff sim signoff/daeref.toml startup --corner tt --at temp=0
