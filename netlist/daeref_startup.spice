@@ -7,7 +7,7 @@
 * Q1 has 32 instances. Two sense instances carry I_Q1/16, as one did beside 16, so every current below keeps
 * its value. Separate instances, so that each takes its own area draw.
 XQM1  nq  va  vss vss npn13G2 Nx=1                     $ base current under 1 nA from va
-XQM2  nq  va  vss vss npn13G2 Nx=1
+XQM2  nq  va  vss vss npn13G2 Nx=1                     $ as XQM1, its own area draw
 XMQ   nq  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ diode: holds the collectors at vdd - V_SG, never saturated
 XMQC  nn  nq  vdd vdd sg13_lv_pmos w=0.5u  l=4u   ng=1 $ 1:1 copy, gm/ID about 25
 XMN1  nn  nn  vss vss sg13_lv_nmos w=0.5u  l=4u   ng=1 $ diode, weak inversion
