@@ -1062,9 +1062,10 @@ and every one of them met the rows (one crossing, release margin at least 0.279 
 Cause: not traced. The release switches the forced current off within a few microseconds while the ramp forces
 vbp, and the kit's bipolar model meets the same numerical limit as in the earlier stops of this bench.
 Not fixed: the three startcross rows are on signoff/pending as unmeasured in those runs. A largest step of 1 us
-does not cure it: the failing samples rerun by hand with 1 us steps from their own run folders (06:10 to 06:25
-UTC) gave tt 0 C sample 3 a figure (one crossing, margin 0.468 uA, in 7.2 CPU-minutes), while ff_hot 0 C sample 4,
-ss_cold 100 C sample 3, tt 0 C sample 4 and tt 100 C sample 4 stopped at the same points. The spread bench met the
+does not cure it: of the 8 samples rerun by hand with 1 us steps from their own run folders (06:10 to 06:27
+UTC), tt 0 C sample 3, ff_hot 0 C samples 1 and 2 and ss_cold 100 C sample 1 ran through (one crossing each,
+margin at least 0.468 uA, 6 to 7 CPU-minutes each), while ff_hot 0 C sample 4, ss_cold 100 C sample 3, tt 0 C
+sample 4 and tt 100 C sample 4 stopped at the same points. The spread bench met the
 same limit at Q3's last instance during its supply ramp in tt samples 3, 7 and 23 of the same run.
 
 ## 9. Model (daeref/model.py, model bench)
