@@ -61,9 +61,9 @@ following table, where they differ from the generated one.
 | model_psrr_agreement | at most 3 dB | 0.063 dB | tt | 0.021 dB |
 
 The rows that this run leaves open are on signoff/pending: drift_clean, vref_spread and the three startcross rows
-(ngspice stopped 3 of 30 spread runs and 8 of 30 startcross runs with "timestep too small" at an npn13G2; the
-runs that finished met their rows), with the stretch rows on output noise, the trimmed-error goal of 0.40% and
-the clean drift at the slow and fast corners.
+(ngspice stopped 3 of 30 spread runs and 9 of 30 startcross runs with "timestep too small" at an npn13G2, one
+more startcross run passed its time limit, and the runs that finished met their rows), with the stretch rows on
+output noise, the trimmed-error goal of 0.40% and the clean drift at the slow and fast corners.
 
 <!-- begin results -->
 Macro (`.ci/run` on a clean clone of commit a1613ea with an empty HOME, 2026-12-25 23:57 UTC, 8 cores):

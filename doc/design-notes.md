@@ -1057,7 +1057,8 @@ margin fell from 0.151 to 0.147 uA with one crossing in every run
 Symptom: in the clean-clone CI run of 2026-12-26 05:15 UTC on 0c2b5df, ngspice stopped the ramp with "timestep
 too small" at a Q1 instance (xq1_0, the npn13G2's VBIC model with self-heating) 7.4 to 8.5 ms into it, as the
 start-up let go, in ff_hot 0 C samples 1, 2 and 4, ss_cold 100 C samples 1 and 3, tt 0 C samples 3, 4 and 5
-and tt 100 C sample 4, and ff_hot 100 C sample 5 ran past the bench's time limit. The runs that finished took 10 to 20 CPU-minutes each, against about 1.3 before the rebuild,
+and tt 100 C sample 4, and ff_hot 100 C sample 5 ran past the bench's time limit. The runs that finished
+took 10 to 25 CPU-minutes each, against about 1.3 before the rebuild,
 and every one of them met the rows (one crossing, release margin at least 0.279 uA, leakage -0.032 to +0.002 nA).
 Cause: not traced. The release switches the forced current off within a few microseconds while the ramp forces
 vbp, and the kit's bipolar model meets the same numerical limit as in the earlier stops of this bench.
