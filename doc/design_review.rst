@@ -10,15 +10,15 @@ Daeref design review record
 
 The plan was reviewed three times by reviewers who took no part in it: before any circuit (findings R1 to R10),
 after the first circuit (R11 to R15) and for the second phase (R16 to R20). The first phase as built was reviewed
-once (B1 to B5 and the minor findings M1 to M5). The cases S1 to S6 were found in the project's own runs.
+once (B1 to B5 and the minor findings M1 to M5). The cases S1 to S12 were found in the project's own runs.
 Each finding is listed with the case that fails, its severity, the fix taken into the plan and the design, the run
 or test that shows the fix, and the last result. A finding is serious where a binding row or a sign-off check would
 fail or pass wrongly, and minor where a budget or a report would be wrong with no row at stake.
 
 The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which preceded the
-start-up's repair; the later findings cite the final run, and R16, R20, B1 and S7 to S11 the rebuild run. In the
-macro's runs every block is a schematic except the buffer, which is simulated from its extracted layout
-(capacitance only).
+start-up's repair; the later findings cite the final run, R16, R20, B1 and S7 to S11 the rebuild run, and S12
+its own .op run. In the macro's runs every block is a schematic except the buffer, which is simulated from its
+extracted layout (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +396,14 @@ The table holds every finding with its present state.
      - Walks seeded from the search transient's own states at each supply, a release check (y) and a 2 mV step bound on every point, and a 200 us fallback transient
      - trim bench (walks_seeded); tests/test_trim.py
      - rebuild run: 30 of 30 trim runs gave a figure, 28 of them from seeded walks
+     - fixed
+   * - S12
+     - An .op can land on an unstable balance
+     - ss_cold sample 4, code 17, .op on da5a3b4: vref 194.1 mV, z at the rail; a transient leaves it
+     - minor
+     - A warning in the datasheet
+     - its start-up section
+     - written; circuit unchanged
      - fixed
 
 3. Mutations

@@ -346,6 +346,12 @@ the ladder's tap by more than startup_lead allows.
 | Largest excess of the output over the ladder's tap from the ramp's start to the end of the run | tt, ss_cold, ff_hot; 0 and 100 C | ≤ 20 |  | 4.108 | ff_hot temp=100 | mV | met | schematic blocks, extracted buffer | M |
 <!-- end start-up -->
 
+A DC operating point solved without the supply ramp can settle on the core's unstable balance, with the start-up
+still forcing current and vref far below 400 mV (for example at ss_cold, the slow corner at 0 C and 1.14 V). A
+transient leaves that state, so the macro never rests there. An .op, .ac or .noise analysis taken from it is wrong.
+A simulation of the macro must therefore start from a supply ramp, or check that vref is near 400 mV before its
+results are used.
+
 ## 5. Typical curves
 
 The curves are drawn by tools/plots.py from the vectors of one sign-off run, which each title names together
