@@ -138,12 +138,12 @@ and the IHP SG13G2 kit under $PDK_ROOT, and a Python with KLayout's module in $P
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is listed in
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs `make test`,
 builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On this
-machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME that finished (2026-12-25 23:57 UTC,
-commit a1613ea) took 19 min 2 s of wall time and 116 CPU-minutes (114.8 user and 1.2 system, from `time` around
-`.ci/run`). The run of the rebuilt core (0c2b5df, started 2026-12-26 05:15 UTC) had run more than 70 minutes,
-still inside the macro's configuration, when this README was written, against the 30 minutes and 110 CPU-minutes
-it aims at (signoff/pending). Its startcross runs took 10 to 25 CPU-minutes each (about 1.3 before) and its model
-runs about 15.
+machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME (2026-12-26 16:57 UTC, commit 273954f,
+the rebuilt core) took 52 min 29 s of wall time and 195 CPU-minutes (193.6 user and 1.4 system, from `time` around
+`.ci/run`), against the 30 minutes and 110 CPU-minutes it aims at (signoff/pending). It exited 0, with the macro
+SIGNOFF OPEN and the buffer SIGNOFF PASS. Before the core's rebuild (2026-12-25 23:57 UTC, commit a1613ea) it took
+19 min 2 s and 116 CPU-minutes. The rebuilt core's startcross runs take 10 to 25 CPU-minutes each (about 1.3
+before) and its model runs about 15.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's figures
