@@ -17,8 +17,9 @@ fail or pass wrongly, and minor where a budget or a report would be wrong with n
 
 The last results come from the runs below. Findings R1 to R15 and S1 to S4 cite the full run, which preceded the
 start-up's repair; the later findings cite the final run, R16, R20, B1 and S7 to S11 the rebuild run, and S12
-its own .op run. In the macro's runs every block is a schematic except the buffer, which is simulated from its
-extracted layout (capacitance only).
+the psrr bench's generated deck of ss_cold sample 4, run by hand at code 17 as an .op and a 20 us transient. In
+the macro's runs every block is a schematic except the buffer, which is simulated from its extracted layout
+(capacitance only).
 
 .. list-table::
    :header-rows: 1

@@ -139,11 +139,12 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses (Python packages into .venv), runs `make test`,
 builds the buffer's GDS, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On this
 machine (8 cores) the last `.ci/run` on a clean clone with an empty HOME (2026-12-26 16:57 UTC, commit 273954f,
-the rebuilt core) took 52 min 29 s of wall time and 195 CPU-minutes (193.6 user and 1.4 system, from `time` around
+the rebuilt core) took 52 min 29 s of wall time and 195 CPU-minutes (193.7 user and 1.4 system, from `time` around
 `.ci/run`), against the 30 minutes and 110 CPU-minutes it aims at (signoff/pending). It exited 0, with the macro
 SIGNOFF OPEN and the buffer SIGNOFF PASS. Before the core's rebuild (2026-12-25 23:57 UTC, commit a1613ea) it took
-19 min 2 s and 116 CPU-minutes. The rebuilt core's startcross runs take 10 to 25 CPU-minutes each (about 1.3
-before) and its model runs about 15.
+19 min 2 s and 116 CPU-minutes. In the run of 273954f, read from the times of the files in its run folders, each
+startcross run that ended took 0.6 to 10.3 minutes (about 1.3 before the rebuild) and each model run 2 to 6
+minutes. Startcross ff_hot 100 C sample 5 wrote nothing to its log after its first 43 s and gave no figure.
 
 Other targets: `make gmid` remakes the gm/ID tables (`data/gmid/`, generated files). `signoff sim
 signoff/daeref.toml model --corner tt` runs the model bench alone: the five blocks' own runs, the model's figures
